@@ -1,0 +1,64 @@
+# burnish-trim: build from source, the main job and the checks
+
+CELLS := range_bias trim_dac disc out_stage steer
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+
+.PHONY: all netlists thresholds plots seq-cosim unit-mismatch test pytest signoff pending clean
+
+all: netlists seq build/offgates.inc
+
+netlists: $(NETLISTS)
+
+# xschem exits non-zero on harmless warnings, so the netlist itself is checked
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
+	-@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(@D) -N $*.spice $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || (cat build/xschem/$*.log; rm -f $@; false)
+	@echo "netlisted $*"
+
+include mk/seq.mk
+
+build/offgates.inc: benches/offgates.py
+	$(PYTHON) -m benches.offgates $@
+
+# threshold against code in both ranges at typical, as a table
+thresholds: all
+	signoff sim signoff/channel.toml transfer --corner tt --samples 0
+	$(PYTHON) -m benches.table build/signoff/channel.sim.transfer/spec/transfer/tt/command.log
+
+# threshold against code, as doc/transfer_tt.png
+plots: thresholds
+	$(PYTHON) -m benches.plot build/signoff/channel.sim.transfer/spec/transfer/tt/command.log \
+		doc/transfer_tt.png "transfer bench, tt, schematic, no mismatch"
+
+# design runs outside the configuration: the sequencer alone through d_cosim, and the
+# unit's current mismatch over 200 instances (they need no corner, or set their own models)
+seq-cosim: seq
+	@mkdir -p build/seq-cosim
+	sed "s|\$$ROOT|$(CURDIR)|g" benches/seq_cosim.sp > build/seq-cosim/seq_cosim.sp
+	cd build/seq-cosim && ngspice -b seq_cosim.sp | grep ' = '
+
+unit-mismatch:
+	@mkdir -p build/unit-mismatch
+	cd build/unit-mismatch && ngspice -b ../../benches/unit_mismatch.sp | grep -i 'sigma\|mean\| = '
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(JOBS); done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

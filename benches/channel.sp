@@ -1,0 +1,65 @@
+* burnish-trim whole channel: sequencer in Icarus, tester ramps INP and reads the line
+.include $ROOT/spice/channel.spice
+.param strobe=10u
+
+vdd vdd 0 {vdd}
+iref iref 0 0.3u
+ibias vdd ibias 0.375u
+vinn inn 0 0.9
+
+* tester strobe, reset and start
+vstb stb 0 pulse(0 {vdd} {strobe} 5n 5n {strobe/2-5n} {strobe})
+vrst rst_n 0 pwl(0 {vdd} 0.2u {vdd} 0.205u 0 1u 0 1.005u {vdd})
+vstart start 0 pwl(0 0 5u 0 5.005u {vdd} 15u {vdd} 15.005u 0)
+
+* sequencer
+* RST_N needs a falling edge after time zero: d_cosim sets every Verilog input
+* to 0 before the always blocks wait, so a reset held low from the start is missed.
+aseq_in [stb rst_n start] [seq_stb seq_rst_n seq_start] seq_in
+aseq [seq_stb seq_rst_n seq_start]
++ [seq_d4 seq_d3 seq_d2 seq_d1 seq_d0 seq_range seq_test seq_done] seq_icarus
+aseq_out [seq_d4 seq_d3 seq_d2 seq_d1 seq_d0 seq_range seq_test seq_done]
++ [pin_d4 pin_d3 pin_d2 pin_d1 pin_d0 pin_range pin_test pin_done] seq_out
+.model seq_icarus d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/seq.vvp"]
+.model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2n fall_delay=2n
+.model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
+
+* sequencer pins to the channel, through driver resistance and wire
+rd4 pin_d4 d4 1k
+rd3 pin_d3 d3 1k
+rd2 pin_d2 d2 1k
+rd1 pin_d1 d1 1k
+rd0 pin_d0 d0 1k
+rrange pin_range range 1k
+rtest pin_test test 1k
+rdone pin_done done 1k
+cd4 d4 0 20f
+cd3 d3 0 20f
+cd2 d2 0 20f
+cd1 d1 0 20f
+cd0 d0 0 20f
+crange range 0 20f
+ctest test 0 20f
+cdone done 0 20f
+
+* INP ramps through each fire phase and is back low for the read phase
+vramp inp_src 0 pwl(0 0.88 10.5u 0.88 19u 0.99 19.5u 0.88 30.5u 0.88) r=10.5u
+rinp inp_src inp 100k
+
+* the line: forced at VDD - 0.6 V, loaded by 255 off pixels
+vtline tline_force 0 {vdd-0.6}
+rtline tline_force tline 1k
+.include $ROOT/build/offgates.inc
+
+xdut vdd 0 iref ibias range d4 d3 d2 d1 d0 test inp inn tline out channel
+xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save inp out vtline#branch
+tran 20n 1300u 0 50n
+set wr_singlescale
+set wr_vecnames
+wrdata channel.dat v(inp) v(out) i(vtline)
+.endc
+.end

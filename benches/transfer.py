@@ -1,0 +1,35 @@
+"""Threshold against code in both ranges, each threshold by bisection at DC."""
+
+from model import linearity
+from benches.fixture import DcChannel, RANGES, report, unit_current
+
+TAIL = tuple(f"@m.xdut.xdisc.xmt{unit}.msky130_fd_pr__nfet_01v8[id]" for unit in range(1, 23))
+
+
+def main():
+    channel = DcChannel(saves=TAIL)
+    for range_name in RANGES:
+        thresholds = channel.sweep(range_name)
+        for code, value in enumerate(thresholds):
+            print(f"# {range_name} {code:2d} {value:.6f}")
+        figures = linearity.figures(thresholds)
+        report(f"dnl_{range_name}_lsb", figures["dnl_lsb"])
+        if range_name == "high":
+            report("inl_high_lsb", figures["inl_lsb"])
+        report(f"step_min_{range_name}_lsb", figures["step_min_lsb"])
+        report(f"range_{range_name}_mv", figures["range_mv"])
+
+    # full scale against the tail, with the DAC on the line and the pair balanced at INN
+    channel.set_code("high", 31)
+    channel.set_test(True)
+    channel.set("vinp", 0.9)
+    full_scale = channel.line_current()
+    report("full_scale_high_ua", full_scale * 1e6)
+    report("full_scale_lsb", full_scale / unit_current("high"))
+    tail = sum(channel.spice.value(name) for name in TAIL)
+    report("tail_ua", tail * 1e6)
+    report("full_scale_over_tail", full_scale / tail)
+
+
+if __name__ == "__main__":
+    main()

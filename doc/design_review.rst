@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading the specification and the plan and
+working concrete cases by hand. A second reading of the plan added cases C1 to C3. The table keeps
+each finding, its severity, what was done and the run or test that now covers it. Figures come
+from the schematic netlists; the run that made each one is named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - R1
+     - At slow_cold with the line at 1.02 V the NMOS half of the test-side gate is off. A long
+       PMOS would then need 0.44 V of overdrive, ITRIM would climb toward VDD and the line current
+       collapse.
+     - serious
+     - Test-side PMOS 4/0.5 (short and wide). A first cut at 2/0.5 left 121 mV across the gate
+       at slow_cold, high range, code 31, so it was widened.
+     - testline prints ``itrim_minus_tline_*_mv`` and the MSB unit's VSD in both modes at every
+       corner. The crossing at ff, 70 C, 1.62 V has not been run yet.
+   * - R2
+     - A fine DC sweep per code would take 2.5 to 5 min a run and 35 to 65 min of CI.
+     - serious
+     - Thresholds by bisection to 20 uV inside one ngspice session (``model/linearity.py``).
+     - CI wall time and the longest bench's time are in the README's results.
+   * - R3
+     - X at trip sits near VDD - 1 V with pfet_01v8, squeezing M2 and the tail at slow_cold.
+     - minor
+     - Mirror load and output PMOS are pfet_01v8_lvt at an inversion coefficient near 1, which
+       lifts X to about VDD - 0.5 V. M2 then has 0.67 V to spare and the tail 0.115 V at
+       slow_cold. The price is DAC headroom at fast_hot (VDD - X of 0.33 V).
+     - disc_block at slow_cold prints VDS - VDSAT of M2 and the tail for 0, 0.29 and 0.58 uA of
+       trim. testline prints the MSB unit's VSD in circuit and in test mode.
+   * - R4
+     - Full scale of 0.60 uA would be above 0.4 of a tail that runs a few percent low.
+     - minor
+     - IREF is 0.30 uA, so full scale is 0.58 uA.
+     - transfer prints ``full_scale_over_tail`` at every corner.
+   * - R5
+     - VBP settles in microseconds and a TEST edge kicks it, so a 10 ns strobe would read the
+       line too early.
+     - minor
+     - Strobe period 10 us. The tester reads the line in the last quarter of the read phase.
+     - channel prints ``line_settle_*_pct``, the largest gap between the reading 1 us after the
+       edge and the one at the end of the phase, at every corner.
+   * - R6
+     - m=255 on the kit's pfet may load the line with one off gate instead of 255.
+     - minor
+     - 255 repeated instances from benches/offgates.py. One device of 255 times the width was
+       tried first and has no model bin.
+     - testline prints ``line_leak_255_pa`` and ``line_leak_1_pa`` at every corner.
+   * - R7
+     - trim_dac had no VSS, yet holds the bit inverters.
+     - minor
+     - VSS is a port of trim_dac.
+     - transfer at code 31. LVS waits for the drawn array.
+   * - R8
+     - codes_ok could not see a lost trim path or a swapped bit order.
+     - minor
+     - A code counts only if it fires above the previous code and its line current rises and
+       lies within 10% of k times the nominal LSB.
+     - ``tests/test_channel_post.py`` (swapped bits, halved reference, lost path). The planted
+       fault ``x_gate_held_off`` holds the X-side gate off in a copy and must fail the function
+       row: RESULT_R8.
+   * - C1
+     - Nothing selects one pixel for the shared line. With TEST on all 256 pixels a high-range
+       read puts about 149 uA on the line.
+     - serious
+     - Not built yet. The sequencer will take an 8-bit tester address, latched with START, and
+       a decoder will raise TEST only at that pixel. The logic bench must show that at most one
+       pixel's TEST is ever high.
+     - Listed as pending (``seq_address``).
+   * - C2
+     - Thresholds found at DC hide the charge that a code change moves onto X and VBP while the
+       input is ramped.
+     - serious
+     - The channel bench takes every code's firing level from the ramp (about 13 mV/us through
+       100 kOhm) and own rows hold those levels to the specification's DNL, INL and range
+       limits. The first run found 4 LSB of ramped DNL from long bit switches, fixed by making
+       every switch 0.42/0.5. VBP has no added decoupling: about 20 pF would be needed to cut
+       the MSB kick tenfold.
+     - channel rows ``ramp_dnl_low``, ``ramp_dnl_high``, ``ramp_inl_high``, ``ramp_range_low``
+       and ``ramp_range_high`` at every corner. RESULT_C2
+   * - C3
+     - After reset the outputs equal those of the first fire phase, and DONE's strobe was open,
+       so tester and sequencer could disagree by one phase.
+     - minor
+     - The strobe that samples START enters fire for code 0, phase p is entered on strobe p + 1,
+       and DONE rises on strobe 129 with TEST low. The table is in rtl/seq.sv and the README.
+     - The channel bench reads every phase at the times this table gives. The self-checking
+       logic bench that checks it strobe by strobe is pending.

@@ -1,0 +1,13 @@
+# Icarus image of the sequencer, loaded by ngspice d_cosim (simulation="ivlng")
+
+SEQ_RTL := rtl/seq.sv
+SEQ_VVP := build/seq/seq.vvp
+
+.PHONY: seq
+seq: $(SEQ_VVP)
+
+# The image must hold seq alone as its root, because d_cosim takes the ports of
+# the first root module it finds.
+$(SEQ_VVP): $(SEQ_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s seq -o $@ $(SEQ_RTL)

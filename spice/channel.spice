@@ -1,0 +1,16 @@
+* burnish-trim channel: one pixel's threshold trim
+
+.subckt channel VDD VSS IREF IBIAS RANGE D4 D3 D2 D1 D0 TEST INP INN TLINE OUT
+xbias VDD VSS IREF RANGE VBP range_bias
+xdac VDD VSS VBP D4 D3 D2 D1 D0 ITRIM trim_dac
+xsteer VDD VSS ITRIM X TLINE TEST steer
+xdisc VDD VSS INP INN IBIAS X VBN disc
+xout VDD VSS X VBN OUT out_stage
+
+* estimated wire loads
+* X and ITRIM are short local nets; VBP runs along the unit array; TLINE is the pixel's stub
+cx X VSS 5f
+citrim ITRIM VSS 10f
+cvbp VBP VSS 30f
+ctline TLINE VSS 20f
+.ends channel
