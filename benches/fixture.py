@@ -45,8 +45,9 @@ class DcChannel:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         self.cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        log = open(Path(os.environ.get("SIGNOFF_DIR", ".")) / "ngspice.log", "w")
-        self.spice = Ngspice(log=log)
+        # ngspice drops its own files (bsim4v5.out) in the working folder
+        os.chdir(os.environ.get("SIGNOFF_DIR", "."))
+        self.spice = Ngspice(log=open("ngspice.log", "w"))
         self.load(extra, saves)
 
     def load(self, extra="", saves=()):

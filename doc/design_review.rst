@@ -20,10 +20,11 @@ from the schematic netlists; the run that made each one is named in the last col
        PMOS would then need 0.44 V of overdrive, ITRIM would climb toward VDD and the line current
        collapse.
      - serious
-     - Test-side PMOS 4/0.5 (short and wide). A first cut at 2/0.5 left 121 mV across the gate
-       at slow_cold, high range, code 31, so it was widened.
-     - testline prints ``itrim_minus_tline_*_mv`` and the MSB unit's VSD in both modes at every
-       corner. The crossing at ff, 70 C, 1.62 V has not been run yet.
+     - Test-side PMOS 4/0.5 (short and wide). At slow_cold, high range, code 31 it runs in weak
+       inversion (overdrive -0.02 V) with 106 mV across it, the MSB unit keeps 0.45 V of VSD and
+       the line error is 0.09% of full scale. A first cut at 2/0.5 had 121 mV across it.
+     - testline prints ``itrim_minus_tline_*_mv``, ``test_gate_overdrive_*_v`` and the MSB unit's
+       VSD in both modes at every corner. The crossing at ff, 70 C, 1.62 V has not been run yet.
    * - R2
      - A fine DC sweep per code would take 2.5 to 5 min a run and 35 to 65 min of CI.
      - serious
@@ -33,14 +34,16 @@ from the schematic netlists; the run that made each one is named in the last col
      - X at trip sits near VDD - 1 V with pfet_01v8, squeezing M2 and the tail at slow_cold.
      - minor
      - Mirror load and output PMOS are pfet_01v8_lvt at an inversion coefficient near 1, which
-       lifts X to about VDD - 0.5 V. M2 then has 0.67 V to spare and the tail 0.115 V at
-       slow_cold. The price is DAC headroom at fast_hot (VDD - X of 0.33 V).
-     - disc_block at slow_cold prints VDS - VDSAT of M2 and the tail for 0, 0.29 and 0.58 uA of
-       trim. testline prints the MSB unit's VSD in circuit and in test mode.
+       lifts X to about VDD - 0.5 V. At slow_cold M2 then has 0.67 V to spare and a tail unit
+       0.11 V. The price is DAC headroom at fast_hot, where the MSB unit keeps 0.31 V of VSD.
+     - transfer prints ``m2_headroom_*`` and ``tail_headroom_*`` (VDS - VDSAT) at codes 0 and 31
+       at every corner; disc_block prints the same for the block alone. testline prints the MSB
+       unit's VSD in circuit and in test mode.
    * - R4
      - Full scale of 0.60 uA would be above 0.4 of a tail that runs a few percent low.
      - minor
-     - IREF is 0.30 uA, so full scale is 0.58 uA.
+     - IREF is 0.30 uA, so full scale is 0.58 uA. The tail still ran 3 to 7% low with 20 units,
+       so it has 22 units and full scale is 0.36 to 0.37 of it.
      - transfer prints ``full_scale_over_tail`` at every corner.
    * - R5
      - VBP settles in microseconds and a TEST edge kicks it, so a 10 ns strobe would read the
@@ -48,7 +51,8 @@ from the schematic netlists; the run that made each one is named in the last col
      - minor
      - Strobe period 10 us. The tester reads the line in the last quarter of the read phase.
      - channel prints ``line_settle_*_pct``, the largest gap between the reading 1 us after the
-       edge and the one at the end of the phase, at every corner.
+       edge and the one at the end of the phase, at every corner. It is up to 2.3% of full scale
+       in the high range at slow_cold, more than the test-line limit, so the late read is needed.
    * - R6
      - m=255 on the kit's pfet may load the line with one off gate instead of 255.
      - minor
@@ -67,7 +71,9 @@ from the schematic netlists; the run that made each one is named in the last col
        lies within 10% of k times the nominal LSB.
      - ``tests/test_channel_post.py`` (swapped bits, halved reference, lost path). The planted
        fault ``x_gate_held_off`` holds the X-side gate off in a copy and must fail the function
-       row: RESULT_R8.
+       row. In the CI run it left 35, 32 and 33 codes of 64 at tt, slow_cold and fast_hot, so
+       the row failed as it must. About half the codes still pass with no trim path, because
+       their firing level only has to lie above the previous one by any amount.
    * - C1
      - Nothing selects one pixel for the shared line. With TEST on all 256 pixels a high-range
        read puts about 149 uA on the line.
@@ -86,7 +92,9 @@ from the schematic netlists; the run that made each one is named in the last col
        every switch 0.42/0.5. VBP has no added decoupling: about 20 pF would be needed to cut
        the MSB kick tenfold.
      - channel rows ``ramp_dnl_low``, ``ramp_dnl_high``, ``ramp_inl_high``, ``ramp_range_low``
-       and ``ramp_range_high`` at every corner. RESULT_C2
+       and ``ramp_range_high`` at every corner. Ramped DNL is 0.76 LSB (low, tt) and 0.57 LSB
+       (high, slow_cold), ramped INL 1.04 LSB (slow_cold): listed as pending, with three attempts
+       in the failure notes.
    * - C3
      - After reset the outputs equal those of the first fire phase, and DONE's strobe was open,
        so tester and sequencer could disagree by one phase.

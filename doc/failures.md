@@ -41,3 +41,32 @@ still read 0 V. The benches pull RST_N low at 0.2 us and release it at 1 us.
 With a 2/0.5 test-side PMOS, V(ITRIM) - V(TLINE) reached 121 mV at slow_cold, high range,
 code 31 (testline bench), above the 0.1 V that the design review allows. The line error was
 still only 0.07% of full scale, but the margin was gone. The PMOS is now 4/0.5.
+
+## Tail current 3 to 7% low
+
+With 20 tail units against the 5-unit VBN diode the tail carried 1.45 uA at tt and 1.39 uA in
+one mismatch sample, because the tail sits at about 0.2 V of VDS against the diode's VGS. Full
+scale then reached 0.41 to 0.42 of the tail (transfer bench, `full_scale_over_tail`), above the
+0.4 that keeps the pair straight. The tail now has 22 units: 1.59 uA at tt and 0.36 to 0.37 of
+full scale at all three corners, for 0.15 uA more supply current.
+
+## Ramped firing levels run late with code
+
+On the channel bench the firing level on the ramp (about 13 mV/us through 100 kOhm) lies 7 mV
+above the DC threshold at code 0 and 9.6 to 10.4 mV above it at code 31 (tt low range and
+slow_cold high range). Before firing, X rests near VDD, so the on units sit in triode and only
+come out of it as X falls toward the trip point. The charge they release and the kick on VBP
+grow with the number of units on. This costs about 1 LSB of INL in the high range and up to
+0.76 LSB of DNL, which the own ramp rows hold to the specification's limits. Three attempts
+are recorded, all on the channel bench at tt, slow_cold and fast_hot without mismatch:
+
+| attempt | change | ramped DNL low / high (LSB), worst corner | ramped INL high (LSB) | kept |
+|---|---|---|---|---|
+| 1 | every bit switch 0.42/0.5 (see above) | 0.76 / 0.57 | 1.04 | yes |
+| 2 | mirror load and output PMOS lvt at L = 0.5 (same W/L), for less capacitance on X | 0.24 / 0.25 at tt and slow_cold, but at fast_hot X rose to within 0.3 V of VDD, the DAC starved and 35 of 64 codes failed | 1.13 | no |
+| 3 | mirror load and output PMOS pfet_01v8 at L = 0.5, X near VDD - 1 V | 0.95 / 0.84 | 1.25 | no |
+
+Decoupling on VBP was not tried: the DAC block bench shows a 20 mV kick on VBP at an MSB edge,
+and about 20 pF would be needed to cut it tenfold, which a pixel cannot hold. Keeping the units
+saturated while X rests high (a clamp on X, or a dump path that takes each unit's current when it
+is not wanted) removes the cause, but it changes the architecture and needs its own review.
