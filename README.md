@@ -62,6 +62,7 @@ verdict of that run is SIGNOFF OPEN: every miss stands in signoff/pending.
 | test-line error, low range | within 2% FS | 0.73% FS | fast_hot | met |
 | test-line error, high range | within 2% FS | 0.72% FS | fast_hot | met |
 | supply current, high range, code 31 | at most 8 uA | 3.59 uA (2.26 uA idle) | tt | met |
+| the same at the other corners (printed only) | | 3.56 and 3.63 uA | slow_cold, fast_hot | printed |
 | whole circuit, codes_ok | 64 of 64 | 64 | tt, slow_cold, fast_hot | met |
 | whole circuit with mismatch, codes_ok | 64 of 64 | 64 in every sample | tt, 5 samples | met |
 | ramped DNL, low range (own row) | within 0.5 LSB | 0.76 LSB | tt | pending |
