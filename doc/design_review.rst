@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading the specification and the plan and
-working concrete cases by hand. A second reading of the plan added cases C1 to C3. The table keeps
-each finding, its severity, what was done and the run or test that now covers it. Figures come
-from the schematic netlists; the run that made each one is named in the last column.
+The plan was reviewed before any circuit was drawn. The reviewers had only the specification and
+the plan, worked concrete cases through them and simulated nothing. A second reading of the plan
+added cases C1 to C3. The table keeps each finding, its severity, what was done and the run or
+test that now covers it. Figures come from the schematic netlists, in the CI run of
+``signoff run signoff/channel.toml`` unless the last column names another run.
 
 .. list-table::
    :header-rows: 1

@@ -81,10 +81,10 @@ faster with code, which is what the ramped rows measure.
 
 | run time | value |
 |---|---|
-| CI wall time, fresh clone, 8 cores | 1031 s |
-| longest single bench run | testline at slow_cold, 344 s (with 8 runs in parallel) |
-| whole-circuit channel run | 290 to 320 s each |
-| planted fault (X-side gate held off), three corners | 306 s |
+| CI wall time, fresh clone, 8 cores | 750 s |
+| longest single bench run | testline at slow_cold, 294 s (with 8 runs in parallel) |
+| whole-circuit channel run | 176 to 262 s each |
+| planted fault (X-side gate held off), three corners | 165 s |
 
 ## How it works
 
@@ -119,7 +119,7 @@ settle after TEST moves.
 | 129 | done | 0 | 0 | 0 | 1 |
 | later | done until reset or the next START | 0 | 0 | 0 | 1 |
 
-START is ignored during a sweep. A pixel address is not built yet: the plan is an 8-bit tester
+START is ignored during a sweep. A pixel address is not built yet. It is to be an 8-bit tester
 address latched with START and a decoder that raises TEST at the addressed pixel alone.
 
 ## Running it
