@@ -13,7 +13,7 @@ def main():
     channel = DcChannel(saves=TAIL + HEADROOM)
     spice = channel.spice
 
-    def headroom(code):
+    def headroom(range_name, code):
         # VDS - VDSAT of M2 and of a tail unit with INP at this code's threshold
         if code in (0, 31):
             spice.op()
@@ -22,7 +22,7 @@ def main():
                 report(f"{name}_headroom_{range_name}_{code}_v", margin)
 
     for range_name in RANGES:
-        thresholds = channel.sweep(range_name, headroom)
+        thresholds = channel.sweep(range_name, lambda code: headroom(range_name, code))
         for code, value in enumerate(thresholds):
             print(f"# {range_name} {code:2d} {value:.6f}")
         figures = linearity.figures(thresholds)
