@@ -81,10 +81,10 @@ faster with code, which is what the ramped rows measure.
 
 | run time | value |
 |---|---|
-| CI wall time, fresh clone, 8 cores | 750 s |
-| longest single bench run | testline at slow_cold, 294 s (with 8 runs in parallel) |
-| whole-circuit channel run | 176 to 262 s each |
-| planted fault (X-side gate held off), three corners | 165 s |
+| CI wall time, fresh clone, 8 cores | 651 s |
+| longest single bench run | testline at slow_cold, 228 s (with 8 runs in parallel) |
+| whole-circuit channel run | 170 to 224 s each |
+| planted fault (X-side gate held off), three corners | 162 s |
 
 ## How it works
 
