@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 
 .PHONY: all netlists thresholds plots seq-cosim unit-mismatch test pytest signoff pending clean
 
-all: netlists seq build/offgates.inc
+all: netlists layout seq build/offgates.inc
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@echo "netlisted $*"
 
 include mk/seq.mk
+include mk/layout.mk
 
 build/offgates.inc: benches/offgates.py
 	$(PYTHON) -m benches.offgates $@
@@ -37,16 +38,15 @@ plots: thresholds
 	$(PYTHON) -m benches.plot build/signoff/channel.sim.transfer/spec/transfer/tt/command.log \
 		doc/transfer_tt.png "transfer bench, tt, schematic, no mismatch"
 
-# design runs outside the configuration: the sequencer alone through d_cosim, and the
-# unit's current mismatch over 200 instances (they need no corner, or set their own models)
+# design runs outside CI: the sequencer alone through d_cosim, the unit's current
+# mismatch over 200 instances in two mismatch draws, and transfer over 100 draws
 seq-cosim: seq
 	@mkdir -p build/seq-cosim
 	sed "s|\$$ROOT|$(CURDIR)|g" benches/seq_cosim.sp > build/seq-cosim/seq_cosim.sp
 	cd build/seq-cosim && ngspice -b seq_cosim.sp | grep ' = '
 
 unit-mismatch:
-	@mkdir -p build/unit-mismatch
-	cd build/unit-mismatch && ngspice -b ../../benches/unit_mismatch.sp | grep -i 'sigma\|mean\| = '
+	signoff sim signoff/channel.toml unit_mismatch --corner tt --samples 2 --out build/unit-mismatch
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

@@ -42,8 +42,8 @@ crange range 0 20f
 ctest test 0 20f
 cdone done 0 20f
 
-* INP ramps through each fire phase and is back low for the read phase
-vramp inp_src 0 pwl(0 0.88 10.5u 0.88 19u 0.99 19.5u 0.88 30.5u 0.88) r=10.5u
+* INP ramps up through each fire phase (12.9 mV/us) and is back low for the read phase
+vramp inp_src 0 pwl(0 0.82 10.5u 0.82 19u 0.93 19.5u 0.82 30.5u 0.82) r=10.5u
 rinp inp_src inp 100k
 
 * the line: forced at VDD - 0.6 V, loaded by 255 off pixels
@@ -56,10 +56,13 @@ xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save inp out vtline#branch
+save inp out vtline#branch xdut.vbp xdut.x
+* a range_bias diode unit: the DAC unit's device at the DAC unit's current
+save @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[id]
 tran 20n 1300u 0 50n
+let unit_gm_over_id = abs(@m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[gm] / @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[id])
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat v(inp) v(out) i(vtline)
+wrdata channel.dat v(inp) v(out) i(vtline) v(xdut.vbp) v(xdut.x) unit_gm_over_id
 .endc
 .end

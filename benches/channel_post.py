@@ -15,6 +15,20 @@ IREF = 0.30e-6
 READ_LATE = 0.75             # the line is read in the last quarter of a read phase
 READ_EARLY = 1e-6            # and once 1 us after the edge, to see VBP settle
 
+# the threshold falls with code; a code must move it by a quarter of the smallest step
+# that the specification's shift allows (20 mV and 30 mV over 31 codes)
+DIRECTION = -1
+MIN_MOVE = {"low": 20e-3 / 31 / 4, "high": 30e-3 / 31 / 4}
+
+# VBP counts as settled when the 16 units of code 16 are within 0.1 LSB, a band of
+# 0.1 / (16 gm/Id) volts. gm/Id is read off a range_bias diode unit, the same device at
+# the same current as a DAC unit.
+SETTLE_LSB = 0.1
+MSB_CODE = 16
+X_RISE = 0.1                 # X this far above its rest level ends the settling window
+X_KICK = 0.25e-6             # X's own kick from a code step is over by then
+COLUMNS = ("time", "v(inp)", "v(out)", "i(vtline)", "v(xdut.vbp)", "v(xdut.x)", "unit_gm_over_id")
+
 
 def load(path):
     with open(path) as data:
@@ -24,7 +38,7 @@ def load(path):
         raise linearity.MeasurementError(f"{path}: no data")
     rows = np.loadtxt(body.splitlines(), ndmin=2)
     columns = {name.lower(): rows[:, index] for index, name in enumerate(header)}
-    for name in ("time", "v(inp)", "v(out)", "i(vtline)"):
+    for name in COLUMNS:
         if name not in columns:
             raise linearity.MeasurementError(f"{path}: no column {name}")
     return columns
@@ -34,41 +48,91 @@ def phase_start(phase):
     return FIRST_PHASE + phase * STROBE
 
 
-def firing_level(time, inp, out, start, stop, half):
-    """INP where OUT first rises through half supply inside [start, stop], else None."""
+def firing(time, inp, out, start, stop, half):
+    """(INP, time) where OUT first falls through half supply inside [start, stop], else None."""
     inside = np.flatnonzero((time >= start) & (time <= stop))
     if inside.size < 2:
         return None
-    above = out[inside] > half
-    if above[0]:
+    below = out[inside] < half
+    if below[0]:
         return None
-    rising = np.flatnonzero(~above[:-1] & above[1:])
-    if rising.size == 0:
+    falling = np.flatnonzero(~below[:-1] & below[1:])
+    if falling.size == 0:
         return None
-    i = inside[rising[0]]
-    fraction = (half - out[i]) / (out[i + 1] - out[i])
-    return inp[i] + fraction * (inp[i + 1] - inp[i])
+    i = inside[falling[0]]
+    fraction = (out[i] - half) / (out[i] - out[i + 1])
+    return (inp[i] + fraction * (inp[i + 1] - inp[i]),
+            time[i] + fraction * (time[i + 1] - time[i]))
+
+
+def decision_start(time, x, step, fired):
+    """Start of X's last rise before the code fired at time `fired`.
+
+    This is the last time before `fired` at which X lies within X_RISE of its lowest level from
+    X_KICK after the step. X leaves its rest well before INP reaches the threshold, so this
+    time is early.
+    """
+    after = np.flatnonzero((time >= step + X_KICK) & (time < fired))
+    if after.size < 2:
+        raise linearity.MeasurementError(f"no samples between the step at {step:.4g} s and the firing")
+    resting = np.flatnonzero(x[after] <= x[after].min() + X_RISE)
+    return time[after[resting[-1]]]
+
+
+def settle_time(time, vbp, step, until, band):
+    """Time after `step` from which VBP stays within `band` of its level before the step.
+
+    The level is VBP's mean over the microsecond before the step. VBP still outside the band
+    at `until` counts as never settled, and the whole window is returned plus one strobe.
+    """
+    before = (time >= step - 1e-6) & (time < step)
+    after = np.flatnonzero((time >= step) & (time <= until))
+    if not before.any() or after.size < 2:
+        raise linearity.MeasurementError(f"no samples around the step at {step:.4g} s")
+    level = vbp[before].mean()
+    outside = np.abs(vbp[after] - level) > band
+    if outside[-1]:
+        return until - step + STROBE
+    if not outside.any():
+        return 0.0
+    return time[after[np.flatnonzero(outside)[-1] + 1]] - step
 
 
 def analyse(columns, vdd):
     time, inp, out = columns["time"], columns["v(inp)"], columns["v(out)"]
-    line = columns["i(vtline)"]
+    line, vbp, x = columns["i(vtline)"], columns["v(xdut.vbp)"], columns["v(xdut.x)"]
+    gm_over_id = columns["unit_gm_over_id"]
     if time[-1] < phase_start(128):
         raise linearity.MeasurementError(f"the run stops at {time[-1]:.4g} s, before the last read phase ends")
 
     results = {}
     for range_index, range_name in enumerate(("low", "high")):
         unit = IREF / (16 if range_name == "high" else 32)
-        firings, late, early, ok = [], [], [], []
+        firings, delays, decisions, late, early, ok = [], [], [], [], [], []
         for code in range(32):
             fire = 64 * range_index + 2 * code
             read = fire + 1
-            firings.append(firing_level(time, inp, out, phase_start(fire), phase_start(read), vdd / 2))
+            found = firing(time, inp, out, phase_start(fire), phase_start(read), vdd / 2)
+            firings.append(found[0] if found else None)
+            delays.append(found[1] - phase_start(fire) if found else None)
+            decisions.append(decision_start(time, x, phase_start(fire), found[1]) - phase_start(fire)
+                             if found else None)
             late.append(float(np.interp(phase_start(read) + READ_LATE * STROBE, time, line)))
             early.append(float(np.interp(phase_start(read) + READ_EARLY, time, line)))
             ok.append(linearity.code_ok(code, firings[-1], firings[-2] if code else None,
-                                        late[-1], late[-2] if code else None, unit))
-        results[range_name] = dict(firings=firings, late=late, early=early, ok=ok, unit=unit)
+                                        late[-1], late[-2] if code else None, unit,
+                                        MIN_MOVE[range_name], DIRECTION))
+
+        # VBP after the MSB step, up to the moment that X starts its last rise
+        step = phase_start(64 * range_index + 2 * MSB_CODE)
+        until = step + (decisions[MSB_CODE] if decisions[MSB_CODE] is not None else STROBE)
+        unit_gm_over_id = float(np.interp(step - 0.5e-6, time, gm_over_id))
+        if not 1 < unit_gm_over_id < 45:
+            raise linearity.MeasurementError(f"unit gm/Id of {unit_gm_over_id:.4g} is no MOS in this circuit")
+        band = SETTLE_LSB / (MSB_CODE * unit_gm_over_id)
+        settle = settle_time(time, vbp, step, until, band)
+        results[range_name] = dict(firings=firings, delays=delays, decisions=decisions, late=late,
+                                   early=early, ok=ok, unit=unit, settle=settle)
     return results
 
 
@@ -80,8 +144,9 @@ def main():
     codes_ok = 0
     for range_name, result in results.items():
         for code in range(32):
-            firing = result["firings"][code]
-            shown = f"{firing:.6f}" if firing is not None else "none"
+            level = result["firings"][code]
+            shown = (f"{level:.6f} at {result['delays'][code] * 1e6:.3f} us, X leaves rest at "
+                     f"{result['decisions'][code] * 1e6:.3f} us" if level is not None else "none")
             print(f"# {range_name} {code:2d} fire {shown} line {result['late'][code]:.5e} "
                   f"early {result['early'][code]:.5e} {'ok' if result['ok'][code] else 'MISS'}")
         codes_ok += sum(result["ok"])
@@ -98,6 +163,15 @@ def main():
         else:
             print(f"# {range_name} range: a code never fired, so no ramped linearity")
     print(f"codes_ok = {codes_ok}")
+
+    # VBP must settle after the MSB step before the ramp reaches any threshold
+    settle = max(result["settle"] for result in results.values())
+    delays = [d for result in results.values() for d in result["decisions"] if d is not None]
+    if not delays:
+        raise linearity.MeasurementError("no code fired, so there is no crossing time")
+    print(f"vbp_settle_us = {settle * 1e6:.4g}")
+    print(f"first_crossing_us = {min(delays) * 1e6:.4g}")
+    print(f"settle_margin_us = {(min(delays) - settle) * 1e6:.4g}")
 
 
 if __name__ == "__main__":

@@ -21,18 +21,19 @@ save v(out) v(x) v(vdd)
 set step = 0
 foreach trim 0 0.29u 0.58u
   alter itrim dc = $trim
-  set low = 0.85
-  set high = 1.0
+  set low = 0.8
+  set high = 0.95
 
+  * OUT rests high and falls on a hit
   alter vinp dc = $low
   op
-  if v(out) > v(vdd)/2
-    echo "error: OUT high at the bottom of the bracket, trim $trim"
+  if v(out) < v(vdd)/2
+    echo "error: OUT low at the bottom of the bracket, trim $trim"
   end
   alter vinp dc = $high
   op
-  if v(out) < v(vdd)/2
-    echo "error: OUT low at the top of the bracket, trim $trim"
+  if v(out) > v(vdd)/2
+    echo "error: OUT high at the top of the bracket, trim $trim"
   end
   destroy all
 
@@ -42,7 +43,7 @@ foreach trim 0 0.29u 0.58u
     set middle = "$&middle"
     alter vinp dc = $middle
     op
-    if v(out) > v(vdd)/2
+    if v(out) < v(vdd)/2
       set high = $middle
     else
       set low = $middle
@@ -75,9 +76,9 @@ foreach trim 0 0.29u 0.58u
   destroy all
 end
 
-* shifts from the untrimmed threshold
-let shift_low = ($threshold_1 - $threshold_0) * 1000
-let shift_high = ($threshold_2 - $threshold_0) * 1000
+* size of the shift from the untrimmed threshold (the threshold falls with trim current)
+let shift_low = ($threshold_0 - $threshold_1) * 1000
+let shift_high = ($threshold_0 - $threshold_2) * 1000
 echo "shift_0p29_mv = $&shift_low"
 echo "shift_0p58_mv = $&shift_high"
 .endc

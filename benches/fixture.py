@@ -70,9 +70,10 @@ class DcChannel:
         self.set("vtest", self.vdd if high else 0.0)
 
     def fires(self, inp):
+        """OUT rests high and falls on a hit."""
         self.set("vinp", inp)
         self.spice.op()
-        return self.spice.value("v(out)") > self.vdd / 2
+        return self.spice.value("v(out)") < self.vdd / 2
 
     def line_current(self):
         """Current that the channel drives into the line (into the forcing source)."""
@@ -80,10 +81,10 @@ class DcChannel:
         return self.spice.value("vtline#branch")
 
     def threshold(self, previous=None):
-        """INP at which OUT rises, to 20 uV; a narrow bracket above the previous code first."""
+        """INP at which OUT falls, to 20 uV; a narrow bracket below the previous code first."""
         if previous is not None:
             try:
-                return linearity.bisect_threshold(self.fires, previous - 3e-3, previous + 8e-3)
+                return linearity.bisect_threshold(self.fires, previous - 8e-3, previous + 3e-3)
             except linearity.MeasurementError:
                 pass
         return linearity.bisect_threshold(self.fires, INN - 0.2, INN + 0.3)

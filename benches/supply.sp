@@ -19,8 +19,8 @@ rd0 hi d0 10k
 vtest test_src 0 0
 rtest test_src test 10k
 
-* input below threshold until 40 us, then 50 mV above the top code's threshold
-vinp inp_src 0 pwl(0 0.85 40u 0.85 40.1u 1.0)
+* input below code 31's threshold until 40 us, then 50 mV above code 0's
+vinp inp_src 0 pwl(0 0.8 40u 0.8 40.1u 0.95)
 rinp inp_src inp 100k
 
 xdut vdd 0 iref ibias range d4 d3 d2 d1 d0 test inp inn tline out channel

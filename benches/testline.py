@@ -10,7 +10,7 @@ TEST_GATE = "@m.xdut.xsteer.xm6.msky130_fd_pr__pfet_01v8"
 
 
 def main():
-    channel = DcChannel(extra=offgates(255), saves=X_GATE + ("v(xdut.itrim)", MSB_DRAIN, TEST_GATE + "[vgs]", TEST_GATE + "[vth]"))
+    channel = DcChannel(extra=offgates(255), saves=X_GATE + ("v(xdut.itrim)", "v(xdut.x)", MSB_DRAIN, TEST_GATE + "[vgs]", TEST_GATE + "[vth]"))
     vdd = channel.vdd
     spice = channel.spice
 
@@ -52,6 +52,8 @@ def main():
         channel.set_test(False)
         channel.set("vinp", 0.8)
         report(f"line_leak_{loads}_pa", channel.line_current() * 1e12)
+        if loads == 255:
+            report("x_rest_v", spice.value("v(xdut.x)"))
 
 
 if __name__ == "__main__":

@@ -1,18 +1,5 @@
 * unit source mismatch, 200 units at the low-range LSB current
-.param MC_MM_SWITCH=1 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
-.option seed=11
-.param vdd=1.8 iref=0.3u wu=0.42 lu=18
+.param iref=0.3u wu=0.42 lu=18
 
 .subckt unit d g s
 xm d g s s sky130_fd_pr__pfet_01v8 L={lu} W={wu} nf=1 ad={0.29*wu} as={0.29*wu} pd={2*(wu+0.29)} ps={2*(wu+0.29)}
@@ -473,9 +460,11 @@ end
 let average = mean(current)
 let sigma = sqrt(mean((current - average)^2) * samples / (samples - 1))
 let spread = sigma / average
-echo "samples $&samples"
-echo "mean unit current $&average A"
-echo "sigma/mean $&spread"
-print v(vbp)
+let average_na = average * 1e9
+let spread_pct = spread * 100
+echo "unit_samples = $&samples"
+echo "unit_mean_na = $&average_na"
+echo "unit_sigma_pct = $&spread_pct"
+echo "vbp_v = $&v(vbp)"
 .endc
 .end

@@ -81,22 +81,29 @@ def figures(thresholds, count=32):
         "dnl_lsb": abs(worst(dnl(values))),
         "inl_lsb": abs(worst(inl(values))),
         "step_min_lsb": min(steps_lsb(values)),
-        "range_mv": (values[-1] - values[0]) * 1e3,
+        "range_mv": abs(values[-1] - values[0]) * 1e3,
     }
 
 
-def code_ok(code, firing, previous_firing, line_current, previous_line, unit_current, tolerance=0.10):
+def code_ok(code, firing, previous_firing, line_current, previous_line, unit_current, min_move,
+            direction=-1, tolerance=0.10):
     """Whether one code passes the whole-circuit check.
 
-    The discriminator must fire on the ramp above the previous code's firing level, and the
-    test line must carry more than the previous code and lie within `tolerance` of
+    The discriminator must fire on the ramp, and its firing level must move from the previous
+    code's by at least `min_move` volts in `direction` (-1 where the threshold falls with code).
+    The test line must carry more than the previous code and lie within `tolerance` of
     code x unit_current (of one LSB for code 0). Above code 0, a previous code that never
     fired leaves nothing to compare with, so the code fails.
     """
+    if direction not in (-1, 1) or not min_move > 0:
+        raise MeasurementError(f"bad rule: direction {direction}, minimum move {min_move}")
     if firing is None or not math.isfinite(firing):
         return False
-    if code > 0 and (previous_firing is None or not firing > previous_firing):
-        return False
+    if code > 0:
+        if previous_firing is None or not math.isfinite(previous_firing):
+            return False
+        if not direction * (firing - previous_firing) >= min_move:
+            return False
     if line_current is None or not math.isfinite(line_current):
         return False
     if code > 0 and (previous_line is None or not line_current > previous_line):

@@ -7,10 +7,8 @@ xsteer VDD VSS ITRIM X TLINE TEST steer
 xdisc VDD VSS INP INN IBIAS X VBN disc
 xout VDD VSS X VBN OUT out_stage
 
-* estimated wire loads
-* X and ITRIM are short local nets; VBP runs along the unit array; TLINE is the pixel's stub
+* estimated wire loads of the blocks still drawn only as schematics; trim_dac's own
+* wiring on VBP and ITRIM comes with its extracted netlist
 cx X VSS 5f
-citrim ITRIM VSS 10f
-cvbp VBP VSS 30f
 ctline TLINE VSS 20f
 .ends channel

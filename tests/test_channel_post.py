@@ -5,14 +5,19 @@ from benches import channel_post
 from model.linearity import MeasurementError
 
 VDD = 1.8
+GM_OVER_ID = 12.0
 
 
-def waveform(thresholds, line_of_code, stop=1.3e-3, step=20e-9):
-    """A channel that fires at thresholds[range][code] and puts line_of_code(range, code) on the line."""
+def waveform(thresholds, line_of_code, stop=1.3e-3, step=20e-9, vbp=None):
+    """A channel that fires at thresholds[range][code] and puts line_of_code(range, code) on the line.
+
+    OUT rests high and falls on a hit, as X rises from 0.3 V. VBP is flat at 1.2 V unless
+    `vbp(time)` is given.
+    """
     time = np.arange(0, stop, step)
     cycle = (time - 10.5e-6) % 20e-6
-    inp = np.where(time < 10.5e-6, 0.88, np.where(cycle < 8.5e-6, 0.88 + 0.11 * cycle / 8.5e-6, 0.88))
-    out = np.zeros_like(time)
+    inp = np.where(time < 10.5e-6, 0.82, np.where(cycle < 8.5e-6, 0.82 + 0.11 * cycle / 8.5e-6, 0.82))
+    out = np.full_like(time, VDD)
     line = np.zeros_like(time)
     for phase in range(128):
         start = channel_post.phase_start(phase)
@@ -21,18 +26,21 @@ def waveform(thresholds, line_of_code, stop=1.3e-3, step=20e-9):
         code = (phase % 64) // 2
         if phase % 2 == 0:
             level = thresholds[range_name][code]
-            out[inside] = VDD / 2 * (1 + np.tanh((inp[inside] - level) / 1e-3))
+            out[inside] = VDD / 2 * (1 - np.tanh((inp[inside] - level) / 1e-3))
         else:
             line[inside] = line_of_code(range_name, code)
-    return {"time": time, "v(inp)": inp, "v(out)": out, "i(vtline)": line}
+    level = np.full_like(time, 1.2) if vbp is None else vbp(time)
+    x = 0.3 + (VDD - out) / VDD
+    return {"time": time, "v(inp)": inp, "v(out)": out, "i(vtline)": line, "v(xdut.vbp)": level,
+            "v(xdut.x)": x, "unit_gm_over_id": np.full_like(time, GM_OVER_ID)}
 
 
 def straight(range_name, code):
     return code * channel_post.IREF / (16 if range_name == "high" else 32)
 
 
-THRESHOLDS = {"low": [0.9 + 0.8e-3 * k for k in range(32)],
-              "high": [0.9 + 1.6e-3 * k for k in range(32)]}
+THRESHOLDS = {"low": [0.9 - 0.8e-3 * k for k in range(32)],
+              "high": [0.9 - 1.6e-3 * k for k in range(32)]}
 
 
 def count(results):
@@ -67,7 +75,7 @@ def test_a_lost_trim_path_is_caught():
 
 def test_a_code_that_never_fires_is_a_miss():
     late = {name: list(values) for name, values in THRESHOLDS.items()}
-    late["high"][20] = 1.5
+    late["high"][20] = 0.5
     results = channel_post.analyse(waveform(late, straight), VDD)
     assert results["high"]["firings"][20] is None
     assert count(results) == 62  # code 20, and code 21 with nothing to compare with
@@ -80,13 +88,96 @@ def test_a_short_run_fails():
 
 def test_missing_column_fails(tmp_path):
     path = tmp_path / "channel.dat"
-    path.write_text("time v(inp) v(out)\n0 0.88 0\n1e-6 0.88 0\n")
+    path.write_text("time v(inp) v(out) v(xdut.vbp) v(xdut.x) unit_gm_over_id\n0 0.82 0 1.2 0.3 12\n1e-6 0.82 0 1.2 0.3 12\n")
     with pytest.raises(MeasurementError):
         channel_post.load(path)
 
 
 def test_empty_file_fails(tmp_path):
     path = tmp_path / "channel.dat"
-    path.write_text("time v(inp) v(out) i(vtline)\n")
+    path.write_text("time v(inp) v(out) i(vtline) v(xdut.vbp) v(xdut.x) unit_gm_over_id\n")
     with pytest.raises((MeasurementError, ValueError)):
         channel_post.load(path)
+
+
+def test_a_small_residual_move_is_not_a_trim():
+    # a lost trim path that still moves the firing level by 0.1 mV a code
+    drifting = {name: [0.9 - 0.1e-3 * k for k in range(32)] for name in THRESHOLDS}
+    assert count(channel_post.analyse(waveform(drifting, straight), VDD)) == 2
+
+
+def test_firing_time_is_taken_from_the_ramp():
+    results = channel_post.analyse(waveform(THRESHOLDS, straight), VDD)
+    # the ramp starts 0.5 us into the phase at 0.82 V and climbs 0.11 V in 8.5 us
+    expected = 0.5e-6 + (THRESHOLDS["high"][31] - 0.82) / 0.11 * 8.5e-6
+    assert results["high"]["delays"][31] == pytest.approx(expected, abs=40e-9)
+    assert min(results["low"]["delays"]) < results["low"]["delays"][0]
+
+
+def msb_kick(size, tau):
+    """VBP dips by `size` volts at the MSB step of each range and recovers with `tau`."""
+    steps = [channel_post.phase_start(64 * r + 2 * channel_post.MSB_CODE) for r in (0, 1)]
+
+    def vbp(time):
+        level = np.full_like(time, 1.2)
+        for step in steps:
+            after = time >= step
+            level[after] -= size * np.exp(-(time[after] - step) / tau)
+        return level
+    return vbp
+
+
+def test_vbp_settling_is_timed_from_the_msb_step():
+    results = channel_post.analyse(waveform(THRESHOLDS, straight, vbp=msb_kick(2e-3, 0.3e-6)), VDD)
+    band = 0.1 / (16 * GM_OVER_ID)
+    expected = 0.3e-6 * np.log(2e-3 / band)
+    assert results["low"]["settle"] == pytest.approx(expected, abs=40e-9)
+
+
+def test_flat_vbp_settles_at_once():
+    results = channel_post.analyse(waveform(THRESHOLDS, straight), VDD)
+    assert results["high"]["settle"] == 0.0
+
+
+def test_vbp_still_moving_at_the_crossing_is_never_settled():
+    slow = channel_post.analyse(waveform(THRESHOLDS, straight, vbp=msb_kick(2e-3, 20e-6)), VDD)
+    assert slow["low"]["settle"] > slow["low"]["delays"][channel_post.MSB_CODE]
+
+
+def test_missing_vbp_column_fails(tmp_path):
+    path = tmp_path / "channel.dat"
+    path.write_text("time v(inp) v(out) i(vtline) v(xdut.x) unit_gm_over_id\n0 0.82 0 0 0.3 12\n1e-6 0.82 0 0 0.3 12\n")
+    with pytest.raises(MeasurementError):
+        channel_post.load(path)
+
+
+def test_the_decision_ends_the_settling_window():
+    # X kicked by the step, back at rest, then its last rise from 12 us: VBP kicked after that
+    time = np.arange(0, 20e-6, 20e-9)
+    x = np.where((time > 10e-6) & (time < 10.2e-6), 0.5, np.where(time > 12e-6, 1.3, 0.3))
+    vbp = np.where(time > 12.2e-6, 1.21, 1.2)
+    until = channel_post.decision_start(time, x, 10e-6, 14e-6)
+    assert until == pytest.approx(12e-6, abs=40e-9)
+    assert channel_post.settle_time(time, vbp, 10e-6, until, 1e-4) == 0.0
+
+
+def test_decision_comes_before_the_firing():
+    results = channel_post.analyse(waveform(THRESHOLDS, straight), VDD)
+    for result in results.values():
+        assert all(0 < d < f for d, f in zip(result["decisions"], result["delays"]))
+
+
+def test_a_garbled_gm_over_id_fails():
+    columns = waveform(THRESHOLDS, straight)
+    columns["unit_gm_over_id"] = np.zeros_like(columns["time"])
+    with pytest.raises(MeasurementError):
+        channel_post.analyse(columns, VDD)
+
+
+def test_a_larger_gm_over_id_needs_longer_to_settle():
+    kick = msb_kick(2e-3, 0.3e-6)
+    loose = channel_post.analyse(waveform(THRESHOLDS, straight, vbp=kick), VDD)["low"]["settle"]
+    columns = waveform(THRESHOLDS, straight, vbp=kick)
+    columns["unit_gm_over_id"] = np.full_like(columns["time"], 2 * GM_OVER_ID)
+    tight = channel_post.analyse(columns, VDD)["low"]["settle"]
+    assert tight - loose == pytest.approx(0.3e-6 * np.log(2), abs=40e-9)

@@ -37,9 +37,9 @@ def test_range_counts_volts_as_millivolts():
     assert linearity.figures(ramp(step=2e-3))["range_mv"] == pytest.approx(62)
 
 
-def test_falling_thresholds_give_negative_range_but_positive_steps():
+def test_falling_thresholds_give_the_size_of_the_shift_and_positive_steps():
     figures = linearity.figures(ramp(step=-1e-3))
-    assert figures["range_mv"] == pytest.approx(-31)
+    assert figures["range_mv"] == pytest.approx(31)
     assert figures["step_min_lsb"] == pytest.approx(1)
 
 
@@ -107,37 +107,65 @@ def test_inverted_comparator_is_not_a_threshold():
 
 
 UNIT = 18.75e-9
+MOVE = 0.24e-3      # a quarter of 30 mV over 31 codes
 
 
 def test_code_ok_accepts_a_good_code():
-    assert linearity.code_ok(5, 0.905, 0.904, 5 * UNIT, 4 * UNIT, UNIT)
+    assert linearity.code_ok(5, 0.895, 0.8968, 5 * UNIT, 4 * UNIT, UNIT, MOVE)
 
 
 def test_code_zero_needs_a_near_empty_line():
-    assert linearity.code_ok(0, 0.9, None, 0.05 * UNIT, None, UNIT)
-    assert not linearity.code_ok(0, 0.9, None, 0.2 * UNIT, None, UNIT)
+    assert linearity.code_ok(0, 0.9, None, 0.05 * UNIT, None, UNIT, MOVE)
+    assert not linearity.code_ok(0, 0.9, None, 0.2 * UNIT, None, UNIT, MOVE)
 
 
-@pytest.mark.parametrize("firing, previous", [(0.904, 0.904), (0.903, 0.904), (None, 0.904), (math.nan, 0.9)])
-def test_code_ok_needs_a_rising_firing_level(firing, previous):
-    assert not linearity.code_ok(5, firing, previous, 5 * UNIT, 4 * UNIT, UNIT)
+@pytest.mark.parametrize("firing, previous", [
+    (0.904, 0.904), (0.905, 0.904), (0.9038, 0.904), (None, 0.904), (math.nan, 0.9), (0.9, math.nan)])
+def test_code_ok_needs_a_falling_firing_level(firing, previous):
+    assert not linearity.code_ok(5, firing, previous, 5 * UNIT, 4 * UNIT, UNIT, MOVE)
+
+
+def test_code_ok_follows_the_direction_given():
+    assert linearity.code_ok(5, 0.905, 0.904, 5 * UNIT, 4 * UNIT, UNIT, MOVE, direction=1)
+    assert not linearity.code_ok(5, 0.903, 0.904, 5 * UNIT, 4 * UNIT, UNIT, MOVE, direction=1)
+
+
+def test_code_ok_needs_a_quarter_step():
+    # just above and just below a quarter of the smallest step
+    assert linearity.code_ok(5, 0.9 - 0.25e-3, 0.9, 5 * UNIT, 4 * UNIT, UNIT, MOVE)
+    assert not linearity.code_ok(5, 0.9 - 0.23e-3, 0.9, 5 * UNIT, 4 * UNIT, UNIT, MOVE)
+
+
+def test_a_lost_trim_path_moves_too_little():
+    # with no trim current into X the firing level drifts by a few tens of microvolts a code
+    levels = [0.9 - 30e-6 * k for k in range(32)]
+    passed = sum(linearity.code_ok(k, levels[k], levels[k - 1] if k else None,
+                                   k * UNIT, (k - 1) * UNIT if k else None, UNIT, MOVE)
+                 for k in range(32))
+    assert passed == 1
+
+
+@pytest.mark.parametrize("direction, move", [(0, MOVE), (2, MOVE), (-1, 0.0), (-1, -MOVE)])
+def test_code_ok_refuses_a_bad_rule(direction, move):
+    with pytest.raises(MeasurementError):
+        linearity.code_ok(5, 0.895, 0.9, 5 * UNIT, 4 * UNIT, UNIT, move, direction)
 
 
 def test_code_ok_needs_the_line_within_ten_percent():
-    assert linearity.code_ok(10, 0.91, 0.909, 10.9 * UNIT, 9 * UNIT, UNIT)
-    assert not linearity.code_ok(10, 0.91, 0.909, 11.1 * UNIT, 9 * UNIT, UNIT)
-    assert not linearity.code_ok(10, 0.91, 0.909, 8.9 * UNIT, 8 * UNIT, UNIT)
+    assert linearity.code_ok(10, 0.89, 0.891, 10.9 * UNIT, 9 * UNIT, UNIT, MOVE)
+    assert not linearity.code_ok(10, 0.89, 0.891, 11.1 * UNIT, 9 * UNIT, UNIT, MOVE)
+    assert not linearity.code_ok(10, 0.89, 0.891, 8.9 * UNIT, 8 * UNIT, UNIT, MOVE)
     # half the current, as with a lost bit or a halved reference
-    assert not linearity.code_ok(10, 0.91, 0.909, 5 * UNIT, 4.5 * UNIT, UNIT)
+    assert not linearity.code_ok(10, 0.89, 0.891, 5 * UNIT, 4.5 * UNIT, UNIT, MOVE)
 
 
 def test_code_ok_needs_a_previous_code_that_fired():
-    assert not linearity.code_ok(5, 0.905, None, 5 * UNIT, 4 * UNIT, UNIT)
-    assert not linearity.code_ok(5, 0.905, 0.904, 5 * UNIT, None, UNIT)
+    assert not linearity.code_ok(5, 0.895, None, 5 * UNIT, 4 * UNIT, UNIT, MOVE)
+    assert not linearity.code_ok(5, 0.895, 0.896, 5 * UNIT, None, UNIT, MOVE)
 
 
 def test_code_ok_needs_a_rising_line():
-    assert not linearity.code_ok(10, 0.91, 0.909, 10 * UNIT, 10.05 * UNIT, UNIT)
+    assert not linearity.code_ok(10, 0.89, 0.891, 10 * UNIT, 10.05 * UNIT, UNIT, MOVE)
 
 
 def test_table_reads_both_ranges():

@@ -11,7 +11,7 @@ C {ipin.sym} -600 -310 0 0 {name=p4 lab=INN}
 C {ipin.sym} -600 -280 0 0 {name=p5 lab=IBIAS}
 C {iopin.sym} -600 -250 0 0 {name=p6 lab=X}
 C {opin.sym} -600 -220 0 0 {name=p7 lab=VBN}
-T {pair, mirror load} -300 -560 0 0 0.2 0.2 {}
+T {pair, mirror load. INP on the diode side, so X rests low and every DAC unit stays saturated until a hit} -300 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -480 0 0 {name=M3 L=2 W=12.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -34,7 +34,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 1 {name=l9 lab=MIRROR}
-C {lab_pin.sym} -220 -300 0 0 {name=l10 lab=INN}
+C {lab_pin.sym} -220 -300 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} -180 -270 0 1 {name=l11 lab=COMMON}
 C {lab_pin.sym} -180 -300 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=M2 L=4 W=2 nf=1 mult=1
@@ -42,7 +42,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 1 {name=l13 lab=X}
-C {lab_pin.sym} 80 -300 0 0 {name=l14 lab=INP}
+C {lab_pin.sym} 80 -300 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 120 -270 0 1 {name=l15 lab=COMMON}
 C {lab_pin.sym} 120 -300 0 1 {name=l16 lab=VSS}
 T {gm/Id near 15 at 0.75 uA, long L for matching} 200 -340 0 0 0.2 0.2 {}
