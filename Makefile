@@ -23,6 +23,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@echo "netlisted $*"
 
 include mk/seq.mk
+include mk/design_runs.mk
 include mk/layout.mk
 
 build/offgates.inc: benches/offgates.py

@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was drawn. The reviewers had only the specification and
 the plan, worked concrete cases through them and simulated nothing. A second reading of the plan
-added cases C1 to C3. The table keeps each finding, its severity, what was done and the run or
-test that now covers it. Figures come from the schematic netlists, in the CI run of
-``signoff run signoff/channel.toml`` unless the last column names another run.
+added cases C1 to C3, and a review of the first cut, which reran it and tried one change on a
+copy, added R9 to R12. The table keeps each finding, its severity, what was done and the run or
+test that now covers it. Figures come from the CI run of ``signoff run signoff/channel.toml``,
+with trim_dac extracted from its layout and the other blocks as schematics, unless the last
+column names another run.
 
 .. list-table::
    :header-rows: 1
@@ -104,3 +106,39 @@ test that now covers it. Figures come from the schematic netlists, in the CI run
        and DONE rises on strobe 129 with TEST low. The table is in rtl/seq.sv and the README.
      - The channel bench reads every phase at the times this table gives. The self-checking
        logic bench that checks it strobe by strobe is pending.
+   * - R9
+     - X rested at the rail. With INP on M2, X sat near VDD until a hit, every on unit had almost
+       no VSD and left triode on the way to the trip point, so the ramped firing levels moved by
+       up to 0.76 LSB (DNL) and 1.04 LSB (INL) more than the DC thresholds.
+     - serious
+     - INP is on M1, the diode side, and INN on M2, which drives X. X now rests near the pair's
+       common source (0.13 to 0.20 V in the testline runs), every unit stays saturated until the
+       decision, the threshold falls with code and OUT falls on a hit.
+     - channel rows ``ramp_dnl_low``, ``ramp_dnl_high``, ``ramp_inl_high`` and ``function`` at
+       every corner, and transfer with mismatch. Figures in the README's results.
+   * - R10
+     - A code step kicks VBP (about 20 mV at the MSB step, dac_block), and with falling thresholds
+       the top code is crossed first, a few microseconds after its step.
+     - minor
+     - The channel bench times VBP's settling after the MSB step to within 0.1 LSB of code 16
+       (a band of 0.1/(16 gm/Id), with gm/Id read off a range_bias diode unit) and the earliest
+       start of a decision, the last moment before a firing at which X is still within 0.1 V of
+       its rest. An own row holds the difference above zero.
+     - channel row ``vbp_settle_margin`` at every corner (``vbp_settle_us``,
+       ``first_crossing_us``, ``settle_margin_us``).
+   * - R11
+     - codes_ok passed about half the codes with no trim path, because a firing level only had to
+       move by any amount.
+     - minor
+     - A code counts only if its firing level falls by at least a quarter of the smallest step
+       that the specification's shift allows (20 mV/31 low, 30 mV/31 high), and its line current
+       rises and lies within 10% of k times the nominal LSB (R8).
+     - ``tests/test_linearity.py`` and ``tests/test_channel_post.py`` (a lost path that still
+       drifts by 30 uV or 0.1 mV a code). With the X-side gate held off, the channel bench at tt
+       leaves 2 codes of 64, the two code 0s (``signoff sim`` on a patched copy, schematic).
+   * - R12
+     - The unit mismatch deck named the kit's install path and set its own seed.
+     - minor
+     - unit_mismatch is a bench of channel.toml with no row. signoff supplies models and seed.
+     - ``make unit-mismatch`` (two mismatch draws of 200 units at tt: sigma 2.6 and 2.9% at
+       9.2 nA, schematic).

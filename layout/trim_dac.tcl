@@ -1,4 +1,4 @@
-# trim_dac layout: unit array in its dummy ring, bit switches and inverters
+# trim_dac layout: unit array in its dummy ring, bit switches and inverters on its left
 
 units microns
 snap internal
@@ -14,28 +14,57 @@ set plan {
     .44433444.
     ..........
 }
+set rows [llength $plan]
+set columns [string length [lindex $plan 0]]
 
 set unit_w 0.42
 set unit_l 18
 set switch_w 0.42
 set switch_l 0.5
 
-# Unit cells abut side by side. The rows are spread apart to leave a channel of
-# five drain tracks above each row.
-set pitch_x 18.94
-set pitch_y 4.5
-set rows [llength $plan]
-set columns [string length [lindex $plan 0]]
+# The units stand with L vertical. Rows 1 and 2 turn their drains down, rows 3 and 4
+# turn them up, so the drains meet in three channels: under row 1 (bits 4 and 3),
+# between rows 2 and 3 (every bit) and over row 4. Channels are keyed by the row above.
+set drain_side {1 -1 2 -1 3 1 4 1}
+set channels {1 {4 3} 2 {0 1 2 3 4} 3 {3 4}}
+set pitch_x 1.8
+set track_pitch 1.6
+set vdd_gap 0.6
 
-# Unit metal1, measured from the device centre
+# Unit ends, measured from the device centre
+set half [expr {$unit_l / 2 + 0.29}]
 set pad_in [expr {$unit_l / 2 + 0.03}]
 set pad_out [expr {$unit_l / 2 + 0.26}]
-set stub_x1 [expr {$unit_l / 2 + 0.13}]
-set stub_x2 [expr {$unit_l / 2 + 0.30}]
 
-# Channel track of a bit, above its row's centre
-proc track_y {row_y bit} {
-    return [expr {$row_y + 0.95 + 0.6 * $bit}]
+# Columns, left to right
+set ring_x1 -1.6
+set ring_x2 [expr {($columns - 1) * $pitch_x + 1.3}]
+set vbp_x [expr {($columns - 1) * $pitch_x + 0.225}]
+array set bus_width {3 0.3 4 1.2}
+array set bus_x [list 3 -2.4 4 [expr {$ring_x2 + 1.0 + $bus_width(4) / 2}]]
+set switch_x -4.0
+set itrim_x [expr {$switch_x - 1.1}]
+set rail_x [expr {$itrim_x - 1.1}]
+set invp_x [expr {$rail_x - 1.7}]
+set invn_x [expr {$invp_x - 1.6}]
+set ptap_x [expr {$invn_x - 1.0}]
+set output_x [expr {($invp_x + $invn_x) / 2}]
+
+# Row centres, bottom row at zero
+set y 0
+for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
+    set row_y($row) $y
+    set gap $vdd_gap
+    if {[dict exists $channels [expr {$row - 1}]]} {
+        set gap [expr {$track_pitch * [llength [dict get $channels [expr {$row - 1}]]]}]
+    }
+    set y [expr {$y + 2 * $half + $gap}]
+}
+
+proc track_y {channel bit} {
+    global channels row_y half track_pitch
+    set index [lsearch [dict get $channels $channel] $bit]
+    return [expr {$row_y($channel) - $half - $track_pitch * ($index + 0.5)}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -43,10 +72,18 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A centred via of the layer's minimum size
+# A centred via of the layer's minimum size. Its metals are widened in x, since the
+# rules ask for more enclosure on one axis than Magic's contact carries.
 proc via {layer x y} {
-    set half [dict get {via1 0.13 via2 0.14} $layer]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set sizes {
+        via1 {0.26 metal1 0.32 0.26 metal2 0.32 0.26}
+        via2 {0.28 metal2 0.37 0.28 metal3 0.37 0.33}
+        via3 {0.32 metal3 0.38 0.32 metal4 0.33 0.33}
+    }
+    lassign [dict get $sizes $layer] size lower lower_x lower_y upper upper_x upper_y
+    rect $lower [expr {$x - $lower_x / 2}] [expr {$y - $lower_y / 2}] [expr {$x + $lower_x / 2}] [expr {$y + $lower_y / 2}]
+    rect $upper [expr {$x - $upper_x / 2}] [expr {$y - $upper_y / 2}] [expr {$x + $upper_x / 2}] [expr {$y + $upper_y / 2}]
+    rect $layer [expr {$x - $size / 2}] [expr {$y - $size / 2}] [expr {$x + $size / 2}] [expr {$y + $size / 2}]
 }
 
 # One kit device from its generator, moved so that its centre is at x y
@@ -56,6 +93,21 @@ proc device {name type x y width length} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     move to [expr {$x - ($x2 - $x1) / 2}] [expr {$y - ($y2 - $y1) / 2}]
+    select clear
+}
+
+# A unit source turned so that L runs up, channel centre at x y. It keeps one short gate
+# contact, on its right at mid-length, far from both ends. That makes the cell lopsided,
+# with its channel 0.52 um from its left edge.
+proc unit {name x y} {
+    global unit_w unit_l
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $unit_w l $unit_l nf 1 guard 0 \
+        topc 1 botc 0 polycov 20 viagate 10
+    select cell $name
+    rotate 90
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$x - 0.52}] [expr {$y - ($y2 - $y1) / 2}]
     select clear
 }
 
@@ -83,22 +135,12 @@ proc label_port {name index layer x1 y1 x2 y2} {
 }
 
 # Unit array
-set array_x1 [expr {-$pitch_x / 2}]
-set array_x2 [expr {($columns - 0.5) * $pitch_x}]
-set array_y1 -0.71
-set array_y2 [expr {($rows - 1) * $pitch_y + 0.71}]
-set ring_x1 [expr {$array_x1 - 1.6}]
-set ring_x2 [expr {$array_x2 + 1.0}]
-set bus_x [expr {$ring_x2 + 1.6}]
-set vbp_x [expr {$ring_x1 - 1.5}]
-
 array set count {0 0 1 0 2 0 3 0 4 0}
 set dummies 0
-set vbp_tracks {}
 for {set row 0} {$row < $rows} {incr row} {
     set pattern [lindex $plan $row]
-    set y [expr {($rows - 1 - $row) * $pitch_y}]
-    set last_active {}
+    set y $row_y($row)
+    set first_active {}
     for {set column 0} {$column < $columns} {incr column} {
         set cell [string index $pattern $column]
         set x [expr {$column * $pitch_x}]
@@ -109,62 +151,46 @@ for {set row 0} {$row < $rows} {incr row} {
             } else {
                 set name MSPARE
             }
-            device $name sky130_fd_pr__pfet_01v8 $x $y $unit_w $unit_l
+            unit $name $x $y
 
             # gate, source and drain under one plate on VDD
-            rect metal1 [expr {$x - $pad_out}] [expr {$y - 0.645}] [expr {$x + $pad_out}] [expr {$y + 0.645}]
-            foreach offset {-6 0 6} {
-                via via1 [expr {$x + $offset}] $y
-            }
+            rect metal1 [expr {$x - 0.21}] [expr {$y - $pad_out}] [expr {$x + 0.66}] [expr {$y + $pad_out}]
             continue
         }
         set bit $cell
         incr count($bit)
-        device MUNIT${bit}_$count($bit) sky130_fd_pr__pfet_01v8 $x $y $unit_w $unit_l
-        set last_active $x
-
-        # source to the row's VDD track
-        rect metal1 [expr {$x - $pad_out - 0.06}] [expr {$y - 0.21}] [expr {$x - $pad_in}] [expr {$y + 0.21}]
-        via via1 [expr {$x - ($pad_in + $pad_out + 0.06) / 2}] $y
-
-        # gate to the row's VBP track
-        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.66}] [expr {$x + 0.16}] [expr {$y - 0.40}]
-        via via1 $x [expr {$y - 0.53}]
-
-        # drain up to its bit's track in the channel
-        set track [track_y $y $bit]
-        rect metal1 [expr {$x + $stub_x1}] [expr {$y - 0.21}] [expr {$x + $stub_x2}] $track
-        rect metal1 [expr {$x + $stub_x1 - 0.075}] [expr {$track - 0.13}] [expr {$x + $stub_x2 + 0.075}] [expr {$track + 0.13}]
-        via via1 [expr {$x + ($stub_x1 + $stub_x2) / 2}] $track
-        if {![info exists track_start($row,$bit)]} {
-            set track_start($row,$bit) [expr {$x + $stub_x1 - 0.075}]
+        unit MUNIT${bit}_$count($bit) $x $y
+        if {$first_active eq ""} {
+            set first_active $x
         }
+
+        # gate to the row's VBP strap
+        via via1 [expr {$x + 0.53}] $y
+
+        # drain straight into its channel, onto the bit's own track
+        set side [dict get $drain_side $row]
+        set channel [expr {$side < 0 ? $row : $row - 1}]
+        set track [track_y $channel $bit]
+        set pad [expr {$y + $side * $pad_in}]
+        rect metal1 [expr {$x - 0.07}] [tcl::mathfunc::min $pad $track] [expr {$x + 0.07}] [tcl::mathfunc::max $pad $track]
+        via via1 $x $track
+        lappend track_x($channel,$bit) [expr {$x - 0.13}] [expr {$x + 0.13}]
     }
 
-    # VDD along the row, onto the ring at both ends
-    rect metal2 [expr {$ring_x1 + 0.05}] [expr {$y - 0.20}] [expr {$ring_x2 + 0.55}] [expr {$y + 0.20}]
-    via via1 [expr {$ring_x1 + 0.3}] $y
-    via via1 [expr {$ring_x2 + 0.3}] $y
-
-    if {$last_active eq ""} {
+    if {$first_active eq ""} {
         continue
     }
 
-    # VBP along the bottom of the row
-    rect metal2 [expr {$vbp_x - 0.05}] [expr {$y - 0.68}] [expr {$last_active + 0.16}] [expr {$y - 0.38}]
-    via via2 [expr {$vbp_x + 0.2}] [expr {$y - 0.53}]
-    lappend vbp_tracks [expr {$y - 0.53}]
+    # sources on a VDD strap across the row
+    set source [expr {-[dict get $drain_side $row]}]
+    rect metal1 $ring_x1 [expr {$y + $source * $pad_in}] $ring_x2 [expr {$y + $source * $pad_out}]
 
-    # drain tracks out to the bit buses
-    foreach bit {0 1 2 3 4} {
-        if {[info exists track_start($row,$bit)]} {
-            set track [track_y $y $bit]
-            set bus [expr {$bus_x + $bit}]
-            rect metal2 $track_start($row,$bit) [expr {$track - 0.15}] [expr {$bus + 0.5}] [expr {$track + 0.15}]
-            via via2 [expr {$bus + 0.2}] $track
-            lappend bus_ends($bit) $track
-        }
-    }
+    # VBP across the middle of the row, to the riser over the right dummy column
+    rect metal2 [expr {$first_active + 0.4}] [expr {$y - 0.15}] [expr {$vbp_x + 0.16}] [expr {$y + 0.15}]
+    rect metal3 [expr {$vbp_x - 0.25}] [expr {$y - 0.25}] [expr {$vbp_x + 0.25}] [expr {$y + 0.25}]
+    via via2 $vbp_x $y
+    via via3 $vbp_x $y
+    lappend vbp_rows $y
 }
 if {$dummies != 28} {
     error "the plan gives $dummies dummies"
@@ -175,85 +201,135 @@ foreach bit {0 1 2 3 4} {
     }
 }
 
-# VBP bus
-rect metal3 $vbp_x [expr {[tcl::mathfunc::min {*}$vbp_tracks] - 0.17}] [expr {$vbp_x + 0.4}] [expr {[tcl::mathfunc::max {*}$vbp_tracks] + 0.17}]
-label_port VBP 3 metal3 $vbp_x [lindex $vbp_tracks 0] [expr {$vbp_x + 0.4}] [lindex $vbp_tracks 0]
+# VDD straps between facing source ends
+for {set row 0} {$row < $rows - 1} {incr row} {
+    if {![dict exists $channels $row]} {
+        set next [expr {$row + 1}]
+        rect metal1 $ring_x1 [expr {$row_y($next) + $pad_in}] $ring_x2 [expr {$row_y($row) - $pad_in}]
+    }
+}
 
-# Bit slices beside the array: switch, inverter pfet, inverter nfet. Each slice sits
-# level with a row centre, where no drain track crosses the bus region.
-set switch_x [expr {$bus_x + 5.6}]
-set itrim_x [expr {$switch_x + 1.1}]
-set rail_x [expr {$itrim_x + 1.1}]
-set invp_x [expr {$rail_x + 1.7}]
-set invn_x [expr {$invp_x + 1.6}]
-set ptap_x [expr {$invn_x + 1.0}]
-set output_x [expr {($invp_x + $invn_x) / 2}]
-foreach bit {0 1 2 3 4} {
-    set y [expr {($bit + 1) * $pitch_y}]
-    set bus [expr {$bus_x + $bit}]
-    lappend bus_ends($bit) $y
+# VBP riser
+rect metal4 [expr {$vbp_x - 0.16}] [expr {[tcl::mathfunc::min {*}$vbp_rows] - 0.16}] [expr {$vbp_x + 0.16}] [expr {[tcl::mathfunc::max {*}$vbp_rows] + 0.16}]
+set vbp_label [expr {([lindex $vbp_rows 0] + [lindex $vbp_rows 1]) / 2}]
+label_port VBP 3 metal4 $vbp_x $vbp_label $vbp_x $vbp_label
+
+# Drain tracks, with VDD shields between them inside the ring. Tracks in the centre
+# channel also run left to the switches.
+dict for {channel bits} $channels {
+    foreach bit $bits {
+        set y [track_y $channel $bit]
+        set ends $track_x($channel,$bit)
+        if {$channel == 2} {
+            lappend ends [expr {$switch_x + 0.265}]
+        }
+        if {[info exists bus_x($bit)]} {
+            via via2 $bus_x($bit) $y
+            lappend ends [expr {$bus_x($bit) - 0.14}] [expr {$bus_x($bit) + 0.14}]
+        }
+        rect metal2 [tcl::mathfunc::min {*}$ends] [expr {$y - 0.07}] [tcl::mathfunc::max {*}$ends] [expr {$y + 0.07}]
+    }
+    for {set index 1} {$index < [llength $bits]} {incr index} {
+        set y [expr {$row_y($channel) - $half - $track_pitch * $index}]
+        rect metal2 [expr {$ring_x1 + 0.17}] [expr {$y - 0.1}] [expr {$ring_x2 + 0.43}] [expr {$y + 0.1}]
+        via via1 [expr {$ring_x1 + 0.3}] $y
+        via via1 [expr {$ring_x2 + 0.3}] $y
+        via via2 $vbp_x $y
+    }
+
+    # VDD under the VBP riser where it crosses the channel
+    set top [expr {$row_y($channel) - $half}]
+    set bottom [expr {$top - $track_pitch * [llength $bits]}]
+    rect metal3 [expr {$vbp_x - 0.3}] [expr {$bottom + 0.3}] [expr {$vbp_x + 0.3}] [expr {$top - 0.3}]
+}
+
+# Buses for bits 3 and 4, from the top channel to the bottom one, on either side of the array
+foreach bit {4 3} {
+    set half_width [expr {$bus_width($bit) / 2}]
+    rect metal3 [expr {$bus_x($bit) - $half_width}] [expr {[track_y 3 $bit] - 0.17}] [expr {$bus_x($bit) + $half_width}] [expr {[track_y 1 $bit] + 0.17}]
+}
+
+# Bit 4's own wiring gives it well under twice bit 3's capacitance, so its bus is widened
+# under a VDD plate on metal4. Drain capacitance out of proportion to the bit weights
+# spaces the ramped thresholds unevenly. The width was set with the channel testbench at tt.
+rect metal4 [expr {$ring_x2 + 0.1}] [expr {[track_y 3 4] - 0.5}] [expr {$bus_x(4) + $bus_width(4) / 2 + 0.3}] [expr {[track_y 1 4] + 0.5}]
+foreach row {2 3} {
+    set x [expr {$ring_x2 + 0.3}]
+    set y $row_y($row)
+    via via1 $x $y
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via via2 $x $y
+    via via3 $x $y
+}
+
+# Ring of n-taps round the array, with the top and bottom strips reaching over bit 3's bus
+set ring_y1 [expr {$row_y([expr {$rows - 1}]) - $half - 1.2}]
+set ring_y2 [expr {$row_y(0) + $half + 0.6}]
+set left_x [expr {$bus_x(3) - 0.6}]
+tap n $left_x $ring_y1 [expr {$ring_x2 + 0.6}] [expr {$ring_y1 + 0.6}]
+tap n $left_x $ring_y2 [expr {$ring_x2 + 0.6}] [expr {$ring_y2 + 0.6}]
+tap n $ring_x1 [expr {$ring_y1 + 0.6}] [expr {$ring_x1 + 0.6}] $ring_y2
+tap n $ring_x2 [expr {$ring_y1 + 0.6}] [expr {$ring_x2 + 0.6}] $ring_y2
+label_port VDD 1 metal1 $ring_x1 $ring_y2 [expr {$ring_x1 + 0.6}] [expr {$ring_y2 + 0.6}]
+
+# Bit slices, each level with its track in the centre channel: switch, inverter pfet,
+# inverter nfet
+foreach bit [dict get $channels 2] {
+    set y [track_y 2 $bit]
+    lappend slice_rows $y
     device MSWITCH$bit sky130_fd_pr__pfet_01v8 $switch_x $y $switch_w $switch_l
     device MINVP$bit sky130_fd_pr__pfet_01v8 $invp_x $y 0.42 0.15
     device MINVN$bit sky130_fd_pr__nfet_01v8 $invn_x $y 0.42 0.15
 
-    # bus to the switch source
-    rect metal1 [expr {$switch_x - 0.57}] [expr {$y - 0.21}] [expr {$switch_x - 0.28}] [expr {$y + 0.21}]
-    via via1 [expr {$switch_x - 0.425}] $y
-    rect metal2 $bus [expr {$y - 0.15}] [expr {$switch_x - 0.265}] [expr {$y + 0.15}]
-    via via2 [expr {$bus + 0.2}] $y
-
-    # switch drain to ITRIM
+    # track onto the switch source
     rect metal1 [expr {$switch_x + 0.28}] [expr {$y - 0.21}] [expr {$switch_x + 0.57}] [expr {$y + 0.21}]
     via via1 [expr {$switch_x + 0.425}] $y
-    rect metal2 [expr {$switch_x + 0.265}] [expr {$y - 0.15}] [expr {$itrim_x + 0.5}] [expr {$y + 0.15}]
-    via via2 [expr {$itrim_x + 0.2}] $y
+    box values [expr {$switch_x + 0.9}] $y [expr {$switch_x + 0.9}] $y
+    label DRAIN$bit c metal2
+
+    # switch drain to ITRIM
+    rect metal1 [expr {$switch_x - 0.57}] [expr {$y - 0.21}] [expr {$switch_x - 0.28}] [expr {$y + 0.21}]
+    via via1 [expr {$switch_x - 0.425}] $y
+    rect metal2 [expr {$itrim_x - 0.5}] [expr {$y - 0.15}] [expr {$switch_x - 0.265}] [expr {$y + 0.15}]
+    via via2 [expr {$itrim_x - 0.2}] $y
 
     # inverter: VDD from the rail, VSS from the p-tap, drains joined
-    rect metal1 [expr {$rail_x + 0.3}] [expr {$y - 0.21}] [expr {$invp_x - 0.105}] [expr {$y + 0.21}]
-    rect metal1 [expr {$invn_x + 0.105}] [expr {$y - 0.21}] [expr {$ptap_x + 0.3}] [expr {$y + 0.21}]
-    rect metal1 [expr {$invp_x + 0.105}] [expr {$y - 0.21}] [expr {$invn_x - 0.105}] [expr {$y + 0.21}]
+    rect metal1 [expr {$invp_x + 0.105}] [expr {$y - 0.21}] [expr {$rail_x - 0.3}] [expr {$y + 0.21}]
+    rect metal1 [expr {$ptap_x - 0.3}] [expr {$y - 0.21}] [expr {$invn_x - 0.105}] [expr {$y + 0.21}]
+    rect metal1 [expr {$invn_x + 0.105}] [expr {$y - 0.21}] [expr {$invp_x - 0.105}] [expr {$y + 0.21}]
 
     # D<bit>B from the inverter output to the switch gate
     rect metal1 [expr {$switch_x - 0.16}] [expr {$y + 0.40}] [expr {$switch_x + 0.16}] [expr {$y + 0.66}]
     via via1 $switch_x [expr {$y + 0.53}]
     via via1 $output_x $y
-    rect metal2 [expr {$switch_x - 0.16}] [expr {$y + 0.40}] [expr {$output_x + 0.13}] [expr {$y + 0.66}]
+    rect metal2 [expr {$output_x - 0.13}] [expr {$y + 0.40}] [expr {$switch_x + 0.16}] [expr {$y + 0.66}]
     rect metal2 [expr {$output_x - 0.13}] [expr {$y - 0.16}] [expr {$output_x + 0.13}] [expr {$y + 0.66}]
 
     # D<bit> on the joined gates, both ends
-    rect metal1 $invp_x [expr {$y - 0.60}] $invn_x [expr {$y - 0.415}]
-    rect metal1 $invp_x [expr {$y + 0.415}] $invn_x [expr {$y + 0.60}]
+    rect metal1 $invn_x [expr {$y - 0.60}] $invp_x [expr {$y - 0.415}]
+    rect metal1 $invn_x [expr {$y + 0.415}] $invp_x [expr {$y + 0.60}]
     label_port D$bit [expr {8 - $bit}] metal1 $output_x [expr {$y - 0.51}] $output_x [expr {$y - 0.51}]
 }
+set lowest [tcl::mathfunc::min {*}$slice_rows]
+set highest [tcl::mathfunc::max {*}$slice_rows]
+set slice_y1 [expr {$lowest - 1.8}]
+set slice_y2 [expr {$highest + 1.2}]
 
-# Bit buses, named as the schematic's drain nets so that benches can probe them
-foreach bit {0 1 2 3 4} {
-    set bus [expr {$bus_x + $bit}]
-    set bus_y1 [expr {[tcl::mathfunc::min {*}$bus_ends($bit)] - 0.17}]
-    rect metal3 $bus $bus_y1 [expr {$bus + 0.4}] [expr {[tcl::mathfunc::max {*}$bus_ends($bit)] + 0.17}]
-    box values [expr {$bus + 0.2}] [expr {$bus_y1 + 0.2}] [expr {$bus + 0.2}] [expr {$bus_y1 + 0.2}]
-    label DRAIN$bit c metal3
-}
+rect metal3 [expr {$itrim_x - 0.4}] [expr {$lowest - 0.17}] $itrim_x [expr {$highest + 0.17}]
+label_port ITRIM 9 metal3 [expr {$itrim_x - 0.4}] $highest $itrim_x $highest
 
-set itrim_y1 [expr {$pitch_y - 0.17}]
-set itrim_y2 [expr {5 * $pitch_y + 0.17}]
-rect metal3 $itrim_x $itrim_y1 [expr {$itrim_x + 0.4}] $itrim_y2
-label_port ITRIM 9 metal3 $itrim_x $pitch_y [expr {$itrim_x + 0.4}] $pitch_y
+# N-taps round the slices, joined to the ring
+tap n [expr {$rail_x - 0.6}] $slice_y1 $ring_x1 [expr {$slice_y1 + 0.6}]
+tap n [expr {$rail_x - 0.6}] $slice_y2 $ring_x1 [expr {$slice_y2 + 0.6}]
+tap n [expr {$rail_x - 0.6}] [expr {$slice_y1 + 0.6}] $rail_x $slice_y2
 
-# N-well and its taps: a ring round the array and a VDD rail by the inverters
-set ring_y1 [expr {$array_y1 - 1.6}]
-set ring_y2 [expr {$array_y2 + 1.0}]
-tap n $ring_x1 $ring_y1 [expr {$rail_x + 0.6}] [expr {$ring_y1 + 0.6}]
-tap n $ring_x1 $ring_y2 [expr {$rail_x + 0.6}] [expr {$ring_y2 + 0.6}]
-tap n $ring_x1 [expr {$ring_y1 + 0.6}] [expr {$ring_x1 + 0.6}] $ring_y2
-tap n $ring_x2 [expr {$ring_y1 + 0.6}] [expr {$ring_x2 + 0.6}] $ring_y2
-tap n $rail_x [expr {$ring_y1 + 0.6}] [expr {$rail_x + 0.6}] $ring_y2
-rect nwell [expr {$ring_x1 - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$invp_x + 0.8}] [expr {$ring_y2 + 1.0}]
-label_port VDD 1 metal1 $ring_x1 $ring_y1 [expr {$ring_x1 + 0.6}] [expr {$ring_y1 + 0.6}]
+# One n-well for the array and the slices' pfets
+rect nwell [expr {$left_x - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$ring_x2 + 1.0}] [expr {$ring_y2 + 1.0}]
+rect nwell [expr {$invp_x - 0.8}] [expr {$slice_y1 - 0.4}] $left_x [expr {$slice_y2 + 1.0}]
 
 # P-tap for the inverter nfets
-tap p $ptap_x [expr {$pitch_y - 1.0}] [expr {$ptap_x + 0.6}] [expr {5 * $pitch_y + 1.0}]
-label_port VSS 2 metal1 $ptap_x [expr {$pitch_y - 1.0}] [expr {$ptap_x + 0.6}] [expr {$pitch_y - 0.4}]
+tap p [expr {$ptap_x - 0.6}] [expr {$slice_y1 + 0.6}] $ptap_x $slice_y2
+label_port VSS 2 metal1 [expr {$ptap_x - 0.6}] [expr {$slice_y1 + 0.6}] $ptap_x [expr {$slice_y1 + 1.2}]
 
 select top cell
 file mkdir build/layout
