@@ -37,7 +37,7 @@ thresholds: all
 # threshold against code, as doc/transfer_tt.png
 plots: thresholds
 	$(PYTHON) -m benches.plot build/signoff/channel.sim.transfer/spec/transfer/tt/command.log \
-		doc/transfer_tt.png "transfer bench, tt, schematic, no mismatch"
+		doc/transfer_tt.png "transfer bench, tt, trim_dac extracted, no mismatch"
 
 # design runs outside CI: the sequencer alone through d_cosim, the unit's current
 # mismatch over 200 instances in two mismatch draws, and transfer over 100 draws

@@ -42,8 +42,12 @@ crange range 0 20f
 ctest test 0 20f
 cdone done 0 20f
 
-* INP ramps up through each fire phase (12.9 mV/us) and is back low for the read phase
-vramp inp_src 0 pwl(0 0.82 10.5u 0.82 19u 0.93 19.5u 0.82 30.5u 0.82) r=10.5u
+* INP ramps up through each fire phase (15.9 mV/us) and is back low for the read phase.
+* The ramp starts at 0.80 V, 0.5 us after the strobe, so that the top code, which is
+* crossed first, is reached only after VBP has settled from the code step. It falls
+* back 0.5 us before the next strobe: an INP edge on a strobe edge makes ngspice step
+* back in time past an event that Icarus has already taken, and d_cosim stops.
+vramp inp_src 0 pwl(0 0.80 10.5u 0.80 19u 0.935 19.5u 0.80 30.5u 0.80) r=10.5u
 rinp inp_src inp 100k
 
 * the line: forced at VDD - 0.6 V, loaded by 255 off pixels

@@ -1,7 +1,8 @@
 # Design failures
 
 Each entry is a failure met while building the channel, with its cause and the fix.
-Figures name the run that showed them. All of them come from schematic netlists.
+Figures name the run that showed them, and whether trim_dac was a schematic or extracted from
+its layout. The other blocks are schematics throughout.
 
 ## Long bit switches spoiled the ramped thresholds
 
@@ -68,5 +69,38 @@ are recorded, all on the channel bench at tt, slow_cold and fast_hot without mis
 
 Decoupling on VBP was not tried: the DAC block bench shows a 20 mV kick on VBP at an MSB edge,
 and about 20 pF would be needed to cut it tenfold, which a pixel cannot hold. Keeping the units
-saturated while X rests high (a clamp on X, or a dump path that takes each unit's current when it
-is not wanted) removes the cause, but it changes the architecture and needs its own review.
+saturated while X rests high removes the cause, but it changes the architecture and needed its
+own review.
+
+That review (finding R9 in doc/design_review.rst) swapped the pair's inputs instead. INP now
+drives M1 on the diode side and INN drives M2, so X rests low near the pair's common source and
+every unit stays saturated until the decision. On the same bench without mismatch, with the
+ramp moved to 0.82 to 0.93 V and trim_dac as a schematic, ramped DNL fell to 0.14, 0.04 and
+0.28 LSB (low) and 0.06, 0.05 and 0.11 LSB (high) at tt, slow_cold and fast_hot, and ramped INL
+to 0.26, 0.28 and 0.29 LSB (`signoff sim signoff/channel.toml channel --corner
+tt,slow_cold,fast_hot --samples 0 --schematic`).
+
+## Drain wiring of the first drawn array spoiled the ramped thresholds
+
+The first layout of trim_dac drew the units with their 18 um gates lying along the rows, so each
+row was 190 um long and all five drain tracks ran side by side along it at 0.3 um spacing. The
+extraction gave 20, 32, 45, 84 and 118 fF on DRAIN0 to DRAIN4, 7 to 42 fF of coupling between
+neighbouring drain tracks and 37 fF from DRAIN4 to VBP. DRC and LVS were clean and the array's
+own DNL row was met (0.32 LSB worst of ten samples), yet the channel bench at tt with this array
+gave ramped DNL 1.28 LSB (low) and 0.58 LSB (high), ramped INL 1.11 LSB and a VBP settling
+margin of -0.5 us. At fast_hot only 58 codes passed.
+
+While the discriminator decides, X climbs by about a volt and the on bits' drain nets follow it
+through their switches. Their capacitance is not in proportion to the bit weight, so the load on
+X, and with it the firing level on the ramp, moved by bit rather than by code. Copies of the
+extracted netlist with some capacitors taken out, run on the same bench, showed where it came
+from: without the drain-to-drain coupling the low-range DNL was 0.57 LSB, without the drain
+nets' capacitance to VDD, VSS, VBP and ITRIM 0.88 LSB, and without both 0.14 LSB, the schematic's
+figure.
+
+The array is now drawn with the units standing vertically, about 31 by 130 um. Each drain drops
+onto a short metal-2 track of its own, with a VDD shield between tracks, only bits 3 and 4 need
+vertical buses, and the switches sit level with the middle channel, so the LSB's path is under a
+micron. DRAIN0 to DRAIN4 carry 1.7, 3.0, 4.4, 13.6 and 24.7 fF, with DRAIN4 padded so that it is
+not lighter than twice DRAIN3, the worst drain-to-drain coupling is 0.9 fF, and DRAIN4 to VBP
+1.5 fF. The channel bench at tt gives ramped DNL 0.12 and 0.08 LSB and INL 0.28 LSB again.
