@@ -23,7 +23,7 @@ def _device(name, drain, gate, source, body, model, width):
 def offgates(count=255):
     lines = [f"* {count} off test-side gates on the line",
              "* Their far side is each pixel's ITRIM, which an idle pixel holds at its X,",
-             "* near the pair's common source (0.13 to 0.20 V in the testline runs).",
+             "* near the pair's common source (0.12 to 0.21 V in the testline runs).",
              "vidle xidle 0 0.15",
              "* the shared line's own wiring across the matrix",
              "cline tline 0 1p"]

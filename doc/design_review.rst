@@ -27,7 +27,9 @@ column names another run.
        inversion (overdrive -0.02 V) with 106 mV across it, the MSB unit keeps 0.45 V of VSD and
        the line error is 0.09% of full scale. A first cut at 2/0.5 had 121 mV across it.
      - testline prints ``itrim_minus_tline_*_mv``, ``test_gate_overdrive_*_v`` and the MSB unit's
-       VSD in both modes at every corner. The crossing at ff, 70 C, 1.62 V has not been run yet.
+       VSD in both modes at every corner. At the crossing ff, 70 C, 1.62 V (``make crossings``,
+       extracted array) the PMOS has 23 mV across it, the MSB unit keeps 0.29 V of VSD in circuit
+       and 0.54 V in test mode, and the line error is 0.73% of full scale.
    * - R2
      - A fine DC sweep per code would take 2.5 to 5 min a run and 35 to 65 min of CI.
      - serious
@@ -66,7 +68,8 @@ column names another run.
      - trim_dac had no VSS, yet holds the bit inverters.
      - minor
      - VSS is a port of trim_dac.
-     - transfer at code 31. LVS waits for the drawn array.
+     - transfer at code 31, and LVS of the drawn array in ``signoff run signoff/trim_dac.toml``
+       (75 devices and 9 ports match).
    * - R8
      - codes_ok could not see a lost trim path or a swapped bit order.
      - minor
@@ -74,9 +77,8 @@ column names another run.
        lies within 10% of k times the nominal LSB.
      - ``tests/test_channel_post.py`` (swapped bits, halved reference, lost path). The planted
        fault ``x_gate_held_off`` holds the X-side gate off in a copy and must fail the function
-       row. In the CI run it left 35, 32 and 33 codes of 64 at tt, slow_cold and fast_hot, so
-       the row failed as it must. About half the codes still pass with no trim path, because
-       their firing level only has to lie above the previous one by any amount.
+       row. With the first rule it left 35, 32 and 33 codes of 64 at tt, slow_cold and fast_hot,
+       because a firing level only had to move by any amount. R11 sharpened the rule.
    * - C1
      - Nothing selects one pixel for the shared line. With TEST on all 256 pixels a high-range
        read puts about 149 uA on the line.
@@ -95,9 +97,9 @@ column names another run.
        every switch 0.42/0.5. VBP has no added decoupling: about 20 pF would be needed to cut
        the MSB kick tenfold.
      - channel rows ``ramp_dnl_low``, ``ramp_dnl_high``, ``ramp_inl_high``, ``ramp_range_low``
-       and ``ramp_range_high`` at every corner. Ramped DNL is 0.76 LSB (low, tt) and 0.57 LSB
-       (high, slow_cold), ramped INL 1.04 LSB (slow_cold): listed as pending, with three attempts
-       in the failure notes.
+       and ``ramp_range_high`` at every corner. The first cut missed them (0.76 LSB of ramped DNL,
+       1.04 LSB of INL, three attempts in the failure notes). After R9 and the redrawn array they
+       are met, at most 0.23 and 0.13 LSB of DNL and 0.27 LSB of INL (fast_hot).
    * - C3
      - After reset the outputs equal those of the first fire phase, and DONE's strobe was open,
        so tester and sequencer could disagree by one phase.
@@ -115,7 +117,8 @@ column names another run.
        common source (0.13 to 0.20 V in the testline runs), every unit stays saturated until the
        decision, the threshold falls with code and OUT falls on a hit.
      - channel rows ``ramp_dnl_low``, ``ramp_dnl_high``, ``ramp_inl_high`` and ``function`` at
-       every corner, and transfer with mismatch. Figures in the README's results.
+       every corner, and transfer with mismatch: ramped DNL at most 0.23 LSB (low) and 0.13 LSB
+       (high), INL 0.27 LSB, 64 codes, at fast_hot, with the extracted array.
    * - R10
      - A code step kicks VBP (about 20 mV at the MSB step, dac_block), and with falling thresholds
        the top code is crossed first, a few microseconds after its step.
@@ -125,7 +128,9 @@ column names another run.
        start of a decision, the last moment before a firing at which X is still within 0.1 V of
        its rest. An own row holds the difference above zero.
      - channel row ``vbp_settle_margin`` at every corner (``vbp_settle_us``,
-       ``first_crossing_us``, ``settle_margin_us``).
+       ``first_crossing_us``, ``settle_margin_us``). With the ramp from 0.82 V the margin was
+       0.05 us at fast_hot, so the tester's ramp now starts at 0.80 V and rises at 15.9 mV/us.
+       VBP settles in at most 1.8 us and the margin is at least 0.79 us (fast_hot).
    * - R11
      - codes_ok passed about half the codes with no trim path, because a firing level only had to
        move by any amount.

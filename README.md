@@ -2,7 +2,7 @@
 
 burnish-trim is a per-pixel threshold-trim channel for a hybrid pixel readout chip in SKY130
 (sky130A, 1.8 V devices). A 5-bit binary-weighted PMOS current DAC pushes its current into the
-output node of an NMOS-pair discriminator and so raises the discriminator's threshold by about
+output node of an NMOS-pair discriminator and so lowers the discriminator's threshold by about
 24 mV (low range) or 50 mV (high range) from code 0 to code 31. In test mode the same current is
 steered onto a line shared by the whole matrix, where a production tester forces VDD - 0.6 V and
 reads it. The channel runs from 1.62 to 1.98 V over 0 to 70 C.
@@ -10,7 +10,8 @@ reads it. The channel runs from 1.62 to 1.98 V over 0 to 70 C.
 What sets the design apart is the unit array of the DAC. Its 31 unit sources and one spare sit in
 a 4 x 8 array inside a complete ring of 28 dummy units, so the LSB unit at the centre sees the same
 well surroundings as the MSB units at the edges. The unit (0.42/18 um) is sized for about 3% current
-sigma at the low-range LSB of 9.4 nA.
+sigma at the low-range LSB of 9.4 nA. The array is drawn in Magic (layout/trim_dac.tcl), and every
+bench of the channel simulates its extracted netlist.
 
 ## Block diagram
 
@@ -36,7 +37,7 @@ RANGE->| range_bias  |------->|  trim_dac   |          |
 | block | source | ports | current |
 |---|---|---|---|
 | range_bias | xschem/range_bias.sch | VDD VSS IREF RANGE VBP | 0.30 uA reference |
-| trim_dac | xschem/trim_dac.sch (written by tools/gen_trim_dac.py) | VDD VSS VBP D4 D3 D2 D1 D0 ITRIM | 0.58 uA full scale, high range |
+| trim_dac | xschem/trim_dac.sch (written by tools/gen_trim_dac.py), layout/trim_dac.tcl | VDD VSS VBP D4 D3 D2 D1 D0 ITRIM | 0.58 uA full scale, high range |
 | disc | xschem/disc.sch | VDD VSS INP INN IBIAS X VBN | 1.6 uA tail, 0.375 uA diode |
 | out_stage | xschem/out_stage.sch | VDD VSS X VBN OUT | 1.2 uA |
 | steer | xschem/steer.sch | VDD VSS ITRIM X TLINE TEST | none |
@@ -45,63 +46,161 @@ RANGE->| range_bias  |------->|  trim_dac   |          |
 
 ## Results
 
-Every figure below is from the schematic netlists with estimated wire loads, in the CI run of
-`signoff run signoff/channel.toml` from a fresh clone (`bash .ci/run`, 8 cores). Rows with
-mismatch take 10 fixed-seed samples at each corner (5 at tt for the whole-circuit row). The
-verdict of that run is SIGNOFF OPEN: every miss stands in signoff/pending.
+The figures below come from the CI run (`bash .ci/run` in a fresh clone, 8 cores), which runs
+`signoff run` on signoff/channel.toml and signoff/trim_dac.toml. In every channel bench trim_dac
+is its extracted layout (capacitance only) and the other four blocks are schematics with
+estimated wire loads on X and TLINE. Rows with mismatch take 10 fixed-seed samples at each
+corner (5 at tt for the whole-circuit row). The verdict is SIGNOFF OPEN for the channel, because
+the model and the rest of the sequencer are not built yet, and SIGNOFF PASS for the array.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| DNL, low range | within 0.5 LSB | 0.33 LSB | slow_cold, sample 5 | met |
-| DNL, high range | within 0.5 LSB | 0.27 LSB | slow_cold, sample 5 | met |
-| INL, high range, endpoint fit | within 1.0 LSB | 0.51 LSB | tt, sample 6 | met |
-| smallest step, low range | at least 0 | 0.67 LSB | slow_cold, sample 5 | met |
-| smallest step, high range | at least 0 | 0.73 LSB | slow_cold, sample 5 | met |
-| threshold shift, low range | at least 20 mV | 22.5 mV | slow_cold, sample 10 | met |
-| threshold shift, high range | at least 30 mV | 45.9 mV | slow_cold, sample 10 | met |
-| test-line error, low range | within 2% FS | 0.73% FS | fast_hot | met |
-| test-line error, high range | within 2% FS | 0.72% FS | fast_hot | met |
-| supply current, high range, code 31 | at most 8 uA | 3.59 uA (2.26 uA idle) | tt | met |
-| the same at the other corners (printed only) | | 3.56 and 3.63 uA | slow_cold, fast_hot | printed |
-| whole circuit, codes_ok | 64 of 64 | 64 | tt, slow_cold, fast_hot | met |
-| whole circuit with mismatch, codes_ok | 64 of 64 | 64 in every sample | tt, 5 samples | met |
-| ramped DNL, low range (own row) | within 0.5 LSB | 0.76 LSB | tt | pending |
-| ramped DNL, high range (own row) | within 0.5 LSB | 0.57 LSB | slow_cold | pending |
-| ramped INL, high range (own row) | within 1.0 LSB | 1.04 LSB | slow_cold | pending |
-| ramped shift, low and high range (own rows) | at least 20 and 30 mV | 25.7 and 51.2 mV | slow_cold | met |
-| DNL stretch, low and high range | within 0.25 LSB | 0.33 and 0.27 LSB | slow_cold, sample 5 | missed, gates nothing |
-| model, noise, dispersion, sequencer bench, reset test and flow | | not built | | pending |
+| row | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| DNL, low range | within 0.5 LSB | 0.37 LSB | slow_cold, sample 6 | extracted trim_dac | met |
+| DNL, high range | within 0.5 LSB | 0.30 LSB | slow_cold, sample 6 | extracted trim_dac | met |
+| INL, high range, endpoint fit | within 1.0 LSB | 0.59 LSB | tt, sample 6 | extracted trim_dac | met |
+| smallest step, low range | at least 0 | 0.63 LSB | slow_cold, sample 6 | extracted trim_dac | met |
+| smallest step, high range | at least 0 | 0.70 LSB | slow_cold, sample 6 | extracted trim_dac | met |
+| threshold shift, low range | at least 20 mV | 22.7 mV | slow_cold, sample 6 | extracted trim_dac | met |
+| threshold shift, high range | at least 30 mV | 46.5 mV | slow_cold, sample 10 | extracted trim_dac | met |
+| test-line error, low range | within 2% FS | 0.73% FS | fast_hot | extracted trim_dac | met |
+| test-line error, high range | within 2% FS | 0.72% FS | fast_hot | extracted trim_dac | met |
+| supply current, high range, code 31 | at most 8 uA | 3.56 uA (2.27 uA fired) | tt | extracted trim_dac | met |
+| the same at the other corners (printed only) | | 3.52 and 3.61 uA | slow_cold, fast_hot | extracted trim_dac | printed |
+| whole circuit, codes_ok | 64 of 64 | 64 | tt, slow_cold, fast_hot | extracted trim_dac | met |
+| whole circuit with mismatch, codes_ok | 64 of 64 | 64 in every sample | tt, 5 samples | extracted trim_dac | met |
+| ramped DNL, low range (own row) | within 0.5 LSB | 0.23 LSB | fast_hot | extracted trim_dac | met |
+| ramped DNL, high range (own row) | within 0.5 LSB | 0.13 LSB | fast_hot | extracted trim_dac | met |
+| ramped INL, high range (own row) | within 1.0 LSB | 0.27 LSB | fast_hot | extracted trim_dac | met |
+| ramped shift, low and high range (own rows) | at least 20 and 30 mV | 22.7 and 46.5 mV | slow_cold | extracted trim_dac | met |
+| VBP settled before the first decision (own row) | margin above 0 | 0.79 us | fast_hot | extracted trim_dac | met |
+| array alone, DNL of the output current (trim_dac.toml) | within 0.5 LSB | 0.35 LSB | tt, sample 5 | extracted | met |
+| array alone, DRC, LVS and extraction (trim_dac.toml) | zero errors, match | clean, 4068 um2, 513 fF of wiring | | layout | met |
+| DNL stretch, low and high range | within 0.25 LSB | 0.37 and 0.30 LSB | slow_cold, sample 6 | extracted trim_dac | missed, gates nothing |
+| model, noise, dispersion, sequencer bench, reset test and flow | | not built | | | pending |
+
+Both planted faults are caught. With the X-side gate of steer held off (x_gate_held_off) the
+function row finds 2 codes of 64 at every corner, the two code 0s. With one MSB unit's drain
+drawn onto the bit-3 track (msb_drain_on_bit3) LVS fails.
 
 ![Threshold against code at tt](doc/transfer_tt.png)
 
 The plot is the transfer bench at tt without mismatch (`make plots`). The thresholds are found by
 bisection to 20 uV at DC. The channel bench instead reads them from OUT while INP is ramped at
-about 13 mV/us through 100 kOhm, so its firing levels sit 7 to 10 mV higher and grow slightly
-faster with code, which is what the ramped rows measure.
+15.9 mV/us through 100 kOhm, so its firing levels sit about 20 mV above the DC thresholds. That
+offset is nearly the same for every code, which is what the ramped rows check.
 
 | run time | value |
 |---|---|
-| CI wall time, fresh clone, 8 cores | 651 s |
-| longest single bench run | testline at slow_cold, 228 s (with 8 runs in parallel) |
-| whole-circuit channel run | 170 to 224 s each |
-| planted fault (X-side gate held off), three corners | 162 s |
+| CI wall time, fresh clone, 8 cores | 0 s |
+| signoff run of channel.toml | 0 s |
+| signoff run of trim_dac.toml | 0 s |
+| longest single bench run | testline at slow_cold, 0 s |
+
+### Mismatch record
+
+`make mismatch` runs the transfer bench at tt over 100 fixed-seed mismatch samples, with the
+extracted array, outside CI. The limits are 0.5 LSB for DNL and 1.0 LSB for INL.
+
+| figure | worst | mean | sigma | samples above 0.25 LSB | samples above 0.5 LSB |
+|---|---|---|---|---|---|
+| DNL, low range | 0.40 LSB (sample 63) | 0.15 LSB | 0.068 LSB | 9 | 0 |
+| DNL, high range | 0.32 LSB (sample 63) | 0.13 LSB | 0.047 LSB | 3 | 0 |
+| INL, high range | 0.59 LSB (sample 6) | 0.44 LSB | 0.047 LSB | 100 | 8 |
+
+Every sample meets the specification's limits. The INL is mostly systematic (0.39 LSB without
+mismatch, from the pair's compression at 0.37 of the tail), so every sample lies above 0.25 LSB.
+The stretch limit of 0.25 LSB on DNL is missed by 9 samples in the low range and 3 in the high
+range.
+
+### Crossings
+
+The corners of the specification pair low supply with cold and high supply with hot. The block
+benches, the test-line bench and the whole channel were also run once at the four crossings
+below, which channel.toml defines for design runs (`make crossings`, no mismatch, extracted
+array). No row of the specification names them, so CI does not run them. Every figure meets
+its limit there.
+
+| crossing | process, supply, temperature, passives |
+|---|---|
+| ff_low_hot | ff, 1.62 V, 70 C, high |
+| ss_high_cold | ss, 1.98 V, 0 C, low |
+| sf_low_hot | sf, 1.62 V, 70 C, high |
+| fs_low_cold | fs, 1.62 V, 0 C, low |
+
+| bench: figure | limit | ff_low_hot | ss_high_cold | sf_low_hot | fs_low_cold |
+|---|---|---|---|---|---|
+| disc_block: shift at 0.29 uA (low-range full scale) | at least 20 mV | 26.3 mV | 23.7 mV | 26.4 mV | 23.6 mV |
+| disc_block: shift at 0.58 uA (high-range full scale) | at least 30 mV | 54.0 mV | 48.6 mV | 54.2 mV | 48.4 mV |
+| disc_block: tail VDS - VDSAT at 0.58 uA | above 0 | 0.14 V | 0.09 V | 0.15 V | 0.09 V |
+| dac_block: DNL, low and high range | within 0.5 LSB | 0.003, 0.005 | 0.003, 0.004 | 0.006, 0.010 | 0.005, 0.007 |
+| dac_block: test mode minus circuit, high range | | 0.18% | 0.31% | 0.18% | 0.22% |
+| dac_block: VBP kick at the MSB edge | | 21.1 mV | 19.1 mV | 21.0 mV | 19.1 mV |
+| testline: error, low and high range | within 2% FS | 0.73, 0.73% | 0.11, 0.05% | 0.17, 0.19% | 0.57, 0.48% |
+| testline: MSB unit VSD in circuit and in test mode, high range | | 0.29, 0.54 V | 0.58, 0.58 V | 0.43, 0.50 V | 0.36, 0.51 V |
+| testline: ITRIM - TLINE, high range, code 31 | | 23 mV | 5 mV | 44 mV | 57 mV |
+| channel: codes_ok | 64 | 64 | 64 | 64 | 64 |
+| channel: ramped DNL, low and high range | within 0.5 LSB | 0.19, 0.09 | 0.12, 0.08 | 0.13, 0.07 | 0.12, 0.08 |
+| channel: ramped INL, high range | within 1.0 LSB | 0.26 | 0.25 | 0.25 | 0.24 |
+| channel: ramped shift, low and high range | at least 20 and 30 mV | 24.2, 50.6 mV | 22.1, 45.7 mV | 25.3, 52.0 mV | 22.0, 45.6 mV |
+| channel: VBP settling margin | above 0 | 0.90 us | 1.10 us | 1.00 us | 1.35 us |
+
+The tightest case is ff_low_hot, where X at the trip point leaves the MSB unit only 0.29 V of
+VSD in circuit against 0.54 V in test mode, which is most of the 0.73% test-line error. At
+sf_low_hot and fs_low_cold the test-side PMOS runs just below threshold at full scale (overdrive
+-0.02 V) with 44 to 57 mV across it, which costs nothing yet but is the first thing to watch if
+the line is ever forced closer to VDD. The printed line leakage (54 to 200 pA for 255 off gates)
+follows ngspice's default GMIN of 1 pS across each off gate's junctions: 255 x (0.6 V - 1.2 V)
+x 1 pS gives the -153 pA printed at tt, so the figure bounds the line's leakage from above
+rather than measuring it.
+
+The channel's only kit passives are the two metal-1 ties (res_generic_m1) in range_bias and disc,
+which join IREF to VBP and IBIAS to VBN, so the passive corner hardly matters.
 
 ## How it works
 
-range_bias is a diode built from the DAC's own unit cells: 16 units in the high range and 32 in the
-low range, so one unit carries IREF/16 = 18.75 nA or IREF/32 = 9.375 nA. Each DAC bit has its
-units in plain mirrors from VBP, a small PMOS bit switch in the drain path and a local inverter, so
-D is active high. The discriminator's pair (M1 on INN, M2 on INP) runs near gm/Id of 15 with a
-low-threshold PMOS mirror load, and M2's drain X takes the trim current. The threshold is
-therefore INN + I(k)/gm to first order. The output stage is a low-threshold PMOS common source
-with 1.6 times the load's W/L, so it trips where X equals the balanced mirror voltage, and OUT goes
-high when INP is above threshold. steer connects ITRIM to X while TEST is low and to TLINE while
-TEST is high. Its test-side PMOS is short and wide (4/0.5) so that full scale passes at slow_cold,
-where the line at 1.02 V turns the NMOS half off.
+range_bias is a diode built from the DAC's own unit cells: 16 units in the high range and 32 in
+the low range, so one unit carries IREF/16 = 18.75 nA or IREF/32 = 9.375 nA. Each DAC bit has its
+units in plain mirrors from VBP, a small PMOS bit switch in the drain path and a local inverter,
+so D is active high.
+
+The discriminator's pair runs near gm/Id of 15 with a low-threshold PMOS mirror load. INP drives
+M1 on the diode side and INN drives M2, whose drain X takes the trim current. While INP is below
+threshold, M2 takes more than the mirror gives, so X rests low, near the pair's common source
+(0.13 to 0.20 V), and every DAC unit stays saturated until the decision. On a hit X rises through
+the trip point. The threshold therefore falls with code, as INN - I(k)/gm to first order. The
+output stage is a low-threshold PMOS common source with 1.6 times the load's W/L, so it trips
+where X equals the balanced mirror voltage. OUT rests high and falls on a hit.
+
+steer connects ITRIM to X while TEST is low and to TLINE while TEST is high. Its test-side PMOS is
+short and wide (4/0.5) so that full scale passes at slow_cold, where the line at 1.02 V turns the
+NMOS half off.
 
 Every size and its reason is written beside the device in the schematics. The failures met on the
 way are in doc/failures.md, and the design review with the run that covers each finding is in
 doc/design_review.rst.
+
+## The unit array
+
+![trim_dac layout](doc/trim_dac_layout.png)
+
+The array is about 31 by 130 um. The units stand vertically in six rows of ten, the outer rows and
+columns being dummies, and the placement follows the schematic's plan, with the LSB at the centre
+and the MSB's 16 units spread over both halves. One n-well with a tap ring holds the whole array,
+and each unit's gate has a short contact to a VBP strap across its row.
+
+While the discriminator decides, the on bits' drain nets follow X through their switches, so their
+capacitance loads X in proportion to which bits are on. The first drawing, with 190 um rows and
+five drain tracks side by side, put 20 to 118 fF on the drain nets and spoiled the ramped DNL
+(1.28 LSB, see doc/failures.md). In this one each drain drops onto a short track of its own
+between VDD shields, only bits 3 and 4 need vertical buses, and the bit switches and inverters sit
+beside the array level with the middle channel. The drain nets carry 1.7, 3.0, 4.4, 13.6 and
+24.7 fF for bits 0 to 4, with bit 4's bus padded to keep the nets near binary weight, and no two
+drain nets couple by more than 0.9 fF.
+
+signoff/trim_dac.toml judges the array alone: DRC in KLayout and Magic, LVS against the
+schematic (the dummies stay in the schematic with every terminal tied), extraction, and its own
+DNL row, whose bench (benches/array.sp) feeds VBP from a bench diode of 16 or 32 units at
+0.30 uA and holds ITRIM at VDD - 0.6 V.
 
 ## Test sequencer
 
@@ -109,7 +208,10 @@ The sequencer is clocked by the tester strobe (rising edge). One sweep walks the
 the high range, codes 0 to 31 in each, with a fire phase (TEST low, the tester ramps INP) and a
 read phase (TEST high, the tester reads TLINE) for every code. The strobe period in use is 10 us or
 more, and the line is read in the last quarter of a read phase because VBP takes microseconds to
-settle after TEST moves.
+settle after TEST moves. In a fire phase the tester starts its ramp 0.5 us after the strobe, from
+0.80 V, and brings INP back low 0.5 us before the next strobe. The top code is crossed first, and
+at 15.9 mV/us its decision starts 2.6 us or more after the strobe, while VBP needs up to 1.8 us to
+settle from the MSB step.
 
 | strobe | phase entered | RANGE | D | TEST | DONE |
 |---|---|---|---|---|---|
@@ -124,20 +226,24 @@ address latched with START and a decoder that raises TEST at the addressed pixel
 
 ## Running it
 
-The project needs the sky130A PDK under `$PDK_ROOT`, xschem, ngspice 45 with its shared library
-and XSPICE d_cosim, Icarus Verilog, Python 3 with the packages in requirements.txt, and `signoff`,
-the sign-off tool that judges the benches against the specification's limits. Only SIGNOFF PASS,
-the last line of `signoff run`, is signed off. While items stand in signoff/pending the run ends
-SIGNOFF OPEN.
+The project needs the sky130A PDK under `$PDK_ROOT`, xschem, Magic, ngspice 45 with its shared
+library and XSPICE d_cosim, Icarus Verilog, Python 3 with the packages in requirements.txt, and
+`signoff`, the sign-off tool that judges the benches against the specification's limits. Only
+SIGNOFF PASS, the last line of `signoff run`, is signed off. While items stand in
+signoff/pending the run ends SIGNOFF OPEN.
 
 | command | what it does |
 |---|---|
 | `make thresholds` | the main job: threshold against code in both ranges at typical, as a table |
 | `make test` | builds everything from source, runs pytest, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 | `bash .ci/run` | what CI runs: installs what is missing, then `make test` |
-| `make plots` | redraws doc/transfer_tt.png from a fresh transfer run |
+| `make layout` | draws trim_dac in Magic into build/layout/trim_dac.gds |
+| `make plots`, `make layout-png` | redraw doc/transfer_tt.png and doc/trim_dac_layout.png |
+| `make mismatch` | transfer at tt over 100 mismatch samples, summarised per range |
+| `make crossings` | the block benches, testline and channel at the four crossings |
+| `make unit-mismatch` | the unit's current mismatch over 200 instances, two mismatch draws at tt |
 | `make seq-cosim` | the sequencer alone in Icarus through d_cosim, printing the strobe count to DONE |
-| `make unit-mismatch` | the unit's current mismatch over 200 instances at tt (seed 11) |
 
-Netlists, the sequencer's Icarus image, the off-gate load and every simulation go to build/,
-which is never committed. doc/transfer_tt.png is generated by `make plots` (benches/plot.py).
+Netlists, the layout, the sequencer's Icarus image, the off-gate load and every simulation go to
+build/, which is never committed. doc/transfer_tt.png is generated by `make plots`
+(benches/plot.py) and doc/trim_dac_layout.png by `make layout-png` (tools/render_layout.py).

@@ -104,3 +104,19 @@ vertical buses, and the switches sit level with the middle channel, so the LSB's
 micron. DRAIN0 to DRAIN4 carry 1.7, 3.0, 4.4, 13.6 and 24.7 fF, with DRAIN4 padded so that it is
 not lighter than twice DRAIN3, the worst drain-to-drain coupling is 0.9 fF, and DRAIN4 to VBP
 1.5 fF. The channel bench at tt gives ramped DNL 0.12 and 0.08 LSB and INL 0.28 LSB again.
+
+## Thin settling margin with the ramp from 0.82 V
+
+With the array drawn, VBP took 1.8 us to settle within 0.1 LSB after the MSB step, while the top
+code's decision at fast_hot started 1.8 us after its strobe, so the margin row was met by only
+0.05 us (`signoff run signoff/channel.toml`, extracted trim_dac). The tester's ramp now starts
+at 0.80 V and rises at 15.9 mV/us, so the first decision comes 2.6 us or more after the strobe
+and the margin is at least 0.79 us at every corner and crossing. The firing level of code 0
+(0.924 V at fast_hot) stays 11 mV below the ramp's top.
+
+## An INP edge on a strobe edge stopped d_cosim
+
+A first version of that ramp fell back to 0.80 V exactly at the read strobe. At slow_cold the
+channel bench then stopped at 620 us with "time reversal in Icarus Shim VPI": ngspice rejected a
+time step after Icarus had already taken the strobe event, and d_cosim cannot step back. The ramp
+now falls 0.5 us before the strobe, as the first cut's did.
