@@ -139,8 +139,8 @@ column names another run.
        that the specification's shift allows (20 mV/31 low, 30 mV/31 high), and its line current
        rises and lies within 10% of k times the nominal LSB (R8).
      - ``tests/test_linearity.py`` and ``tests/test_channel_post.py`` (a lost path that still
-       drifts by 30 uV or 0.1 mV a code). With the X-side gate held off, the channel bench at tt
-       leaves 2 codes of 64, the two code 0s (``signoff sim`` on a patched copy, schematic).
+       drifts by 30 uV or 0.1 mV a code). In the CI run the planted fault ``x_gate_held_off``
+       leaves 2 codes of 64 at tt, slow_cold and fast_hot, the two code 0s.
    * - R12
      - The unit mismatch deck named the kit's install path and set its own seed.
      - minor

@@ -91,10 +91,14 @@ offset is nearly the same for every code, which is what the ramped rows check.
 
 | run time | value |
 |---|---|
-| CI wall time, fresh clone, 8 cores | 0 s |
-| signoff run of channel.toml | 0 s |
-| signoff run of trim_dac.toml | 0 s |
-| longest single bench run | testline at slow_cold, 0 s |
+| CI wall time, fresh clone, 8 cores | 676 s |
+| signoff run of channel.toml | 485 s of benches, then 181 s for the planted fault at three corners |
+| signoff run of trim_dac.toml | about 10 s |
+| longest single bench run | testline at slow_cold, 234 s (with 8 runs in parallel) |
+| whole-circuit channel run | 159 to 191 s each |
+
+signoff's own tables say "met on the schematic" for the channel's rows because four of its five
+blocks are schematics. Its notes list them, and trim_dac is simulated from its extraction.
 
 ### Mismatch record
 
