@@ -166,12 +166,13 @@ def main():
 
     # VBP must settle after the MSB step before the ramp reaches any threshold
     settle = max(result["settle"] for result in results.values())
-    delays = [d for result in results.values() for d in result["decisions"] if d is not None]
-    if not delays:
+    decisions = [d for result in results.values() for d in result["decisions"] if d is not None]
+    if not decisions:
         raise linearity.MeasurementError("no code fired, so there is no crossing time")
+    first = min(decisions)
     print(f"vbp_settle_us = {settle * 1e6:.4g}")
-    print(f"first_crossing_us = {min(delays) * 1e6:.4g}")
-    print(f"settle_margin_us = {(min(delays) - settle) * 1e6:.4g}")
+    print(f"first_crossing_us = {first * 1e6:.4g}")
+    print(f"settle_margin_us = {(first - settle) * 1e6:.4g}")
 
 
 if __name__ == "__main__":
