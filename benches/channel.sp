@@ -7,19 +7,28 @@ iref iref 0 0.3u
 ibias vdd ibias 0.375u
 vinn inn 0 0.9
 
-* tester strobe, reset and start
+* tester strobe, reset, start and the bench pixel's address (165, 1010 0101)
 vstb stb 0 pulse(0 {vdd} {strobe} 5n 5n {strobe/2-5n} {strobe})
 vrst rst_n 0 pwl(0 {vdd} 0.2u {vdd} 0.205u 0 1u 0 1.005u {vdd})
 vstart start 0 pwl(0 0 5u 0 5.005u {vdd} 15u {vdd} 15.005u 0)
+va7 a7 0 {vdd}
+va6 a6 0 0
+va5 a5 0 {vdd}
+va4 a4 0 0
+va3 a3 0 0
+va2 a2 0 {vdd}
+va1 a1 0 0
+va0 a0 0 {vdd}
 
-* sequencer
+* sequencer, seen through benches/seq_pixel.sv: this pixel's TEST and the other 255 folded
 * RST_N needs a falling edge after time zero: d_cosim sets every Verilog input
 * to 0 before the always blocks wait, so a reset held low from the start is missed.
-aseq_in [stb rst_n start] [seq_stb seq_rst_n seq_start] seq_in
-aseq [seq_stb seq_rst_n seq_start]
-+ [seq_d4 seq_d3 seq_d2 seq_d1 seq_d0 seq_range seq_test seq_done] seq_icarus
-aseq_out [seq_d4 seq_d3 seq_d2 seq_d1 seq_d0 seq_range seq_test seq_done]
-+ [pin_d4 pin_d3 pin_d2 pin_d1 pin_d0 pin_range pin_test pin_done] seq_out
+aseq_in [stb rst_n start a7 a6 a5 a4 a3 a2 a1 a0]
++ [seq_stb seq_rst_n seq_start seq_a7 seq_a6 seq_a5 seq_a4 seq_a3 seq_a2 seq_a1 seq_a0] seq_in
+aseq [seq_stb seq_rst_n seq_start seq_a7 seq_a6 seq_a5 seq_a4 seq_a3 seq_a2 seq_a1 seq_a0]
++ [seq_d4 seq_d3 seq_d2 seq_d1 seq_d0 seq_range seq_test seq_others seq_done] seq_icarus
+aseq_out [seq_d4 seq_d3 seq_d2 seq_d1 seq_d0 seq_range seq_test seq_others seq_done]
++ [pin_d4 pin_d3 pin_d2 pin_d1 pin_d0 pin_range pin_test pin_others pin_done] seq_out
 .model seq_icarus d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/seq.vvp"]
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2n fall_delay=2n
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
@@ -32,6 +41,7 @@ rd1 pin_d1 d1 1k
 rd0 pin_d0 d0 1k
 rrange pin_range range 1k
 rtest pin_test test 1k
+rothers pin_others others 1k
 rdone pin_done done 1k
 cd4 d4 0 20f
 cd3 d3 0 20f
@@ -40,7 +50,11 @@ cd1 d1 0 20f
 cd0 d0 0 20f
 crange range 0 20f
 ctest test 0 20f
+cothers others 0 20f
 cdone done 0 20f
+
+* the other pixels' steer inverter, lumped: others high would turn their gates on
+xothers others 0 0 vdd vdd others_b sky130_fd_sc_hd__inv_1
 
 * INP ramps up through each fire phase (15.9 mV/us) and is back low for the read phase.
 * The ramp starts at 0.80 V, 0.5 us after the strobe, so that the top code, which is
@@ -60,13 +74,13 @@ xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save inp out vtline#branch xdut.vbp xdut.x
+save inp out vtline#branch xdut.vbp xdut.x others
 * a range_bias diode unit: the DAC unit's device at the DAC unit's current
 save @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[id]
 tran 20n 1300u 0 50n
 let unit_gm_over_id = abs(@m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[gm] / @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[id])
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat v(inp) v(out) i(vtline) v(xdut.vbp) v(xdut.x) unit_gm_over_id
+wrdata channel.dat v(inp) v(out) i(vtline) v(xdut.vbp) v(xdut.x) unit_gm_over_id v(others)
 .endc
 .end

@@ -27,7 +27,8 @@ SETTLE_LSB = 0.1
 MSB_CODE = 16
 X_RISE = 0.1                 # X this far above its rest level ends the settling window
 X_KICK = 0.25e-6             # X's own kick from a code step is over by then
-COLUMNS = ("time", "v(inp)", "v(out)", "i(vtline)", "v(xdut.vbp)", "v(xdut.x)", "unit_gm_over_id")
+COLUMNS = ("time", "v(inp)", "v(out)", "i(vtline)", "v(xdut.vbp)", "v(xdut.x)", "unit_gm_over_id",
+           "v(others)")
 
 
 def load(path):
@@ -139,7 +140,8 @@ def analyse(columns, vdd):
 def main():
     directory = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    results = analyse(load(directory / "channel.dat"), vdd)
+    columns = load(directory / "channel.dat")
+    results = analyse(columns, vdd)
 
     codes_ok = 0
     for range_name, result in results.items():
@@ -163,6 +165,9 @@ def main():
         else:
             print(f"# {range_name} range: a code never fired, so no ramped linearity")
     print(f"codes_ok = {codes_ok}")
+
+    # the other 255 pixels' TEST, folded into one line by the bench's wrapper
+    print(f"others_test_max_v = {float(np.max(columns['v(others)'])):.4g}")
 
     # VBP must settle after the MSB step before the ramp reaches any threshold
     settle = max(result["settle"] for result in results.values())

@@ -8,6 +8,15 @@ vdd vdd 0 {vdd}
 vstb stb 0 pulse(0 {vdd} {period} 5n 5n {period/2-5n} {period})
 vrst rst_n 0 pwl(0 {vdd} 0.2u {vdd} 0.205u 0 1u 0 1.005u {vdd})
 vstart start 0 pwl(0 0 5u 0 5.005u {vdd} 15u {vdd} 15.005u 0)
+* address 165, the pixel that benches/seq_pixel.sv brings out
+va7 a7 0 {vdd}
+va6 a6 0 0
+va5 a5 0 {vdd}
+va4 a4 0 0
+va3 a3 0 0
+va2 a2 0 {vdd}
+va1 a1 0 0
+va0 a0 0 {vdd}
 
 * sequencer
 * RST_N must fall after time zero. d_cosim sets every Verilog input to 0 before
@@ -15,11 +24,12 @@ vstart start 0 pwl(0 0 5u 0 5.005u {vdd} 15u {vdd} 15.005u 0)
 * seen. The flops then stay unknown while the outputs still read 0 here.
 * signoff fills in $ROOT. By hand, put in the project path, which must be in
 * lowercase because ngspice lowers the case of sim_args.
-aseq_in [stb rst_n start] [seq_stb seq_rst_n seq_start] seq_in
-aseq [seq_stb seq_rst_n seq_start]
-+ [seq_d4 seq_d3 seq_d2 seq_d1 seq_d0 seq_range seq_test seq_done] seq_icarus
-aseq_out [seq_d4 seq_d3 seq_d2 seq_d1 seq_d0 seq_range seq_test seq_done]
-+ [seq_pin_d4 seq_pin_d3 seq_pin_d2 seq_pin_d1 seq_pin_d0 seq_pin_range seq_pin_test seq_pin_done] seq_out
+aseq_in [stb rst_n start a7 a6 a5 a4 a3 a2 a1 a0]
++ [seq_stb seq_rst_n seq_start seq_a7 seq_a6 seq_a5 seq_a4 seq_a3 seq_a2 seq_a1 seq_a0] seq_in
+aseq [seq_stb seq_rst_n seq_start seq_a7 seq_a6 seq_a5 seq_a4 seq_a3 seq_a2 seq_a1 seq_a0]
++ [seq_d4 seq_d3 seq_d2 seq_d1 seq_d0 seq_range seq_test seq_others seq_done] seq_icarus
+aseq_out [seq_d4 seq_d3 seq_d2 seq_d1 seq_d0 seq_range seq_test seq_others seq_done]
++ [seq_pin_d4 seq_pin_d3 seq_pin_d2 seq_pin_d1 seq_pin_d0 seq_pin_range seq_pin_test seq_pin_others seq_pin_done] seq_out
 .model seq_icarus d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/seq.vvp"]
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2n fall_delay=2n
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
@@ -32,6 +42,7 @@ rd1 seq_pin_d1 d1 1k
 rd0 seq_pin_d0 d0 1k
 rrange seq_pin_range range 1k
 rtest seq_pin_test test 1k
+rothers seq_pin_others others 1k
 rdone seq_pin_done done 1k
 cd4 d4 0 20f
 cd3 d3 0 20f
@@ -40,11 +51,12 @@ cd1 d1 0 20f
 cd0 d0 0 20f
 crange range 0 20f
 ctest test 0 20f
+cothers others 0 20f
 cdone done 0 20f
 
 .control
 set num_threads=1
-save vdd stb start done test range d4 d3 d2 d1 d0
+save vdd stb start done test others range d4 d3 d2 d1 d0
 tran 10n 1355u 0 200n
 
 let half = v(vdd)[0] / 2
@@ -75,6 +87,8 @@ let settle = t_done + 100n
 meas tran test_max_after_done max v(test) from=$&settle
 meas tran code_max_after_done max code from=$&settle
 meas tran done_min_after_done min v(done) from=$&settle
+meas tran others_max max v(others)
+echo "others_max_v = $&others_max"
 let test_low_after_done = test_max_after_done lt half
 let done_held = done_min_after_done gt half
 echo "test_low_after_done = $&test_low_after_done"

@@ -1,4 +1,4 @@
-# Icarus image of the sequencer, loaded by ngspice d_cosim (simulation="ivlng")
+# Icarus image of the sequencer for ngspice d_cosim (simulation="ivlng")
 
 SEQ_RTL := rtl/seq.sv
 SEQ_VVP := build/seq/seq.vvp
@@ -6,8 +6,8 @@ SEQ_VVP := build/seq/seq.vvp
 .PHONY: seq
 seq: $(SEQ_VVP)
 
-# The image must hold seq alone as its root, because d_cosim takes the ports of
-# the first root module it finds.
-$(SEQ_VVP): $(SEQ_RTL)
+# The image must hold the bench wrapper alone as its root, because d_cosim takes
+# the ports of the first root module it finds.
+$(SEQ_VVP): $(SEQ_RTL) benches/seq_pixel.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s seq -o $@ $(SEQ_RTL)
+	iverilog -g2012 -Wall -s seq_pixel -o $@ $(SEQ_RTL) benches/seq_pixel.sv
