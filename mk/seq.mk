@@ -11,3 +11,11 @@ seq: $(SEQ_VVP)
 $(SEQ_VVP): $(SEQ_RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s seq -o $@ $(SEQ_RTL)
+
+# logic benches in Icarus, the same runs as the seq and seq_reset rows
+.PHONY: seq-bench seq-reset
+seq-bench:
+	sh tb/run.sh bench
+
+seq-reset:
+	sh tb/run.sh reset
