@@ -2,7 +2,7 @@
 
 import sys
 
-from model import linearity
+from benches import linearity
 
 
 def read_thresholds(lines):

@@ -1,6 +1,6 @@
 """Threshold against code in both ranges, each threshold by bisection at DC."""
 
-from model import linearity
+from benches import linearity
 from benches.fixture import DcChannel, RANGES, report, unit_current
 
 TAIL = tuple(f"@m.xdut.xdisc.xmt{unit}.msky130_fd_pr__nfet_01v8[id]" for unit in range(1, 23))

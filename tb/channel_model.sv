@@ -3,11 +3,12 @@
 `timescale 1ns / 1ps
 
 module channel_model #(
-    // typical (tt) figures of the channel, to be kept equal to the Python model's
-    parameter real LSB_LOW   = 9.375e-9,
-    parameter real LSB_HIGH  = 18.75e-9,
-    parameter real STEP_LOW  = 0.76e-3,
-    parameter real STEP_HIGH = 1.58e-3,
+    // the Python model's figures at tt (model bench, no mismatch): unit current, and
+    // the threshold range over 31 codes
+    parameter real LSB_LOW   = 9.30e-9,
+    parameter real LSB_HIGH  = 18.65e-9,
+    parameter real STEP_LOW  = 24.45e-3 / 31,
+    parameter real STEP_HIGH = 50.28e-3 / 31,
     parameter real INN       = 0.9
 ) (
     input  logic [4:0] D,

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from model import linearity
-from model.linearity import MeasurementError
+from benches import linearity
+from benches.linearity import MeasurementError
 
 
 def ramp(step=1e-3, start=0.9, count=32):
