@@ -25,6 +25,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 include mk/seq.mk
 include mk/design_runs.mk
 include mk/layout.mk
+include mk/flow.mk
 
 build/offgates.inc: benches/offgates.py
 	$(PYTHON) -m benches.offgates $@
