@@ -33,7 +33,7 @@ column names another run.
    * - R2
      - A fine DC sweep per code would take 2.5 to 5 min a run and 35 to 65 min of CI.
      - serious
-     - Thresholds by bisection to 20 uV inside one ngspice session (``model/linearity.py``).
+     - Thresholds by bisection to 20 uV inside one ngspice session (``benches/linearity.py``).
      - CI wall time and the longest bench's time are in the README's results.
    * - R3
      - X at trip sits near VDD - 1 V with pfet_01v8, squeezing M2 and the tail at slow_cold.
