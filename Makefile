@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists thresholds plots seq-cosim unit-mismatch test pytest signoff pending clean
+.PHONY: all netlists thresholds plots model seq-cosim unit-mismatch test pytest signoff pending clean
 
 all: netlists layout seq build/offgates.inc
 
@@ -39,6 +39,10 @@ thresholds: all
 plots: thresholds
 	$(PYTHON) -m benches.plot build/signoff/channel.sim.transfer/spec/transfer/tt/command.log \
 		doc/transfer_tt.png "transfer bench, tt, trim_dac extracted, no mismatch"
+
+# the model's block runs and figures at typical
+model: all
+	signoff sim signoff/channel.toml model --corner tt --samples 0 --out build/model
 
 # design runs outside CI: the sequencer alone through d_cosim, the unit's current
 # mismatch over 200 instances in two mismatch draws, and transfer over 100 draws

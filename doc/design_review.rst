@@ -83,10 +83,12 @@ column names another run.
      - Nothing selects one pixel for the shared line. With TEST on all 256 pixels a high-range
        read puts about 149 uA on the line.
      - serious
-     - Not built yet. The sequencer will take an 8-bit tester address, latched with START, and
-       a decoder will raise TEST only at that pixel. The logic bench must show that at most one
-       pixel's TEST is ever high.
-     - Listed as pending (``seq_address``).
+     - The sequencer latches an 8-bit tester address with START and raises TEST at that pixel
+       alone. TEST is a registered one-hot word of 256 bits, so no decoder glitch reaches a pixel.
+     - The logic bench (row ``seq_bench``) checks at every change of TEST that at most one bit is
+       high and only the addressed one, over sweeps at pixels 0, 165 and 255. The channel bench
+       drives the 255 off gates on the line from the other 255 bits and prints their highest
+       level (``others_test_max_v``).
    * - C2
      - Thresholds found at DC hide the charge that a code change moves onto X and VBP while the
        input is ramped.
@@ -105,9 +107,10 @@ column names another run.
        so tester and sequencer could disagree by one phase.
      - minor
      - The strobe that samples START enters fire for code 0, phase p is entered on strobe p + 1,
-       and DONE rises on strobe 129 with TEST low. The table is in rtl/seq.sv and the README.
-     - The channel bench reads every phase at the times this table gives. The self-checking
-       logic bench that checks it strobe by strobe is pending.
+       and DONE rises on strobe 129 with TEST low. The table is in the README.
+     - The channel bench reads every phase at the times this table gives, and the logic bench
+       (row ``seq_bench``) checks every output after every strobe against it. The planted fault
+       ``done_one_strobe_early`` raises DONE on strobe 128 and must fail that row.
    * - R9
      - X rested at the rail. With INP on M2, X sat near VDD until a hit, every on unit had almost
        no VSD and left triode on the way to the trip point, so the ramped firing levels moved by

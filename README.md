@@ -31,7 +31,7 @@ RANGE->| range_bias  |------->|  trim_dac   |          |
  INP (signal) ---------->+-----------v---+   VBN   +-----------+
  INN (threshold) ------->|     disc      |-------->| out_stage |---> OUT
                          +---------------+    X    +-----------+
- seq (tester side, strobe-clocked): STB RST_N START -> D4..D0 RANGE TEST DONE
+ seq (tester side, strobe-clocked): STB RST_N START ADDR -> D4..D0 RANGE TEST[pixel] DONE
 ```
 
 | block | source | ports | current |
@@ -42,7 +42,7 @@ RANGE->| range_bias  |------->|  trim_dac   |          |
 | out_stage | xschem/out_stage.sch | VDD VSS X VBN OUT | 1.2 uA |
 | steer | xschem/steer.sch | VDD VSS ITRIM X TLINE TEST | none |
 | channel | spice/channel.spice | VDD VSS IREF IBIAS RANGE D4..D0 TEST INP INN TLINE OUT | 3.6 uA |
-| seq | rtl/seq.sv | STB RST_N START D[4:0] RANGE TEST DONE | logic |
+| seq | rtl/seq.sv | STB RST_N START ADDR[7:0] D[4:0] RANGE TEST[255:0] DONE | logic |
 
 ## Results
 
@@ -206,27 +206,87 @@ schematic (the dummies stay in the schematic with every terminal tied), extracti
 DNL row, whose bench (benches/array.sp) feeds VBP from a bench diode of 16 or 32 units at
 0.30 uA and holds ITRIM at VDD - 0.6 V.
 
+## The model
+
+model/channel.py predicts the threshold of every code from the parameters of block runs, with
+no circuit of its own. The code's trim current is the sum of its bits' currents, each measured
+with the drain held where X trips, and corrected by the units' output conductance for the small
+move of X with current. The pair turns that current into a shift of the threshold,
+
+    Vth(k) = INN + Vos - Vc atanh(I(k) / It)
+
+with M2 taking I(k) more than the mirror gives. This is the large-signal law of a pair in weak
+inversion, with Vc and It fitted to a block run rather than derived from gm/Id, and the fit
+leaves at most 11 uV of residual. The pair's gm at balance is It/Vc, and the atanh term carries
+the compression at 0.37 of the tail. For a matrix,
+every pixel gets its own pair offset and its own 31 unit currents, drawn with the spreads that
+the block runs measure.
+
+The model bench (benches/model_bench.py, `signoff sim signoff/channel.toml model`) makes those
+block runs at each corner through signoff's header and netlist, with trim_dac from its extracted
+layout:
+
+| block run | gives |
+|---|---|
+| disc and out_stage with a bench current of 0 to 0.65 uA into X, the threshold by bisection | Vc and It by a least-squares fit, X at the trip point against current |
+| range_bias and trim_dac with ITRIM held at X's trip level | each bit's current alone, both ranges, and the units' output conductance from a 0.1 V step |
+| 200 units from a 32- or 16-unit diode, with the kit's mismatch on | the unit's current sigma in each range |
+| 100 copies of disc's own pair and load as followers on a bench tail, mismatch on | the pair's offset sigma |
+| .noise of disc and out_stage at the untrimmed threshold | the input-referred noise estimate |
+| the whole channel at DC, codes 0 and 31 in both ranges | the transistors' own threshold range |
+
+The model's range is held to the transistors' within 5% at every corner. The noise is the
+output noise at X from 1 kHz to 1 GHz over the low-frequency gain to X, which makes it an
+estimate: ngspice has no periodic noise analysis, and below 1 kHz the noise is drift over the
+millisecond that a pixel's scan takes. The dispersion figure tunes a 16 x 16 matrix with a fixed
+seed, every pixel to the code whose threshold lies nearest the matrix's untuned mean, and
+divides the tuned threshold sigma by the untuned one (all pixels at code 16). The matrix is tuned
+in the range that leaves the smaller spread, which is the low range at every corner.
+
 ## Test sequencer
 
-The sequencer is clocked by the tester strobe (rising edge). One sweep walks the low range and then
-the high range, codes 0 to 31 in each, with a fire phase (TEST low, the tester ramps INP) and a
-read phase (TEST high, the tester reads TLINE) for every code. The strobe period in use is 10 us or
-more, and the line is read in the last quarter of a read phase because VBP takes microseconds to
-settle after TEST moves. In a fire phase the tester starts its ramp 0.5 us after the strobe, from
-0.80 V, and brings INP back low 0.5 us before the next strobe. The top code is crossed first, and
-at 15.9 mV/us its decision starts 2.6 us or more after the strobe, while VBP needs up to 1.8 us to
-settle from the MSB step.
+The sequencer sits on the tester side and is clocked by the tester strobe (rising edge). The
+strobe that samples START high also latches the 8-bit pixel address (ADDR), which picks one pixel
+of the 16 x 16 matrix. One sweep then walks the low range and the high range, codes 0 to 31 in
+each, with a fire phase (TEST low, the tester ramps INP) and a read phase (TEST high at the
+addressed pixel, the tester reads TLINE) for every code. D and RANGE go to every pixel, but TEST
+is a registered one-hot word, so only the addressed pixel ever drives the line and a decoder
+glitch cannot reach it.
+
+The strobe period in use is 10 us or more, and the line is read in the last quarter of a read
+phase because VBP takes microseconds to settle after TEST moves. In a fire phase the tester
+starts its ramp 0.5 us after the strobe, from 0.80 V, and brings INP back low 0.5 us before the
+next strobe. The top code is crossed first, and at 15.9 mV/us its decision starts 2.6 us or more
+after the strobe, while VBP needs up to 1.8 us to settle from the MSB step.
 
 | strobe | phase entered | RANGE | D | TEST | DONE |
 |---|---|---|---|---|---|
-| reset | idle | 0 | 0 | 0 | 0 |
-| 1 (samples START high) | 0: fire, low range, code 0 | 0 | 0 | 0 | 0 |
-| p + 1 | p (0 to 127) | p[6] | p[5:1] | p[0] | 0 |
-| 129 | done | 0 | 0 | 0 | 1 |
-| later | done until reset or the next START | 0 | 0 | 0 | 1 |
+| reset | idle | 0 | 0 | all 0 | 0 |
+| 1 (samples START high, latches ADDR as the pixel) | 0: fire, low range, code 0 | 0 | 0 | all 0 | 0 |
+| p + 1 | p (0 to 127) | p[6] | p[5:1] | TEST[pixel] = p[0], every other bit 0 | 0 |
+| 129 | done | 0 | 0 | all 0 | 1 |
+| later | done until reset or the next START | 0 | 0 | all 0 | 1 |
 
-START is ignored during a sweep. A pixel address is not built yet. It is to be an 8-bit tester
-address latched with START and a decoder that raises TEST at the addressed pixel alone.
+START and ADDR are ignored during a sweep. A START in done clears DONE and latches a new pixel.
+Reset clears every output at once, between strobes.
+
+### Logic benches
+
+tb/seq_tb.sv wraps the sequencer in a 16 x 16 matrix of behavioural channels (tb/channel_model.sv),
+whose unit currents and threshold steps are the model's figures at tt, with every pixel's line
+current summed on one TLINE. After every strobe it checks D, RANGE, all 256 TEST bits and DONE
+against the table above. It also checks at every change of TEST that at most one bit is high and
+only the addressed one, that no output moves between strobes, that the addressed pixel fires at
+its threshold on the tester's ramp and that the line carries code x LSB within 1% in every read
+phase. The sweeps cover pixels 0, 165 and 255, a START with another address in mid-sweep and
+in done, and a reset asserted between strobes in mid-sweep. It prints its failed checks as
+`failures`. tb/seq_reset_tb.sv drives every input unknown before reset and counts unknown or
+high-impedance output bits after reset and after four strobes (`unknown_outputs`). Both run in
+Icarus through tb/run.sh (`make seq-bench`, `make seq-reset`).
+
+The whole-circuit channel bench runs the same RTL in ngspice through d_cosim. Its pixel has
+address 165, and benches/seq_pixel.sv brings out that pixel's TEST and the OR of the other 255
+bits, which drives the gates of the 255 off pixels on the line.
 
 ### Sequencer layout
 
@@ -272,6 +332,8 @@ signoff/pending the run ends SIGNOFF OPEN.
 | `make mismatch` | transfer at tt over 100 mismatch samples, summarised per range |
 | `make crossings` | the block benches, testline and channel at the four crossings |
 | `make unit-mismatch` | the unit's current mismatch over 200 instances, two mismatch draws at tt |
+| `make model` | the model bench at tt: block runs, the model's figures and the transistors' own range |
+| `make seq-bench`, `make seq-reset` | the sequencer's self-checking bench and its reset test in Icarus |
 | `make seq-cosim` | the sequencer alone in Icarus through d_cosim, printing the strobe count to DONE |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow, printing its slack and router violations |
 

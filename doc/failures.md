@@ -120,3 +120,19 @@ A first version of that ramp fell back to 0.80 V exactly at the read strobe. At 
 channel bench then stopped at 620 us with "time reversal in Icarus Shim VPI": ngspice rejected a
 time step after Icarus had already taken the strobe event, and d_cosim cannot step back. The ramp
 now falls 0.5 us before the strobe, as the first cut's did.
+
+## A follower deck of 100 whole discriminators took minutes
+
+The model bench first measured the pair's offset spread on 100 copies of the whole disc cell
+(3100 devices), each wired as a follower. One operating point took 163 s at tt, too long for a
+bench that runs at every corner and again under a planted fault. The deck now copies only
+disc's pair and mirror load, from the cell's own device lines in the netlist, onto a bench tail
+of the measured tail current. It takes 3 s, and the offset sigma came out 3.54 mV against
+3.38 mV from the whole cells, both from 100 draws at tt.
+
+## The noise analysis stopped without an error
+
+The first .noise run found no AC value on the INP source, printed "noise simulation(s)
+aborted" and returned without an error, so the model bench failed only later when it found no
+spectrum. The bench's INP source now carries `ac 1`, and it finds the spectrum by its plot title
+because plots are numbered across the whole ngspice session.
