@@ -26,6 +26,7 @@ include mk/seq.mk
 include mk/design_runs.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/datasheet.mk
 
 build/offgates.inc: benches/offgates.py
 	$(PYTHON) -m benches.offgates $@
