@@ -176,10 +176,8 @@ class Runs:
             for unit in range(UNIT_SAMPLES):
                 lines.append(f"vu{unit} drain d{unit} 0")
                 lines.append(f"xu{unit} d{unit} vbp vdd vdd {shape}")
-            lines.append(".save " + " ".join(f"vu{unit}#branch" for unit in range(UNIT_SAMPLES)))
-            self.load(f"{UNIT_SAMPLES} units, {range_name} range", "\n".join(lines) + "\n", mismatch=True)
-            self.spice.op()
-            currents = np.array([self.value(f"vu{unit}#branch") for unit in range(UNIT_SAMPLES)])
+            currents = self.mismatch_op(f"{UNIT_SAMPLES} units, {range_name} range", lines,
+                                        [f"vu{unit}#branch" for unit in range(UNIT_SAMPLES)])
             sigma[range_name] = float(np.std(currents) / abs(np.mean(currents)))
         return sigma
 
@@ -192,11 +190,15 @@ class Runs:
         for pair in range(PAIR_SAMPLES):
             lines.append(f"itail{pair} c{pair} 0 {self.tail}")
             lines.append(f"xp{pair} vdd 0 inp x{pair} x{pair} c{pair} pair")
-        lines.append(".save " + " ".join(f"v(x{pair})" for pair in range(PAIR_SAMPLES)))
-        self.load(f"{PAIR_SAMPLES} pairs as followers", "\n".join(lines) + "\n", mismatch=True)
+        levels = self.mismatch_op(f"{PAIR_SAMPLES} pairs as followers", lines,
+                                  [f"v(x{pair})" for pair in range(PAIR_SAMPLES)])
+        return float(np.std(levels - INN))
+
+    def mismatch_op(self, title, lines, probes):
+        """One operating point of a deck with the kit's mismatch on, and the probes' values."""
+        self.load(title, "\n".join(lines + [".save " + " ".join(probes)]) + "\n", mismatch=True)
         self.spice.op()
-        offsets = np.array([self.value(f"v(x{pair})") - INN for pair in range(PAIR_SAMPLES)])
-        return float(np.std(offsets))
+        return np.array([self.value(probe) for probe in probes])
 
     def disc_devices(self, names):
         """The named device lines of disc, as the netlist holds them."""
