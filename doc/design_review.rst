@@ -56,7 +56,7 @@ column names another run.
      - minor
      - Strobe period 10 us. The tester reads the line in the last quarter of the read phase.
      - channel prints ``line_settle_*_pct``, the largest gap between the reading 1 us after the
-       edge and the one at the end of the phase, at every corner. It is up to 2.3% of full scale
+       edge and the one at the end of the phase, at every corner. It is up to 4.4% of full scale
        in the high range at slow_cold, more than the test-line limit, so the late read is needed.
    * - R6
      - m=255 on the kit's pfet may load the line with one off gate instead of 255.

@@ -46,12 +46,13 @@ RANGE->| range_bias  |------->|  trim_dac   |          |
 
 ## Results
 
-The figures below come from the CI run (`bash .ci/run` in a fresh clone, 8 cores), which runs
-`signoff run` on signoff/channel.toml and signoff/trim_dac.toml. In every channel bench trim_dac
-is its extracted layout (capacitance only) and the other four blocks are schematics with
-estimated wire loads on X and TLINE. Rows with mismatch take 10 fixed-seed samples at each
-corner (5 at tt for the whole-circuit row). The verdict is SIGNOFF OPEN for the channel, because
-the model and the rest of the sequencer are not built yet, and SIGNOFF PASS for the array.
+The figures below come from the CI run of commit 8f9847a (`bash .ci/run` in a fresh clone with an
+empty HOME, 8 cores), which runs `signoff run` on signoff/channel.toml and
+signoff/trim_dac.toml. In every channel bench trim_dac is its extracted layout (capacitance only)
+and the other four blocks are schematics with estimated wire loads on X and TLINE. Rows with
+mismatch take 10 fixed-seed samples at each corner (5 at tt for the whole-circuit row). Both
+configurations end SIGNOFF PASS. signoff/pending holds only the two stretch rows on DNL, which
+gate nothing.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -68,19 +69,44 @@ the model and the rest of the sequencer are not built yet, and SIGNOFF PASS for 
 | the same at the other corners (printed only) | | 3.52 and 3.61 uA | slow_cold, fast_hot | extracted trim_dac | printed |
 | whole circuit, codes_ok | 64 of 64 | 64 | tt, slow_cold, fast_hot | extracted trim_dac | met |
 | whole circuit with mismatch, codes_ok | 64 of 64 | 64 in every sample | tt, 5 samples | extracted trim_dac | met |
+| model's range against the transistors', low range | within 5% | 0.33% | slow_cold | model, and extracted trim_dac | met |
+| model's range against the transistors', high range | within 5% | 0.34% | slow_cold | model, and extracted trim_dac | met |
+| input-referred noise, an estimate from .noise | printed | 72 uV rms (64 at tt) | fast_hot | schematic disc and out_stage | printed |
+| tuned over untuned dispersion, 16 x 16 matrix (stretch) | below 0.2 | 0.075 | fast_hot | model | met, gates nothing |
+| sequencer bench, failed checks | 0 | 0 | | RTL in Icarus | met |
+| sequencer outputs unknown after reset | 0 | 0 | | RTL in Icarus | met |
+| sequencer setup slack, slow and fast, 5% derate | at least 0 | 4.35 ns | | routed layout | met |
+| sequencer hold slack, slow and fast, 5% derate | at least 0 | 0.21 ns | | routed layout | met |
+| sequencer router violations | 0 | 0 | | routed layout | met |
 | ramped DNL, low range (own row) | within 0.5 LSB | 0.23 LSB | fast_hot | extracted trim_dac | met |
 | ramped DNL, high range (own row) | within 0.5 LSB | 0.13 LSB | fast_hot | extracted trim_dac | met |
 | ramped INL, high range (own row) | within 1.0 LSB | 0.27 LSB | fast_hot | extracted trim_dac | met |
 | ramped shift, low and high range (own rows) | at least 20 and 30 mV | 22.7 and 46.5 mV | slow_cold | extracted trim_dac | met |
-| VBP settled before the first decision (own row) | margin above 0 | 0.79 us | fast_hot | extracted trim_dac | met |
+| VBP settled before the first decision (own row) | margin above 0 | 0.80 us | fast_hot | extracted trim_dac | met |
 | array alone, DNL of the output current (trim_dac.toml) | within 0.5 LSB | 0.35 LSB | tt, sample 5 | extracted | met |
 | array alone, DRC, LVS and extraction (trim_dac.toml) | zero errors, match | clean, 4068 um2, 513 fF of wiring | | layout | met |
 | DNL stretch, low and high range | within 0.25 LSB | 0.37 and 0.30 LSB | slow_cold, sample 6 | extracted trim_dac | missed, gates nothing |
-| model, noise, dispersion, sequencer bench and reset test | | not built | | | pending |
 
-Both planted faults are caught. With the X-side gate of steer held off (x_gate_held_off) the
-function row finds 2 codes of 64 at every corner, the two code 0s. With one MSB unit's drain
-drawn onto the bit-3 track (msb_drain_on_bit3) LVS fails.
+The channel's datasheet, with its pins, operating conditions, use and curves, is
+[doc/datasheet.md](doc/datasheet.md).
+
+`signoff run signoff/channel.toml --release` was run once on the same commit, in the CI clone,
+and ended SIGNOFF PASS (exit 0): no binding row stands in the way of a release. signoff/trim_dac.toml
+passed with `--release` as well. The DNL stretch rows (0.37 and 0.30 LSB against 0.25) are
+printed as missed and gate nothing.
+
+Four planted faults are caught, each a patch that signoff applies to a copy:
+
+| fault | slip | caught by |
+|---|---|---|
+| x_gate_held_off | steer's X-side gate tied off, so no trim current reaches X | function row: 2 codes of 64 at every corner, the two code 0s |
+| x_gate_too_long | steer's X-side gate drawn at L = 10 um | model_range_high: 37.7% at slow_cold, 6.27% or more at every corner |
+| done_one_strobe_early | the sweep ends one phase early, so DONE rises on strobe 128 | seq_bench: 896 failed checks |
+| msb_drain_on_bit3 | one MSB unit's drain drawn onto the bit-3 track | LVS of trim_dac.toml |
+
+In a DC run of the patched copy at slow_cold, high range, code 31, ITRIM sits at 1.53 V against X at 0.99 V,
+and the MSB units keep 0.08 V of VSD. The model's block runs have no steer in the path, so only
+the transistors' own range shows the loss.
 
 ![Threshold against code at tt](doc/transfer_tt.png)
 
@@ -91,11 +117,11 @@ offset is nearly the same for every code, which is what the ramped rows check.
 
 | run time | value |
 |---|---|
-| CI wall time, fresh clone, 8 cores | 676 s |
-| signoff run of channel.toml | 485 s of benches, then 181 s for the planted fault at three corners |
-| signoff run of trim_dac.toml | about 10 s |
-| longest single bench run | testline at slow_cold, 234 s (with 8 runs in parallel) |
-| whole-circuit channel run | 159 to 191 s each |
+| CI wall time, fresh clone, 8 cores | 1306 s |
+| signoff run of channel.toml | 685 s of benches, then 602 s for the three planted faults |
+| signoff run of trim_dac.toml | about 17 s |
+| the sequencer's flow inside it (seq_flow) | 188 s on 2 cores |
+| model bench, one corner | about 12 s |
 
 signoff's own tables say "met on the schematic" for the channel's rows because four of its five
 blocks are schematics. Its notes list them, and trim_dac is simulated from its extraction.
@@ -103,7 +129,7 @@ blocks are schematics. Its notes list them, and trim_dac is simulated from its e
 ### Mismatch record
 
 `make mismatch` runs the transfer bench at tt over 100 fixed-seed mismatch samples, with the
-extracted array, outside CI. The limits are 0.5 LSB for DNL and 1.0 LSB for INL.
+extracted array, outside CI (run on commit 1fd0462). The limits are 0.5 LSB for DNL and 1.0 LSB for INL.
 
 | figure | worst | mean | sigma | samples above 0.25 LSB | samples above 0.5 LSB |
 |---|---|---|---|---|---|
@@ -122,7 +148,9 @@ The corners of the specification pair low supply with cold and high supply with 
 benches, the test-line bench and the whole channel were also run once at the four crossings
 below, which channel.toml defines for design runs (`make crossings`, no mismatch, extracted
 array). No row of the specification names them, so CI does not run them. Every figure meets
-its limit there.
+its limit there. These runs, and the mismatch record above, were made on the circuits as of commit
+1fd0462, which no later commit has changed. The whole-circuit bench has since gained the
+address decoder and was not rerun at the crossings.
 
 | crossing | process, supply, temperature, passives |
 |---|---|
@@ -294,8 +322,8 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow scripts on s
 rtl/seq.sv to a routed layout (`make flow`, or the seq_flow bench of signoff/channel.toml).
 flow/seq_flow.sh runs the flow in build/flow, or in signoff's run folder, and prints three
 figures from the flow's final metrics. Placement, repair, routing and the final timing load the
-slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty together. We close on a 10 ns strobe with 5% early and late derates,
-which leaves a wide margin at the 10 us in use.
+slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty together. We close on a 10 ns
+strobe with 5% early and late derates, which leaves a wide margin at the 10 us in use.
 
 The input and output budgets (2 ns, against STB) count from the mean clock arrival at the
 registers once the tree is built. The flow's own repair after CTS is therefore skipped, and
@@ -309,18 +337,19 @@ every register within 10 ns.
 | worst hold slack, both corners, derated | 0.21 ns | at least 0 |
 | violations left by the detailed router | 0 | 0 |
 | die | 203 um x 203 um, 276 pins, 35% core utilisation before repair, 46% after | |
-| wall time on 2 cores | about 2.5 min | |
+| wall time on 2 cores | 188 s in the CI run, about 2.5 min alone | |
 
-The figures are those of `signoff sim signoff/channel.toml seq_flow --corner tt`. The bench has
-no corners of its own because the flow loads both Liberty corners in one run.
+The figures are those of the CI run. The bench has no corners of its own because the flow loads
+both Liberty corners in one run.
 
 ## Running it
 
-The project needs the sky130A PDK under `$PDK_ROOT`, xschem, Magic, ngspice 45 with its shared
-library and XSPICE d_cosim, Icarus Verilog, Python 3 with the packages in requirements.txt, and
-`signoff`, the sign-off tool that judges the benches against the specification's limits. Only
-SIGNOFF PASS, the last line of `signoff run`, is signed off. While items stand in
-signoff/pending the run ends SIGNOFF OPEN.
+The project needs the sky130A PDK under `$PDK_ROOT`, xschem, Magic, KLayout, ngspice 45 with its
+shared library and XSPICE d_cosim, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts
+under `$FLOW_HOME`, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off
+tool that judges the benches against the specification's limits. Only SIGNOFF PASS, the last
+line of `signoff run`, is signed off. A binding row that misses while it stands in
+signoff/pending ends the run SIGNOFF OPEN instead.
 
 | command | what it does |
 |---|---|
