@@ -81,13 +81,8 @@ class DcChannel:
         return self.spice.value("vtline#branch")
 
     def threshold(self, previous=None):
-        """INP at which OUT falls, to 20 uV; a narrow bracket below the previous code first."""
-        if previous is not None:
-            try:
-                return linearity.bisect_threshold(self.fires, previous - 8e-3, previous + 3e-3)
-            except linearity.MeasurementError:
-                pass
-        return linearity.bisect_threshold(self.fires, INN - 0.2, INN + 0.3)
+        """INP at which OUT falls, to 20 uV."""
+        return threshold_search(self.fires, previous)
 
     def sweep(self, range_name, at_threshold=None):
         """Thresholds of codes 0 to 31 in one range; `at_threshold(code)` runs at each one."""
@@ -101,6 +96,16 @@ class DcChannel:
                 self.set("vinp", found)
                 at_threshold(code)
         return thresholds
+
+
+def threshold_search(fires, previous=None):
+    """INP at which `fires` turns true, to 20 uV; a narrow bracket below the previous level first."""
+    if previous is not None:
+        try:
+            return linearity.bisect_threshold(fires, previous - 8e-3, previous + 3e-3)
+        except linearity.MeasurementError:
+            pass
+    return linearity.bisect_threshold(fires, INN - 0.2, INN + 0.3)
 
 
 def report(name, value):

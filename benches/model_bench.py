@@ -8,7 +8,7 @@ import numpy as np
 from scipy import optimize
 
 from benches import linearity
-from benches.fixture import IBIAS, INN, IREF, DcChannel, report
+from benches.fixture import IBIAS, INN, IREF, DcChannel, report, threshold_search
 from benches.ngspice import SpiceError
 from model import channel as model
 
@@ -96,20 +96,12 @@ class Runs:
         self.load("disc and out_stage, trim current into X", DISC_BENCH.format(vdd=self.vdd, inn=INN, ibias=IBIAS,
                                                                                  pair_ids=" ".join(PAIR_IDS)))
 
-        def fires(inp):
-            self.set("vinp", inp)
-            self.spice.op()
-            return self.value("v(out)") < self.vdd / 2
-
+        # the deck keeps the channel's names for INP's source and OUT, so the channel's own
+        # firing test serves on it
         levels, trips = [], []
         for current in PAIR_CURRENTS:
             self.set("itrim", current)
-            previous = levels[-1] if levels else None
-            low, high = (previous - 0.008, previous + 0.001) if previous else (INN - 0.2, INN + 0.3)
-            try:
-                level = linearity.bisect_threshold(fires, low, high)
-            except linearity.MeasurementError:
-                level = linearity.bisect_threshold(fires, INN - 0.2, INN + 0.3)
+            level = threshold_search(self.channel.fires, levels[-1] if levels else None)
             self.set("vinp", level)
             self.spice.op()
             levels.append(level)
@@ -278,7 +270,7 @@ def main():
     ratios = {}
     for range_name in model.RANGES:
         untuned, tuned = model.matrix_dispersion(range_name, params, MATRIX_SEED)
-        ratios[range_name] = tuned / untuned
+        ratios[range_name] = model.tuned_ratio(untuned, tuned)
         report(f"untuned_sigma_{range_name}_mv", untuned * 1e3)
         report(f"tuned_sigma_{range_name}_mv", tuned * 1e3)
         report(f"tuned_ratio_{range_name}", ratios[range_name])

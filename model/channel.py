@@ -83,7 +83,7 @@ def code_units(code):
 
 
 def unit_currents(unit_current, sigma, rng=None):
-    """The 31 units of one array, each with its own draw (a plain list when rng is None)."""
+    """The 31 units of one array, each with its own draw (all equal when rng is None)."""
     count = CODES - 1
     if rng is None or sigma == 0:
         return np.full(count, unit_current)
@@ -133,7 +133,7 @@ def trim_current(code, range_name, params, bits=None):
     bits = params.bit_currents[range_name] if bits is None else bits
     measured = dac_current(code, bits)
     current = measured
-    # X at the trip point moves a little with the current, so iterate twice
+    # X at the trip point moves a little with the current, so iterate a few times
     for _ in range(3):
         current = drain_corrected(measured, code, params.unit_conductance[range_name],
                                   params.drain_v, trip_voltage(current, params))
@@ -187,8 +187,8 @@ def matrix_dispersion(range_name, params, seed, side=16, untuned_code=16):
     return float(np.std(untuned)), float(np.std(tuned))
 
 
-def tuned_ratio(range_name, params, seed, side=16):
-    untuned, tuned = matrix_dispersion(range_name, params, seed, side)
+def tuned_ratio(untuned, tuned):
+    """Tuned over untuned threshold sigma, from matrix_dispersion."""
     # rounding leaves a spread of about 1e-16 V where there is none
     if not untuned > 1e-9:
         raise ParameterError("untuned dispersion is zero: no offset and no unit mismatch")

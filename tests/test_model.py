@@ -123,7 +123,7 @@ def test_the_same_seed_gives_the_same_matrix():
 
 def test_a_matrix_with_no_spread_has_no_ratio():
     with pytest.raises(ParameterError):
-        model.tuned_ratio("low", parameters(), seed=1)
+        model.tuned_ratio(*model.matrix_dispersion("low", parameters(), seed=1))
 
 
 # ---- garbled parameter sets fail
