@@ -136,3 +136,11 @@ The first .noise run found no AC value on the INP source, printed "noise simulat
 aborted" and returned without an error, so the model bench failed only later when it found no
 spectrum. The bench's INP source now carries `ac 1`, and it finds the spectrum by its plot title
 because plots are numbered across the whole ngspice session.
+
+## The CI script stopped on its own search for the flow
+
+.ci/run looks for the OpenROAD flow folder with `find ... | head -n 1` when FLOW_HOME is unset.
+Under `set -o pipefail` the deeper search was cut short by head, find exited with SIGPIPE and
+the script ended at once with status 1 and no message (first CI run of the finished
+sequencer). Both searches now end in `|| true`, and the script still fails with a message when
+the folder it found holds no flow.
