@@ -7,8 +7,8 @@ module channel_model #(
     // the threshold range over 31 codes
     parameter real LSB_LOW   = 9.30e-9,
     parameter real LSB_HIGH  = 18.65e-9,
-    parameter real STEP_LOW  = 24.45e-3 / 31,
-    parameter real STEP_HIGH = 50.28e-3 / 31,
+    parameter real STEP_LOW  = 24.46e-3 / 31,
+    parameter real STEP_HIGH = 50.29e-3 / 31,
     parameter real INN       = 0.9
 ) (
     input  logic [4:0] D,

@@ -46,7 +46,7 @@ RANGE->| range_bias  |------->|  trim_dac   |          |
 
 ## Results
 
-The figures below come from the CI run of commit 8f9847a (`bash .ci/run` in a fresh clone with an
+The figures below come from the CI run of commit d354ec5 (`bash .ci/run` in a fresh clone with an
 empty HOME, 8 cores), which runs `signoff run` on signoff/channel.toml and
 signoff/trim_dac.toml. In every channel bench trim_dac is its extracted layout (capacitance only)
 and the other four blocks are schematics with estimated wire loads on X and TLINE. Rows with
@@ -69,8 +69,8 @@ gate nothing.
 | the same at the other corners (printed only) | | 3.52 and 3.61 uA | slow_cold, fast_hot | extracted trim_dac | printed |
 | whole circuit, codes_ok | 64 of 64 | 64 | tt, slow_cold, fast_hot | extracted trim_dac | met |
 | whole circuit with mismatch, codes_ok | 64 of 64 | 64 in every sample | tt, 5 samples | extracted trim_dac | met |
-| model's range against the transistors', low range | within 5% | 0.33% | slow_cold | model, and extracted trim_dac | met |
-| model's range against the transistors', high range | within 5% | 0.34% | slow_cold | model, and extracted trim_dac | met |
+| model's range against the transistors', low range | within 5% | 0.34% | slow_cold | model, and extracted trim_dac | met |
+| model's range against the transistors', high range | within 5% | 0.35% | slow_cold | model, and extracted trim_dac | met |
 | input-referred noise, an estimate from .noise | printed | 72 uV rms (64 at tt) | fast_hot | schematic disc and out_stage | printed |
 | tuned over untuned dispersion, 16 x 16 matrix (stretch) | below 0.2 | 0.075 | fast_hot | model | met, gates nothing |
 | sequencer bench, failed checks | 0 | 0 | | RTL in Icarus | met |
@@ -90,9 +90,10 @@ gate nothing.
 The channel's datasheet, with its pins, operating conditions, use and curves, is
 [doc/datasheet.md](doc/datasheet.md).
 
-`signoff run signoff/channel.toml --release` was run once on the same commit, in the CI clone,
-and ended SIGNOFF PASS (exit 0): no binding row stands in the way of a release. signoff/trim_dac.toml
-passed with `--release` as well. The DNL stretch rows (0.37 and 0.30 LSB against 0.25) are
+`signoff run signoff/channel.toml --release` was run once on commit 8f9847a, in its CI clone,
+and ended SIGNOFF PASS (exit 0): no binding row stands in the way of a release.
+signoff/trim_dac.toml passed with `--release` as well. The one later change to a bench (d354ec5)
+moved the model's range errors by hundredths of a percent and did not touch any limit. The DNL stretch rows (0.37 and 0.30 LSB against 0.25) are
 printed as missed and gate nothing.
 
 Four planted faults are caught, each a patch that signoff applies to a copy:
@@ -117,8 +118,8 @@ offset is nearly the same for every code, which is what the ramped rows check.
 
 | run time | value |
 |---|---|
-| CI wall time, fresh clone, 8 cores | 1306 s |
-| signoff run of channel.toml | 685 s of benches, then 602 s for the three planted faults |
+| CI wall time, fresh clone, 8 cores | 1083 s |
+| signoff run of channel.toml | 699 s of benches, then 366 s for the three planted faults |
 | signoff run of trim_dac.toml | about 17 s |
 | the sequencer's flow inside it (seq_flow) | 188 s on 2 cores |
 | model bench, one corner | about 12 s |
@@ -245,7 +246,7 @@ move of X with current. The pair turns that current into a shift of the threshol
 
 with M2 taking I(k) more than the mirror gives. This is the large-signal law of a pair in weak
 inversion, with Vc and It fitted to a block run rather than derived from gm/Id, and the fit
-leaves at most 11 uV of residual. The pair's gm at balance is It/Vc, and the atanh term carries
+leaves at most 6 uV of residual. The pair's gm at balance is It/Vc, and the atanh term carries
 the compression at 0.37 of the tail. For a matrix,
 every pixel gets its own pair offset and its own 31 unit currents, drawn with the spreads that
 the block runs measure.

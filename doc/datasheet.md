@@ -66,7 +66,7 @@ current within 2% of full scale. The strobe-by-strobe table is in the README.
 
 ## Characteristics
 
-Unless the table says otherwise, the figures come from the CI run of commit 8f9847a (`bash
+Unless the table says otherwise, the figures come from the CI run of commit d354ec5 (`bash
 .ci/run` in a fresh clone), at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff,
 1.98 V, 70 C). Rows with mismatch take 10 fixed-seed samples at each corner, and the worst is
 given.
@@ -83,7 +83,7 @@ given.
 | supply current, high range, code 31 | at most 8 uA | 3.56 uA | tt | transistors, extracted trim_dac |
 | whole circuit with the sequencer, codes that work | 64 of 64 | 64 | every corner, and 5 mismatch samples at tt | transistors and RTL, extracted trim_dac |
 | ramped DNL low and high, ramped INL high | 0.5, 0.5 and 1.0 LSB | 0.23, 0.13 and 0.27 LSB | fast_hot | transistors, extracted trim_dac |
-| model's range against the transistors', low and high | within 5% | 0.33 and 0.34% | slow_cold | model and transistors, extracted trim_dac |
+| model's range against the transistors', low and high | within 5% | 0.34 and 0.35% | slow_cold | model and transistors, extracted trim_dac |
 | input-referred noise, an estimate from .noise | none | 72 uV rms | fast_hot | schematic disc and out_stage |
 | tuned over untuned dispersion, 16 x 16 matrix | below 0.2 (stretch) | 0.075 | fast_hot | model |
 | DNL stretch, low and high | within 0.25 LSB | 0.37 and 0.30 LSB | slow_cold, sample 6 | transistors, extracted trim_dac (missed, gates nothing) |
@@ -138,7 +138,7 @@ parameters from block runs at each corner.
 | pair gm at balance (It/Vc) | 11.9 uS |
 | X at the trip point | 1.31 V |
 | pair offset sigma | 3.5 mV |
-| model's range, low and high | 24.45 and 50.28 mV (transistors 24.44 and 50.23 mV) |
+| model's range, low and high | 24.46 and 50.29 mV (transistors 24.44 and 50.23 mV) |
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the output noise
 of disc and out_stage at X is taken from .noise at the untrimmed threshold, integrated from
