@@ -28,17 +28,17 @@ include mk/layout.mk
 include mk/flow.mk
 include mk/datasheet.mk
 
-build/offgates.inc: benches/offgates.py
-	$(PYTHON) -m benches.offgates $@
+build/offgates.inc: tools/offgates.py
+	$(PYTHON) -m tools.offgates $@
 
 # threshold against code in both ranges at typical, as a table
 thresholds: all
 	signoff sim signoff/channel.toml transfer --corner tt --samples 0
-	$(PYTHON) -m benches.table build/signoff/channel.sim.transfer/spec/transfer/tt/command.log
+	$(PYTHON) -m measure.table build/signoff/channel.sim.transfer/spec/transfer/tt/command.log
 
 # threshold against code, as doc/transfer_tt.png
 plots: thresholds
-	$(PYTHON) -m benches.plot build/signoff/channel.sim.transfer/spec/transfer/tt/command.log \
+	$(PYTHON) -m tools.plot build/signoff/channel.sim.transfer/spec/transfer/tt/command.log \
 		doc/transfer_tt.png "transfer bench, tt, trim_dac extracted, no mismatch"
 
 # the model's block runs and figures at typical
@@ -49,7 +49,7 @@ model: all
 # mismatch over 200 instances in two mismatch draws, and transfer over 100 draws
 seq-cosim: seq
 	@mkdir -p build/seq-cosim
-	sed "s|\$$ROOT|$(CURDIR)|g" benches/seq_cosim.sp > build/seq-cosim/seq_cosim.sp
+	sed "s|\$$ROOT|$(CURDIR)|g" tb/seq_cosim.sp > build/seq-cosim/seq_cosim.sp
 	cd build/seq-cosim && ngspice -b seq_cosim.sp | grep ' = '
 
 unit-mismatch:

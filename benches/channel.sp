@@ -20,7 +20,7 @@ va2 a2 0 {vdd}
 va1 a1 0 0
 va0 a0 0 {vdd}
 
-* sequencer, seen through benches/seq_pixel.sv: this pixel's TEST and the other 255 folded
+* sequencer, seen through tb/seq_pixel.sv: this pixel's TEST and the other 255 folded
 * RST_N needs a falling edge after time zero: d_cosim sets every Verilog input
 * to 0 before the always blocks wait, so a reset held low from the start is missed.
 aseq_in [stb rst_n start a7 a6 a5 a4 a3 a2 a1 a0]

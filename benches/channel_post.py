@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import linearity
+from measure import linearity
 
 STROBE = 10e-6
 FIRST_PHASE = 10e-6          # the strobe that samples START enters phase 0

@@ -7,9 +7,9 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from benches import linearity
-from benches.fixture import IBIAS, INN, IREF, DcChannel, report, threshold_search
-from benches.ngspice import SpiceError
+from measure import linearity
+from measure.fixture import IBIAS, INN, IREF, DcChannel, report, threshold_search
+from measure.ngspice import SpiceError
 from model import channel as model
 
 # trim current into X for the pair's shift; high-range full scale is 0.58 uA

@@ -1,7 +1,7 @@
 """Test-line current against the in-circuit trim current, every code in both ranges."""
 
-from benches.fixture import DcChannel, RANGES, report
-from benches.offgates import offgates
+from measure.fixture import DcChannel, RANGES, report
+from tools.offgates import offgates
 
 X_GATE = ("@m.xdut.xsteer.xm3.msky130_fd_pr__nfet_01v8[id]",
           "@m.xdut.xsteer.xm4.msky130_fd_pr__pfet_01v8[id]")

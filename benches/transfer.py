@@ -1,7 +1,7 @@
 """Threshold against code in both ranges, each threshold by bisection at DC."""
 
-from benches import linearity
-from benches.fixture import DcChannel, RANGES, report, unit_current
+from measure import linearity
+from measure.fixture import DcChannel, RANGES, report, unit_current
 
 TAIL = tuple(f"@m.xdut.xdisc.xmt{unit}.msky130_fd_pr__nfet_01v8[id]" for unit in range(1, 23))
 PAIR = "@m.xdut.xdisc.xm2.msky130_fd_pr__nfet_01v8"

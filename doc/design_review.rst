@@ -33,7 +33,7 @@ column names another run.
    * - R2
      - A fine DC sweep per code would take 2.5 to 5 min a run and 35 to 65 min of CI.
      - serious
-     - Thresholds by bisection to 20 uV inside one ngspice session (``benches/linearity.py``).
+     - Thresholds by bisection to 20 uV inside one ngspice session (``measure/linearity.py``).
      - CI wall time and the longest bench's time are in the README's results.
    * - R3
      - X at trip sits near VDD - 1 V with pfet_01v8, squeezing M2 and the tail at slow_cold.
@@ -61,7 +61,7 @@ column names another run.
    * - R6
      - m=255 on the kit's pfet may load the line with one off gate instead of 255.
      - minor
-     - 255 repeated instances from benches/offgates.py. One device of 255 times the width was
+     - 255 repeated instances from tools/offgates.py. One device of 255 times the width was
        tried first and has no model bin.
      - testline prints ``line_leak_255_pa`` and ``line_leak_1_pa`` at every corner.
    * - R7

@@ -24,4 +24,4 @@ datasheet: all
 			echo "datasheet: signoff sim $$bench exited $$status and missed no row, so a run or the set-up failed"; exit 1; \
 		fi; \
 	done
-	$(PYTHON) tools/datasheet_plots.py build/datasheet doc
+	$(PYTHON) -m tools.datasheet_plots build/datasheet doc

@@ -12,7 +12,7 @@ CROSSING_BENCHES := disc_block dac_block testline channel
 # transfer at typical over fixed-seed mismatch draws, summarized per range
 mismatch:
 	signoff sim $(CHANNEL) transfer --corner tt --samples $(MISMATCH_SAMPLES) -j $(DESIGN_JOBS) --out build/mismatch
-	$(PYTHON) -m benches.mismatch build/mismatch --samples $(MISMATCH_SAMPLES)
+	$(PYTHON) -m measure.mismatch build/mismatch --samples $(MISMATCH_SAMPLES)
 
 # signoff sim exits 1 when a row of channel.toml misses at these corners, so every
 # bench still runs and the target fails at the end

@@ -8,9 +8,9 @@ seq: $(SEQ_VVP)
 
 # The image must hold the bench wrapper alone as its root, because d_cosim takes
 # the ports of the first root module it finds.
-$(SEQ_VVP): $(SEQ_RTL) benches/seq_pixel.sv
+$(SEQ_VVP): $(SEQ_RTL) tb/seq_pixel.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s seq_pixel -o $@ $(SEQ_RTL) benches/seq_pixel.sv
+	iverilog -g2012 -Wall -s seq_pixel -o $@ $(SEQ_RTL) tb/seq_pixel.sv
 
 # logic benches in Icarus, the same runs as the seq and seq_reset rows
 .PHONY: seq-bench seq-reset

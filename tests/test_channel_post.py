@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import channel_post
-from benches.linearity import MeasurementError
+from measure.linearity import MeasurementError
 
 VDD = 1.8
 GM_OVER_ID = 12.0

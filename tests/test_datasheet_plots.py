@@ -7,7 +7,7 @@ import pytest
 from tools import datasheet_plots as plots
 from tools.datasheet_plots import DatasheetError
 
-SCRIPT = Path(__file__).resolve().parent.parent / "tools/datasheet_plots.py"
+ROOT = Path(__file__).resolve().parent.parent
 UNIT = {"low": 10e-9, "high": 20e-9}
 
 
@@ -109,7 +109,7 @@ def test_figure_disagrees_with_rows(runs):
 
 
 def test_exit_status(tmp_path):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), str(tmp_path)],
-                            capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "tools.datasheet_plots", str(tmp_path), str(tmp_path)],
+                            capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0
     assert "no such log" in result.stderr

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from benches import linearity
-from benches.linearity import MeasurementError
+from measure import linearity
+from measure.linearity import MeasurementError
 
 
 def ramp(step=1e-3, start=0.9, count=32):
@@ -169,7 +169,7 @@ def test_code_ok_needs_a_rising_line():
 
 
 def test_table_reads_both_ranges():
-    from benches.table import read_thresholds
+    from measure.table import read_thresholds
     lines = [f"# low {k:2d} {0.9 + k * 1e-3:.6f}" for k in range(32)]
     lines += [f"# high {k:2d} {0.9 + k * 2e-3:.6f}" for k in reversed(range(32))]
     lines += ["dnl_low_lsb = 0.1"]
@@ -179,7 +179,7 @@ def test_table_reads_both_ranges():
 
 
 def test_table_refuses_a_missing_code():
-    from benches.table import read_thresholds
+    from measure.table import read_thresholds
     lines = [f"# low {k:2d} 0.9" for k in range(32)] + [f"# high {k:2d} 0.9" for k in range(31)]
     with pytest.raises(MeasurementError):
         read_thresholds(lines)

@@ -1,7 +1,7 @@
 import pytest
 
-from benches import mismatch
-from benches.mismatch import SummaryError
+from measure import mismatch
+from measure.mismatch import SummaryError
 
 
 def write_run(root, samples):

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from benches import linearity, model_bench
+from measure import linearity
+from benches import model_bench
 from benches.model_bench import Runs, fit_pair
 
 CURRENTS = model_bench.PAIR_CURRENTS

@@ -1,4 +1,4 @@
-"""Datasheet plots and figure table from the transfer and testline runs: datasheet_plots.py RUNS DOC."""
+"""Datasheet plots and figure table from the transfer and testline runs."""
 
 import csv
 import math
@@ -11,9 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-# make runs this as a script from tools/, so the project root is put on the path for benches
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import linearity  # noqa: E402
+from measure import linearity  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 RANGES = ("low", "high")
@@ -245,7 +243,7 @@ def main(runs, doc):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: datasheet_plots.py RUNS DOC")
+        sys.exit("usage: python3 -m tools.datasheet_plots RUNS DOC")
     try:
         main(*sys.argv[1:])
     except (DatasheetError, linearity.MeasurementError) as error:

@@ -2,7 +2,7 @@
 
 import sys
 
-from benches import linearity
+from measure import linearity
 
 
 def read_thresholds(lines):

@@ -3,8 +3,8 @@
 import os
 from pathlib import Path
 
-from benches import linearity
-from benches.ngspice import Ngspice
+from measure import linearity
+from measure.ngspice import Ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 IREF = 0.30e-6

@@ -7,7 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from benches.table import read_thresholds  # noqa: E402
+from measure.table import read_thresholds  # noqa: E402
 
 
 def main(log_path, png_path, title):

@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vstb stb 0 pulse(0 {vdd} {period} 5n 5n {period/2-5n} {period})
 vrst rst_n 0 pwl(0 {vdd} 0.2u {vdd} 0.205u 0 1u 0 1.005u {vdd})
 vstart start 0 pwl(0 0 5u 0 5.005u {vdd} 15u {vdd} 15.005u 0)
-* address 165, the pixel that benches/seq_pixel.sv brings out
+* address 165, the pixel that tb/seq_pixel.sv brings out
 va7 a7 0 {vdd}
 va6 a6 0 0
 va5 a5 0 {vdd}

@@ -29,7 +29,7 @@ The test-line load of the other pixels was first one pfet of 255 times the gate'
 (1020 um). The kit's models are binned on total width, with `nf` too, so ngspice found no
 model and every channel and testline run stopped. `m=` on the kit subcircuit was ruled out
 because it is not passed on to the junctions and mismatch. The load is now 255 repeated
-instances written by benches/offgates.py.
+instances written by tools/offgates.py.
 
 ## A reset held low from time zero is never seen by the sequencer
 
