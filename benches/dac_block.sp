@@ -12,9 +12,15 @@ vd0 d0 0 0
 vitrim itrim 0 dc {vdd-0.5} pulse({vdd-0.5} {vdd-0.5} 0 1n 1n 1 2)
 
 xbias vdd 0 iref range vbp range_bias
+
+* trip-level replica: disc for VBN, out_stage with X tied to OUT
+ibias vdd ibias 0.375u
+vinn inn 0 0.9
+xdisc vdd 0 inn inn ibias x_balance vbn disc
+xtrip vdd 0 trip vbn trip out_stage
 xdac vdd 0 vbp d4 d3 d2 d1 d0 itrim trim_dac
 
-.save i(vitrim) v(vdd) v(vbp) v(xdac.drain4) v(xdac.drain0) v(xbias.drain_main)
+.save i(vitrim) v(vdd) v(vbp) v(trip) v(xdac.drain4) v(xdac.drain0) v(xbias.drain_main)
 
 .control
 set num_threads=1
@@ -50,13 +56,13 @@ let bit2 = 0
 let bit1 = 0
 let bit0 = 0
 
-* the corner's supply
+* the corner's supply and X's trip level
 op
 let supply = v(vdd)
 let test_level = supply - 0.6
-* in circuit ITRIM follows X, which trips near VDD - 0.5 V with the lvt output stage
-let circuit_level = supply - 0.5
-echo "supply $&supply V, X at the trip near $&circuit_level V, test line at $&test_level V"
+let circuit_level = v(trip)
+echo "trip_v = $&circuit_level"
+echo "supply $&supply V, test line at $&test_level V"
 
 foreach units 16 32
   if $units = 16

@@ -28,7 +28,7 @@ C {lab_pin.sym} 120 -450 0 1 {name=l5 lab=X}
 C {lab_pin.sym} 80 -480 0 0 {name=l6 lab=MIRROR}
 C {lab_pin.sym} 120 -510 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 120 -480 0 1 {name=l8 lab=VDD}
-T {lvt at IC near 1 lifts X to about VDD - 0.5 V} 200 -520 0 0 0.2 0.2 {}
+T {lvt at IC near 1: X trips at VDD - 0.63 V (slow_cold) to VDD - 0.33 V (fast_hot)} 200 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -300 0 0 {name=M1 L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -45,8 +45,8 @@ C {lab_pin.sym} 120 -330 0 1 {name=l13 lab=X}
 C {lab_pin.sym} 80 -300 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 120 -270 0 1 {name=l15 lab=COMMON}
 C {lab_pin.sym} 120 -300 0 1 {name=l16 lab=VSS}
-T {gm/Id near 15 at 0.75 uA, long L for matching} 200 -340 0 0 0.2 0.2 {}
-T {tail, 22 diode units: the tail sits at 0.2 V against the diode at VGS, and 20 units ran 7% low} -300 -140 0 0 0.2 0.2 {}
+T {gm/Id 15 at 0.79 uA, long L for matching} 200 -340 0 0 0.2 0.2 {}
+T {tail, 22 diode units: the tail sits at 0.16 to 0.23 V against the diode at VGS, and 20 units ran 7% low} -300 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -60 0 0 {name=MT1 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
