@@ -12,39 +12,45 @@ vd1 d1 0 0
 vd0 d0 0 0
 xdut vdd 0 vbp d4 d3 d2 d1 d0 itrim trim_dac
 
+* DAC unit with its junction areas. It is repeated by instance, because copies made with m
+* share one mismatch draw.
+.subckt unit d g s
+xm d g s s sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+.ends
+
 * bench diode: 16 units, and 16 more joined through rjoin in the low range
-xdiode1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode6 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode7 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode8 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode9 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode10 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode11 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode12 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode14 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode15 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode16 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode17 extra vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode18 extra vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode19 extra vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode20 extra vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode21 extra vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode22 extra vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode23 extra vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode24 extra vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode25 extra vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode26 extra vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode27 extra vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode28 extra vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode29 extra vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode30 extra vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode31 extra vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xdiode32 extra vbp vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xdiode1 vbp vbp vdd unit
+xdiode2 vbp vbp vdd unit
+xdiode3 vbp vbp vdd unit
+xdiode4 vbp vbp vdd unit
+xdiode5 vbp vbp vdd unit
+xdiode6 vbp vbp vdd unit
+xdiode7 vbp vbp vdd unit
+xdiode8 vbp vbp vdd unit
+xdiode9 vbp vbp vdd unit
+xdiode10 vbp vbp vdd unit
+xdiode11 vbp vbp vdd unit
+xdiode12 vbp vbp vdd unit
+xdiode13 vbp vbp vdd unit
+xdiode14 vbp vbp vdd unit
+xdiode15 vbp vbp vdd unit
+xdiode16 vbp vbp vdd unit
+xdiode17 extra vbp vdd unit
+xdiode18 extra vbp vdd unit
+xdiode19 extra vbp vdd unit
+xdiode20 extra vbp vdd unit
+xdiode21 extra vbp vdd unit
+xdiode22 extra vbp vdd unit
+xdiode23 extra vbp vdd unit
+xdiode24 extra vbp vdd unit
+xdiode25 extra vbp vdd unit
+xdiode26 extra vbp vdd unit
+xdiode27 extra vbp vdd unit
+xdiode28 extra vbp vdd unit
+xdiode29 extra vbp vdd unit
+xdiode30 extra vbp vdd unit
+xdiode31 extra vbp vdd unit
+xdiode32 extra vbp vdd unit
 rjoin extra vbp 1
 
 .save i(vitrim)

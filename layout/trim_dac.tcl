@@ -1,40 +1,42 @@
-# trim_dac layout: unit array in its dummy ring, bit switches and inverters on its left
+# trim_dac: unit array in its dummy ring, bit slices on its left
 
 units microns
 snap internal
 drc off
 load trim_dac
 
-# Placement, top row first: digits are bits, S the spare, "." a dummy (as in tools/gen_trim_dac.py)
-set plan {
-    ..........
-    .44433444.
-    .43201234.
-    .4321S234.
-    .44433444.
-    ..........
+# Plan and device sizes
+set plan {}
+set plan_file [open [file join [file dirname [info script]] trim_dac.plan]]
+foreach line [split [read $plan_file] \n] {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} {
+        continue
+    }
+    if {[llength $line] == 3} {
+        lassign $line device width length
+        set ${device}_w $width
+        set ${device}_l $length
+    } else {
+        lappend plan $line
+    }
 }
+close $plan_file
 set rows [llength $plan]
 set columns [string length [lindex $plan 0]]
 
-set unit_w 0.42
-set unit_l 18
-set switch_w 0.42
-set switch_l 0.5
-
-# The units stand with L vertical. Rows 1 and 2 turn their drains down, rows 3 and 4
-# turn them up, so the drains meet in three channels: under row 1 (bits 4 and 3),
-# between rows 2 and 3 (every bit) and over row 4. Channels are keyed by the row above.
+# Units stand with L vertical. Rows 1 and 2 turn their drains down and rows 3 and 4 up,
+# into three track channels that are keyed by the row above them.
 set drain_side {1 -1 2 -1 3 1 4 1}
 set channels {1 {4 3} 2 {0 1 2 3 4} 3 {3 4}}
 set pitch_x 1.8
 set track_pitch 1.6
 set vdd_gap 0.6
 
-# Unit ends, measured from the device centre
-set half [expr {$unit_l / 2 + 0.29}]
-set pad_in [expr {$unit_l / 2 + 0.03}]
-set pad_out [expr {$unit_l / 2 + 0.26}]
+# Unit ends from centre
+set half [expr {$unit_l / 2.0 + 0.29}]
+set pad_in [expr {$unit_l / 2.0 + 0.03}]
+set pad_out [expr {$unit_l / 2.0 + 0.26}]
 
 # Columns, left to right
 set ring_x1 -1.6
@@ -50,7 +52,7 @@ set invn_x [expr {$invp_x - 1.6}]
 set ptap_x [expr {$invn_x - 1.0}]
 set output_x [expr {($invp_x + $invn_x) / 2}]
 
-# Row centres, bottom row at zero
+# Row centres, bottom at zero
 set y 0
 for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
     set row_y($row) $y
@@ -72,8 +74,8 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A centred via of the layer's minimum size. Its metals are widened in x, since the
-# rules ask for more enclosure on one axis than Magic's contact carries.
+# Centred minimum via. Its metals are widened in x because the rules ask for more
+# enclosure on one axis than Magic's contact carries.
 proc via {layer x y} {
     set sizes {
         via1 {0.26 metal1 0.32 0.26 metal2 0.32 0.26}
@@ -86,7 +88,7 @@ proc via {layer x y} {
     rect $layer [expr {$x - $size / 2}] [expr {$y - $size / 2}] [expr {$x + $size / 2}] [expr {$y + $size / 2}]
 }
 
-# One kit device from its generator, moved so that its centre is at x y
+# Kit device centred at x y
 proc device {name type x y width length} {
     box values 0 0 0 0
     magic::gencell sky130::$type $name w $width l $length nf 1 guard 0
@@ -96,9 +98,8 @@ proc device {name type x y width length} {
     select clear
 }
 
-# A unit source turned so that L runs up, channel centre at x y. It keeps one short gate
-# contact, on its right at mid-length, far from both ends. That makes the cell lopsided,
-# with its channel 0.52 um from its left edge.
+# Unit turned with L up, channel centre at x y. Its one short gate contact sits on the
+# right at mid-length, which puts the channel 0.52 um from the cell's left edge.
 proc unit {name x y} {
     global unit_w unit_l
     box values 0 0 0 0
@@ -111,7 +112,7 @@ proc unit {name x y} {
     select clear
 }
 
-# Tap strip with one row of contacts along its length
+# Tap strip, one contact row
 proc tap {kind x1 y1 x2 y2} {
     rect ${kind}sd $x1 $y1 $x2 $y2
     rect metal1 $x1 $y1 $x2 $y2
@@ -153,7 +154,7 @@ for {set row 0} {$row < $rows} {incr row} {
             }
             unit $name $x $y
 
-            # gate, source and drain under one plate on VDD
+            # every terminal on VDD
             rect metal1 [expr {$x - 0.21}] [expr {$y - $pad_out}] [expr {$x + 0.66}] [expr {$y + $pad_out}]
             continue
         }
@@ -164,10 +165,10 @@ for {set row 0} {$row < $rows} {incr row} {
             set first_active $x
         }
 
-        # gate to the row's VBP strap
+        # gate to VBP strap
         via via1 [expr {$x + 0.53}] $y
 
-        # drain straight into its channel, onto the bit's own track
+        # drain to its bit track
         set side [dict get $drain_side $row]
         set channel [expr {$side < 0 ? $row : $row - 1}]
         set track [track_y $channel $bit]
@@ -181,11 +182,11 @@ for {set row 0} {$row < $rows} {incr row} {
         continue
     }
 
-    # sources on a VDD strap across the row
+    # source strap on VDD
     set source [expr {-[dict get $drain_side $row]}]
     rect metal1 $ring_x1 [expr {$y + $source * $pad_in}] $ring_x2 [expr {$y + $source * $pad_out}]
 
-    # VBP across the middle of the row, to the riser over the right dummy column
+    # VBP strap to riser
     rect metal2 [expr {$first_active + 0.4}] [expr {$y - 0.15}] [expr {$vbp_x + 0.16}] [expr {$y + 0.15}]
     rect metal3 [expr {$vbp_x - 0.25}] [expr {$y - 0.25}] [expr {$vbp_x + 0.25}] [expr {$y + 0.25}]
     via via2 $vbp_x $y
@@ -201,7 +202,7 @@ foreach bit {0 1 2 3 4} {
     }
 }
 
-# VDD straps between facing source ends
+# VDD between facing sources
 for {set row 0} {$row < $rows - 1} {incr row} {
     if {![dict exists $channels $row]} {
         set next [expr {$row + 1}]
@@ -214,8 +215,7 @@ rect metal4 [expr {$vbp_x - 0.16}] [expr {[tcl::mathfunc::min {*}$vbp_rows] - 0.
 set vbp_label [expr {([lindex $vbp_rows 0] + [lindex $vbp_rows 1]) / 2}]
 label_port VBP 3 metal4 $vbp_x $vbp_label $vbp_x $vbp_label
 
-# Drain tracks, with VDD shields between them inside the ring. Tracks in the centre
-# channel also run left to the switches.
+# Drain tracks and VDD shields
 dict for {channel bits} $channels {
     foreach bit $bits {
         set y [track_y $channel $bit]
@@ -237,20 +237,20 @@ dict for {channel bits} $channels {
         via via2 $vbp_x $y
     }
 
-    # VDD under the VBP riser where it crosses the channel
+    # VDD under VBP riser
     set top [expr {$row_y($channel) - $half}]
     set bottom [expr {$top - $track_pitch * [llength $bits]}]
     rect metal3 [expr {$vbp_x - 0.3}] [expr {$bottom + 0.3}] [expr {$vbp_x + 0.3}] [expr {$top - 0.3}]
 }
 
-# Buses for bits 3 and 4, from the top channel to the bottom one, on either side of the array
+# Bit 3 and 4 buses
 foreach bit {4 3} {
     set half_width [expr {$bus_width($bit) / 2}]
     rect metal3 [expr {$bus_x($bit) - $half_width}] [expr {[track_y 3 $bit] - 0.17}] [expr {$bus_x($bit) + $half_width}] [expr {[track_y 1 $bit] + 0.17}]
 }
 
-# Bit 4's own wiring gives it well under twice bit 3's capacitance, so its bus is widened
-# under a VDD plate on metal4. Drain capacitance out of proportion to the bit weights
+# Bit 4's bus is widened under a VDD plate on metal4, because its own wiring gives it well
+# under twice bit 3's capacitance and drain capacitance out of proportion to the bit weights
 # spaces the ramped thresholds unevenly. The width was set with the channel testbench at tt.
 rect metal4 [expr {$ring_x2 + 0.1}] [expr {[track_y 3 4] - 0.5}] [expr {$bus_x(4) + $bus_width(4) / 2 + 0.3}] [expr {[track_y 1 4] + 0.5}]
 foreach row {2 3} {
@@ -262,7 +262,7 @@ foreach row {2 3} {
     via via3 $x $y
 }
 
-# Ring of n-taps round the array, with the top and bottom strips reaching over bit 3's bus
+# N-tap ring round the array
 set ring_y1 [expr {$row_y([expr {$rows - 1}]) - $half - 1.2}]
 set ring_y2 [expr {$row_y(0) + $half + 0.6}]
 set left_x [expr {$bus_x(3) - 0.6}]
@@ -272,14 +272,13 @@ tap n $ring_x1 [expr {$ring_y1 + 0.6}] [expr {$ring_x1 + 0.6}] $ring_y2
 tap n $ring_x2 [expr {$ring_y1 + 0.6}] [expr {$ring_x2 + 0.6}] $ring_y2
 label_port VDD 1 metal1 $ring_x1 $ring_y2 [expr {$ring_x1 + 0.6}] [expr {$ring_y2 + 0.6}]
 
-# Bit slices, each level with its track in the centre channel: switch, inverter pfet,
-# inverter nfet
+# Bit slices level with the centre channel
 foreach bit [dict get $channels 2] {
     set y [track_y 2 $bit]
     lappend slice_rows $y
     device MSWITCH$bit sky130_fd_pr__pfet_01v8 $switch_x $y $switch_w $switch_l
-    device MINVP$bit sky130_fd_pr__pfet_01v8 $invp_x $y 0.42 0.15
-    device MINVN$bit sky130_fd_pr__nfet_01v8 $invn_x $y 0.42 0.15
+    device MINVP$bit sky130_fd_pr__pfet_01v8 $invp_x $y $inverter_w $inverter_l
+    device MINVN$bit sky130_fd_pr__nfet_01v8 $invn_x $y $inverter_w $inverter_l
 
     # track onto the switch source
     rect metal1 [expr {$switch_x + 0.28}] [expr {$y - 0.21}] [expr {$switch_x + 0.57}] [expr {$y + 0.21}]
@@ -293,19 +292,19 @@ foreach bit [dict get $channels 2] {
     rect metal2 [expr {$itrim_x - 0.5}] [expr {$y - 0.15}] [expr {$switch_x - 0.265}] [expr {$y + 0.15}]
     via via2 [expr {$itrim_x - 0.2}] $y
 
-    # inverter: VDD from the rail, VSS from the p-tap, drains joined
+    # inverter supplies and output
     rect metal1 [expr {$invp_x + 0.105}] [expr {$y - 0.21}] [expr {$rail_x - 0.3}] [expr {$y + 0.21}]
     rect metal1 [expr {$ptap_x - 0.3}] [expr {$y - 0.21}] [expr {$invn_x - 0.105}] [expr {$y + 0.21}]
     rect metal1 [expr {$invn_x + 0.105}] [expr {$y - 0.21}] [expr {$invp_x - 0.105}] [expr {$y + 0.21}]
 
-    # D<bit>B from the inverter output to the switch gate
+    # D<bit>B to switch gate
     rect metal1 [expr {$switch_x - 0.16}] [expr {$y + 0.40}] [expr {$switch_x + 0.16}] [expr {$y + 0.66}]
     via via1 $switch_x [expr {$y + 0.53}]
     via via1 $output_x $y
     rect metal2 [expr {$output_x - 0.13}] [expr {$y + 0.40}] [expr {$switch_x + 0.16}] [expr {$y + 0.66}]
     rect metal2 [expr {$output_x - 0.13}] [expr {$y - 0.16}] [expr {$output_x + 0.13}] [expr {$y + 0.66}]
 
-    # D<bit> on the joined gates, both ends
+    # D<bit> on joined gates
     rect metal1 $invn_x [expr {$y - 0.60}] $invp_x [expr {$y - 0.415}]
     rect metal1 $invn_x [expr {$y + 0.415}] $invp_x [expr {$y + 0.60}]
     label_port D$bit [expr {8 - $bit}] metal1 $output_x [expr {$y - 0.51}] $output_x [expr {$y - 0.51}]
@@ -318,12 +317,12 @@ set slice_y2 [expr {$highest + 1.2}]
 rect metal3 [expr {$itrim_x - 0.4}] [expr {$lowest - 0.17}] $itrim_x [expr {$highest + 0.17}]
 label_port ITRIM 9 metal3 [expr {$itrim_x - 0.4}] $highest $itrim_x $highest
 
-# N-taps round the slices, joined to the ring
+# N-taps round the slices
 tap n [expr {$rail_x - 0.6}] $slice_y1 $ring_x1 [expr {$slice_y1 + 0.6}]
 tap n [expr {$rail_x - 0.6}] $slice_y2 $ring_x1 [expr {$slice_y2 + 0.6}]
 tap n [expr {$rail_x - 0.6}] [expr {$slice_y1 + 0.6}] $rail_x $slice_y2
 
-# One n-well for the array and the slices' pfets
+# Shared n-well
 rect nwell [expr {$left_x - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$ring_x2 + 1.0}] [expr {$ring_y2 + 1.0}]
 rect nwell [expr {$invp_x - 0.8}] [expr {$slice_y1 - 0.4}] $left_x [expr {$slice_y2 + 1.0}]
 

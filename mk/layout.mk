@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 layout: build/layout/trim_dac.gds
 
 # Magic exits 0 after a script error, so the rule judges by the GDS it leaves.
-build/layout/trim_dac.gds: layout/trim_dac.tcl
+build/layout/trim_dac.gds: layout/trim_dac.tcl layout/trim_dac.plan
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/trim_dac.tcl < /dev/null > build/layout/trim_dac.log 2>&1

@@ -217,9 +217,14 @@ doc/design_review.rst.
 ![trim_dac layout](doc/trim_dac_layout.png)
 
 The array is about 31 by 130 um. The units stand vertically in six rows of ten, the outer rows and
-columns being dummies, and the placement follows the schematic's plan, with the LSB at the centre
-and the MSB's 16 units spread over both halves. One n-well with a tap ring holds the whole array,
-and each unit's gate has a short contact to a VBP strap across its row.
+columns being dummies, with the LSB at the centre and the MSB's 16 units spread over both halves.
+One n-well with a tap ring holds the whole array, and each unit's gate has a short contact to a
+VBP strap across its row.
+
+The placement and the device sizes are kept in layout/trim_dac.plan, which both the layout script
+and the schematic generator (tools/gen_trim_dac.py) read. After a change to the plan or the
+generator, the schematic is written again with `python3 -m tools.gen_trim_dac` and committed with
+it. A pytest case fails while the committed schematic differs from what the generator writes.
 
 While the discriminator decides, the on bits' drain nets follow X through their switches, so their
 capacitance loads X in proportion to which bits are on. The first drawing, with 190 um rows and
