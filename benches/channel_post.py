@@ -99,6 +99,26 @@ def settle_time(time, vbp, step, until, band):
     return time[after[np.flatnonzero(outside)[-1] + 1]] - step
 
 
+def ramp_headroom(time, inp, firings, fire_phases):
+    """Margins of the tester's ramp against one sweep's firing levels, in volts.
+
+    The lower margin is the lowest firing level less the highest level that any fire phase
+    starts from. The upper one is the lowest top that any fire phase reaches less the highest
+    firing level (code 0's).
+    """
+    levels = [level for level in firings if level is not None]
+    if not levels:
+        raise linearity.MeasurementError("no code fired, so the ramp has no margin to measure")
+    starts, tops = [], []
+    for phase in fire_phases:
+        inside = (time >= phase_start(phase)) & (time < phase_start(phase + 1))
+        if np.count_nonzero(inside) < 2:
+            raise linearity.MeasurementError(f"no samples in fire phase {phase}")
+        starts.append(inp[inside].min())
+        tops.append(inp[inside].max())
+    return min(levels) - max(starts), min(tops) - max(levels)
+
+
 def analyse(columns, vdd):
     time, inp, out = columns["time"], columns["v(inp)"], columns["v(out)"]
     line, vbp, x = columns["i(vtline)"], columns["v(xdut.vbp)"], columns["v(xdut.x)"]
@@ -132,8 +152,9 @@ def analyse(columns, vdd):
             raise linearity.MeasurementError(f"unit gm/Id of {unit_gm_over_id:.4g} is no MOS in this circuit")
         band = SETTLE_LSB / (MSB_CODE * unit_gm_over_id)
         settle = settle_time(time, vbp, step, until, band)
+        margins = ramp_headroom(time, inp, firings, [64 * range_index + 2 * code for code in range(32)])
         results[range_name] = dict(firings=firings, delays=delays, decisions=decisions, late=late,
-                                   early=early, ok=ok, unit=unit, settle=settle)
+                                   early=early, ok=ok, unit=unit, settle=settle, margins=margins)
     return results
 
 
@@ -156,6 +177,9 @@ def main():
         full_scale = result["late"][31]
         settle = max(abs(a - b) for a, b in zip(result["early"], result["late"])) / full_scale * 100
         print(f"line_settle_{range_name}_pct = {settle:.4g}")
+        below, above = result["margins"]
+        print(f"ramp_below_{range_name}_mv = {below * 1e3:.4g}")
+        print(f"ramp_above_{range_name}_mv = {above * 1e3:.4g}")
         if all(f is not None and math.isfinite(f) for f in result["firings"]):
             figures = linearity.figures(result["firings"])
             print(f"ramp_dnl_{range_name}_lsb = {figures['dnl_lsb']:.4g}")
@@ -165,6 +189,10 @@ def main():
         else:
             print(f"# {range_name} range: a code never fired, so no ramped linearity")
     print(f"codes_ok = {codes_ok}")
+
+    # the ramp must clear 5 sigma of the pair's offset on both sides of every sweep
+    headroom = min(margin for result in results.values() for margin in result["margins"])
+    print(f"ramp_headroom_mv = {headroom * 1e3:.4g}")
 
     # the other 255 pixels' TEST, folded into one line by the bench's wrapper
     print(f"others_test_max_v = {float(np.max(columns['v(others)'])):.4g}")

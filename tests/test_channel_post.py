@@ -181,3 +181,33 @@ def test_a_larger_gm_over_id_needs_longer_to_settle():
     columns["unit_gm_over_id"] = np.full_like(columns["time"], 2 * GM_OVER_ID)
     tight = channel_post.analyse(columns, VDD)["low"]["settle"]
     assert tight - loose == pytest.approx(0.3e-6 * np.log(2), abs=40e-9)
+
+
+def test_ramp_headroom_takes_both_sides_of_the_sweep():
+    columns = waveform(THRESHOLDS, straight)
+    results = channel_post.analyse(columns, VDD)
+    below, above = results["high"]["margins"]
+    # the test ramp runs from 0.82 V to 0.93 V; the high range fires from 0.8504 to 0.9 V
+    assert below == pytest.approx(THRESHOLDS["high"][31] - 0.82, abs=0.2e-3)
+    assert above == pytest.approx(0.93 - THRESHOLDS["high"][0], abs=0.5e-3)
+    below, above = results["low"]["margins"]
+    assert below == pytest.approx(THRESHOLDS["low"][31] - 0.82, abs=0.2e-3)
+
+
+def test_ramp_headroom_is_the_smaller_margin_in_either_order():
+    time = np.arange(0, 60e-6, 10e-9)
+    # phase 0 runs from 10 to 20 us and ramps from 0.80 V to 0.95 V
+    inp = np.where(time >= 10e-6, 0.80 + 0.15 * ((time - 10e-6) % 20e-6) / 10e-6, 0.80)
+    inp = np.where(((time - 10e-6) % 20e-6) >= 10e-6, 0.80, inp)
+    assert channel_post.ramp_headroom(time, inp, [0.90, 0.93], [0])[1] == pytest.approx(
+        0.95 - 0.93, abs=0.2e-3)
+    low_first = channel_post.ramp_headroom(time, inp, [0.81, 0.85], [0])
+    high_first = channel_post.ramp_headroom(time, inp, [0.85, 0.81], [0])
+    assert low_first == high_first
+    assert low_first[0] == pytest.approx(0.01, abs=0.2e-3)
+
+
+def test_ramp_headroom_with_no_firing_fails():
+    time = np.arange(0, 40e-6, 10e-9)
+    with pytest.raises(MeasurementError):
+        channel_post.ramp_headroom(time, np.full_like(time, 0.8), [None, None], [0])
