@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists thresholds plots model seq-cosim unit-mismatch test pytest signoff pending clean
+.PHONY: all netlists thresholds plots model seq-cosim unit-mismatch test pytest signoff pending run-times clean
 
 all: netlists layout seq build/offgates.inc
 
@@ -65,7 +65,11 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pytest signoff pending
+# time of every run that the last signoff run of each configuration left
+run-times:
+	$(PYTHON) -m tools.run_times $(CONFIGS:signoff/%.toml=build/signoff/%)
+
+test: pytest signoff pending run-times
 
 clean:
 	rm -rf build
