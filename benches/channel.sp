@@ -56,13 +56,11 @@ cdone done 0 20f
 * the other pixels' steer inverter, lumped: others high would turn their gates on
 xothers others 0 0 vdd vdd others_b sky130_fd_sc_hd__inv_1
 
-* INP ramps up through each fire phase (21.2 mV/us) and is back low for the read phase.
-* It runs from 0.78 V to 0.96 V, so that it clears 5 sigma of the pair's offset (17.5 mV)
-* below the lowest firing level and above code 0's at every corner. The steep ramp from a
-* low start reaches the top code, which is crossed first, only after VBP has settled from
-* the code step. It falls back 0.5 us before the next strobe: an INP edge on a strobe edge
-* makes ngspice step back in time past an event that Icarus has already taken, and
-* d_cosim stops.
+* tester ramp, 0.78 to 0.96 V at 21.2 mV/us, back low for the read phase
+* It clears 5 sigma of the pair's offset on both sides of every sweep, and its steep rise
+* from a low start reaches the top code only after VBP has settled from the code step. It
+* falls back 0.5 us before the next strobe, because an INP edge on a strobe edge makes
+* d_cosim stop on a time reversal.
 vramp inp_src 0 pwl(0 0.78 10.5u 0.78 19u 0.96 19.5u 0.78 30.5u 0.78) r=10.5u
 rinp inp_src inp 100k
 
