@@ -1,40 +1,41 @@
-"""Block runs for the channel model, the model's figures, and the transistors' own range."""
+"""Block runs for the channel model, the model's figures, and the transistors' own thresholds."""
 
+import math
 import os
 import re
 import sys
 
 import numpy as np
-from scipy import optimize
 
 from measure import linearity
 from measure.fixture import IBIAS, INN, IREF, DcChannel, report, threshold_search
 from measure.ngspice import SpiceError
 from model import channel as model
 
-# trim current into X for the pair's shift; high-range full scale is 0.58 uA
-PAIR_CURRENTS = np.arange(0, 0.651e-6, 0.05e-6)
 UNIT_SAMPLES = 200
 PAIR_SAMPLES = 100
 DRAIN_STEP = 0.05
 MATRIX_SEED = 1
+NOISE_CODES = (0, model.CODES - 1)
+PAIR_FIGURES = ("id", "gm", "gmbs")
 
 # A scan takes about a millisecond a pixel on the tester, so noise below 1 kHz is drift
 # of the operating point rather than noise on a decision.
 NOISE_BAND = (1e3, 1e9)
+NOISE_BRACKET = 20e-6
+NOISE_TOLERANCE = 1e-6
 
+# disc and out_stage alone, with no trim current into X
 DISC_BENCH = """\
 vdd vdd 0 {vdd}
 vinn inn 0 {inn}
-vinp inp 0 dc {inn} ac 1
+vinp inp 0 {inn}
 ibias vdd ibias {ibias}
-itrim vdd x 0
 xdisc vdd 0 inp inn ibias x vbn disc
 xout vdd 0 x vbn out out_stage
 xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
-.save all {pair_ids}
+.save v(out) v(x) {probes}
 """
-PAIR_IDS = tuple(f"@m.xdisc.xm{side}.msky130_fd_pr__nfet_01v8[id]" for side in (1, 2))
 
 DAC_BENCH = """\
 vdd vdd 0 {vdd}
@@ -79,57 +80,59 @@ class Runs:
     def value(self, name):
         return self.spice.value(name)
 
-    # transistors' own range, the whole channel at codes 0 and 31
-    def transistor_ranges(self):
-        ranges = {}
-        for range_name in model.RANGES:
-            levels = []
-            for code in (0, model.CODES - 1):
-                self.channel.set_code(range_name, code)
-                self.channel.set_test(False)
-                levels.append(self.channel.threshold())
-            ranges[range_name] = levels[0] - levels[1]
-        return ranges
+    # the whole channel at DC, every code of both ranges
+    def transistor_thresholds(self):
+        return {range_name: self.channel.sweep(range_name) for range_name in model.RANGES}
 
-    # disc and out_stage with a bench current into X
-    def pair(self):
-        self.load("disc and out_stage, trim current into X", DISC_BENCH.format(vdd=self.vdd, inn=INN, ibias=IBIAS,
-                                                                                 pair_ids=" ".join(PAIR_IDS)))
-
-        # the deck keeps the channel's names for INP's source and OUT, so the channel's own
-        # firing test serves on it
-        levels, trips = [], []
-        for current in PAIR_CURRENTS:
-            self.set("itrim", current)
-            level = threshold_search(self.channel.fires, levels[-1] if levels else None)
-            self.set("vinp", level)
-            self.spice.op()
-            levels.append(level)
-            trips.append(self.value("v(x)"))
-            if current == 0:
-                self.tail = sum(self.value(name) for name in PAIR_IDS)
-        shift = levels[0] - np.array(levels)
-        return shift, np.array(trips), levels[0]
-
-    def noise(self, inp):
-        """Output noise at X with INP at the untrimmed threshold, and the gain to X."""
-        self.set("itrim", 0)
+    def noise(self, range_name, code, inp):
+        """Output noise at X of the whole channel with INP at the code's threshold, and the gain to X."""
+        self.channel.set_code(range_name, code)
+        self.channel.set_test(False)
+        # The gain to X peaks near 350 kHz in the low range at slow_cold, and the figure moves by
+        # a tenth across the search's 20 uV, so INP is brought to 1 uV of the threshold first.
+        inp = linearity.bisect_threshold(self.channel.fires, inp - NOISE_BRACKET, inp + NOISE_BRACKET,
+                                         tolerance=NOISE_TOLERANCE)
         self.set("vinp", inp)
+        self.spice.command("alter vinp acmag=1")
+        # KLU gives wrong .noise results, so this analysis runs on the sparse solver. The
+        # channel's deck saves two vectors for the searches, and .noise then refuses to run.
         self.spice.command("option sparse")
-        self.spice.command(f"noise v(x) vinp dec 20 {NOISE_BAND[0] / 10:g} {NOISE_BAND[1]:g}")
+        self.spice.command("save all")
+        self.spice.command(f"noise v(xdut.x) vinp dec 20 {NOISE_BAND[0] / 10:g} {NOISE_BAND[1]:g}")
 
-        # plots are numbered across the whole session, so find the spectrum by its title
+        # plots are numbered across the whole session and listed newest first, so take the
+        # spectrum of highest number
         start = len(self.spice.lines)
         self.spice.command("setplot")
-        spectra = [re.search(r"noise\d+", line).group(0) for line in self.spice.lines[start:]
+        spectra = [int(re.search(r"noise(\d+)", line).group(1)) for line in self.spice.lines[start:]
                    if "Noise Spectral Density Curves" in line]
         if not spectra:
             raise linearity.MeasurementError("the noise analysis left no spectrum")
-        self.spice.command(f"setplot {spectra[-1]}")
+        self.spice.command(f"setplot noise{max(spectra)}")
         frequency = np.array(self.spice.vector("frequency"))
         output = np.array(self.spice.vector("onoise_spectrum"))
         inputs = np.array(self.spice.vector("inoise_spectrum"))
         return frequency, output, output[0] / inputs[0]
+
+    # disc and out_stage at balance: the untrimmed threshold and the pair's operating point
+    def balance(self):
+        probes = disc_probes(self.disc_lines())
+        names = [probe for group in probes.values() for probe in group]
+        self.load("disc and out_stage at balance", DISC_BENCH.format(vdd=self.vdd, inn=INN, ibias=IBIAS,
+                                                                      probes=" ".join(names)))
+
+        # the deck keeps the channel's names for INP's source and OUT, so the channel's own
+        # firing test serves on it
+        level = threshold_search(self.channel.fires)
+        self.set("vinp", level)
+        self.spice.op()
+        values = {"v(x)": self.value("v(x)")}
+        for name in names:
+            try:
+                values[name] = self.value(name)
+            except SpiceError:
+                pass
+        return level, balance_point(values, probes)
 
     # range_bias and the extracted trim_dac, ITRIM held at X's trip level
     def dac(self, drain):
@@ -192,79 +195,123 @@ class Runs:
         self.spice.op()
         return np.array([self.value(probe) for probe in probes])
 
-    def disc_devices(self, names):
-        """The named device lines of disc, as the netlist holds them."""
+    def disc_lines(self):
+        """Every line of disc, with continuations joined."""
         body = re.search(r"^\.subckt disc .*?^\.ends", self.cells, re.M | re.S | re.I)
         if not body:
             raise linearity.MeasurementError("no disc in the netlist")
-        text = re.sub(r"\n\+", " ", body.group(0))
-        found = [line for line in text.splitlines() if line.split()[:1] and line.split()[0].upper() in names]
+        return [line for line in re.sub(r"\n\+", " ", body.group(0)).splitlines() if line.split()]
+
+    def disc_devices(self, names):
+        """The named device lines of disc, as the netlist holds them."""
+        found = [line for line in self.disc_lines() if line.split()[0].upper() in names]
         if len(found) != len(names):
             raise linearity.MeasurementError(f"disc lacks one of {names}")
         return found
 
 
-def fit_pair(currents, shift):
-    """vc and it of vc * atanh(I / it), from the shift against trim current."""
-    currents = np.asarray(currents, dtype=float)
-    shift = np.asarray(shift, dtype=float)
-    if currents.shape != shift.shape or currents.size < 3:
-        raise linearity.MeasurementError("the pair's shift needs one value per current, three or more")
-    if not (np.all(np.isfinite(shift)) and np.all(np.diff(shift) > 0)):
-        raise linearity.MeasurementError("the pair's shift must rise with trim current")
+def disc_probes(lines):
+    """Operating-point probes of the pair (id, gm, gmbs of M1 and M2) and of every tail unit (id)."""
+    def probe(line, figure):
+        name, model_name = line.split()[0], line.split()[5]
+        return f"@m.xdisc.{name.lower()}.m{model_name.lower()}[{figure}]"
 
-    def curve(current, vc, it):
-        return vc * np.arctanh(current / it)
+    pair = [line for line in lines if line.split()[0].upper() in ("XM1", "XM2")]
+    if len(pair) != 2:
+        raise linearity.MeasurementError("disc lacks M1 or M2")
+    tail = [line for line in lines if re.fullmatch(r"XMT\d+", line.split()[0], re.I)]
+    probes = {figure: [probe(line, figure) for line in pair] for figure in PAIR_FIGURES}
+    probes["tail"] = [probe(line, "id") for line in tail]
+    return probes
 
-    guess = (shift[-1] / currents[-1] * 1.5e-6, 1.5e-6)
-    bounds = ((1e-3, currents[-1] * 1.05), (1.0, 1e-4))
-    (vc, it), _ = optimize.curve_fit(curve, currents, shift, p0=guess, bounds=bounds)
-    residual = float(np.max(np.abs(curve(currents, vc, it) - shift)))
-    return vc, it, residual
+
+def balance_point(values, probes):
+    """The tail's current, the pair devices' mean gm and slope factor n = 1 + gmbs / gm, and X at balance."""
+    def read(name):
+        value = values.get(name)
+        if value is None or not math.isfinite(value):
+            raise linearity.MeasurementError(f"the operating point at balance lacks {name}")
+        return value
+
+    if not probes.get("tail"):
+        raise linearity.MeasurementError("disc has no tail device to take the tail current from")
+    tail = sum(read(name) for name in probes["tail"])
+    pair = {figure: [read(name) for name in probes[figure]] for figure in PAIR_FIGURES}
+    gm = float(np.mean(pair["gm"]))
+    if not (tail > 0 and gm > 0 and all(value >= 0 for value in pair["gmbs"])):
+        raise linearity.MeasurementError(f"tail current {tail:.4g} A or gm {gm:.4g} S is not positive")
+    # the tail must carry what the pair's two sides carry, or the wrong devices were read
+    if not abs(sum(pair["id"]) - tail) < 0.01 * tail:
+        raise linearity.MeasurementError(f"the pair carries {sum(pair['id']):.4g} A against a tail of {tail:.4g} A")
+    return {"tail": tail, "gm": gm, "n": 1 + float(np.mean(pair["gmbs"])) / gm, "x": read("v(x)")}
 
 
 def main():
     runs = Runs()
-    transistor = runs.transistor_ranges()
+    temperature = float(os.environ["SIGNOFF_TEMP"])
 
-    shift, trips, untrimmed = runs.pair()
-    vc, it, residual = fit_pair(PAIR_CURRENTS, shift)
-    trip_slope, trip_v = np.polyfit(PAIR_CURRENTS, trips, 1)
-    frequency, output, gain = runs.noise(untrimmed)
+    # the transistors' own thresholds, and the whole channel's noise at the end codes
+    transistor = runs.transistor_thresholds()
+    noise = {}
+    for range_name in model.RANGES:
+        for code in NOISE_CODES:
+            frequency, output, gain = runs.noise(range_name, code, transistor[range_name][code])
+            noise[range_name, code] = model.input_noise_rms(frequency, output, gain, NOISE_BAND)
 
-    bits, conductance = runs.dac(trip_v)
-    unit_sigma = runs.unit_sigma(trip_v)
+    # block runs
+    base, balance = runs.balance()
+    runs.tail = balance["tail"]
+    bits, conductance = runs.dac(balance["x"])
+    unit_sigma = runs.unit_sigma(balance["x"])
     offset_sigma = runs.offset_sigma()
 
-    params = model.Parameters(inn=INN, bit_currents=bits, drain_v=float(trip_v), unit_conductance=conductance,
-                              unit_sigma=unit_sigma, pair_vc=float(vc), pair_it=float(it), trip_v=float(trip_v),
-                              trip_slope=float(trip_slope), offset_sigma=offset_sigma)
+    params = model.Parameters(base_v=base, bit_currents=bits, drain_v=balance["x"], unit_conductance=conductance,
+                              unit_sigma=unit_sigma, pair_it=balance["tail"], pair_gm=balance["gm"],
+                              pair_n=balance["n"], thermal_voltage=model.thermal_voltage(temperature),
+                              trip_v=balance["x"], offset_sigma=offset_sigma)
 
     # parameters from the block runs
     for range_name in model.RANGES:
         report(f"unit_{range_name}_na", params.full_scale(range_name) / (model.CODES - 1) * 1e9)
         report(f"unit_sigma_{range_name}_pct", unit_sigma[range_name] * 100)
         report(f"unit_conductance_{range_name}_ps", conductance[range_name] * 1e12)
-    report("pair_gm_us", model.pair_gm(vc, it) * 1e6)
-    report("pair_limit_ua", it * 1e6)
-    report("pair_fit_residual_uv", residual * 1e6)
-    report("trip_v", trip_v)
+    report("tail_ua", balance["tail"] * 1e6)
+    report("model_it_ua", params.pair_it * 1e6)
+    report("pair_gm_us", params.pair_gm * 1e6)
+    report("pair_gm_over_id", params.pair_gm / (params.pair_it / 2))
+    report("pair_n", params.pair_n)
+    report("pair_ic", model.inversion_coefficient(params.pair_gm / (params.pair_it / 2), params.pair_n,
+                                                  params.thermal_voltage))
+    report("base_v", base)
+    report("trip_v", params.trip_v)
     report("offset_sigma_mv", offset_sigma * 1e3)
 
-    # the model against the transistors
+    # the model against the transistors, and the weak-inversion law beside it for comparison
     for range_name in model.RANGES:
-        predicted = model.threshold_range(range_name, params)
-        for code, level in enumerate(model.thresholds(range_name, params)):
-            print(f"# model {range_name} {code:2d} {level:.6f}")
-        report(f"transistor_range_{range_name}_mv", transistor[range_name] * 1e3)
-        report(f"model_range_{range_name}_mv", predicted * 1e3)
-        report(f"range_err_{range_name}_pct", model.range_error_pct(predicted, transistor[range_name]))
+        predicted = model.thresholds(range_name, params)
+        weak = model.thresholds(range_name, params, law=model.weak_pair_shift)
+        for code, (level, measured) in enumerate(zip(predicted, transistor[range_name])):
+            print(f"# {range_name} {code:2d} model {level:.6f} transistors {measured:.6f}")
+        span = transistor[range_name][0] - transistor[range_name][-1]
+        report(f"transistor_range_{range_name}_mv", span * 1e3)
+        report(f"model_range_{range_name}_mv", model.threshold_range(range_name, params) * 1e3)
+        report(f"range_err_{range_name}_pct",
+               model.range_error_pct(model.threshold_range(range_name, params), span))
+        report(f"code_err_{range_name}_pct", model.code_error_pct(predicted, transistor[range_name]))
+        report(f"atanh_code_err_{range_name}_pct", model.code_error_pct(weak, transistor[range_name]))
+        if range_name == "high":
+            report("transistor_inl_high_lsb", abs(linearity.worst(model.endpoint_inl(transistor["high"]))))
+            report("model_inl_high_lsb", abs(linearity.worst(model.endpoint_inl(predicted))))
+            report("inl_bow_lsb", model.inl_difference_lsb(predicted, transistor["high"]))
+            report("atanh_inl_bow_lsb", model.inl_difference_lsb(weak, transistor["high"]))
 
     # noise, an estimate
-    noise = model.input_noise_rms(frequency, output, gain, NOISE_BAND)
-    print(f"# noise_uv_rms is an estimate from .noise: output noise at X from {NOISE_BAND[0]:g} Hz "
-          f"to {NOISE_BAND[1]:g} Hz over the low-frequency gain to X ({gain:.4g})")
-    report("noise_uv_rms", noise * 1e6)
+    print(f"# noise is an estimate from .noise of the whole channel: output noise at X from "
+          f"{NOISE_BAND[0]:g} Hz to {NOISE_BAND[1]:g} Hz over the low-frequency gain to X, INP at the "
+          f"code's threshold")
+    for (range_name, code), value in noise.items():
+        report(f"noise_{range_name}_{code}_uv", value * 1e6)
+    report("noise_uv_rms", model.worst_noise(noise) * 1e6)
 
     # a 16 x 16 matrix tuned pixel by pixel
     ratios = {}

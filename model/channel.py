@@ -4,12 +4,16 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import integrate
+from scipy import integrate, optimize
 
 RANGES = ("low", "high")
 BITS = 5
 CODES = 32
 UNITS_PER_BIT = tuple(1 << bit for bit in range(BITS))
+
+BOLTZMANN = 1.380649e-23
+ELECTRON_CHARGE = 1.602176634e-19
+ZERO_CELSIUS = 273.15
 
 
 class ParameterError(ValueError):
@@ -20,34 +24,42 @@ class ParameterError(ValueError):
 class Parameters:
     """One corner's figures, as the block runs give them.
 
+    base_v: INP at which disc and out_stage fire with no trim current
     bit_currents: each bit's current alone (A), per range, with its drain at drain_v
     unit_conductance: a unit's output conductance (S), per range
     unit_sigma: a unit's relative current sigma, per range
-    pair_vc, pair_it: the pair's shift against trim current, vc * atanh(I / it)
-    trip_v, trip_slope: X at the trip point against trim current, trip_v + trip_slope * I
+    pair_it, pair_gm, pair_n: the tail's current, and gm and slope factor of one pair device at balance
+    thermal_voltage: kT/q at the corner's temperature
+    trip_v: X at the trip point, set by out_stage alone
     """
 
-    inn: float
+    base_v: float
     bit_currents: dict
     drain_v: float
     unit_conductance: dict
     unit_sigma: dict
-    pair_vc: float
     pair_it: float
+    pair_gm: float
+    pair_n: float
+    thermal_voltage: float
     trip_v: float
-    trip_slope: float
     offset_sigma: float
 
     def __post_init__(self):
-        scalars = ("inn", "drain_v", "pair_vc", "pair_it", "trip_v", "trip_slope", "offset_sigma")
+        scalars = ("base_v", "drain_v", "pair_it", "pair_gm", "pair_n", "thermal_voltage", "trip_v",
+                   "offset_sigma")
         for name in scalars:
             if not math.isfinite(getattr(self, name)):
                 raise ParameterError(f"{name} is not a finite number")
-        for name in ("inn", "drain_v", "pair_vc", "pair_it", "trip_v"):
+        for name in ("base_v", "drain_v", "pair_it", "pair_gm", "thermal_voltage", "trip_v"):
             if not getattr(self, name) > 0:
                 raise ParameterError(f"{name} must be positive")
+        if not 1 <= self.pair_n < 3:
+            raise ParameterError(f"pair_n {self.pair_n} is not a slope factor")
         if self.offset_sigma < 0:
             raise ParameterError("offset_sigma is negative")
+        # gm/Id cannot pass its weak-inversion limit 1 / (n UT)
+        inversion_coefficient(self.pair_gm / (self.pair_it / 2), self.pair_n, self.thermal_voltage)
 
         for name in ("bit_currents", "unit_conductance", "unit_sigma"):
             table = getattr(self, name)
@@ -68,7 +80,7 @@ class Parameters:
             if not (math.isfinite(self.unit_sigma[range_name]) and 0 <= self.unit_sigma[range_name] < 0.5):
                 raise ParameterError(f"unit_sigma[{range_name}] must lie in 0 to 0.5")
             if not self.full_scale(range_name) < self.pair_it:
-                raise ParameterError(f"full scale of the {range_name} range reaches the pair's limit current")
+                raise ParameterError(f"full scale of the {range_name} range reaches the tail current")
 
     def full_scale(self, range_name):
         return sum(self.bit_currents[range_name])
@@ -112,53 +124,113 @@ def drain_corrected(current, code, unit_conductance, measured_v, drain_v):
 
 # ---- the pair
 
-def pair_shift(current, vc, it):
-    """INP must move by vc * atanh(I / it) for M2 to take I more than the mirror gives."""
+def thermal_voltage(temperature_c):
+    return BOLTZMANN * (temperature_c + ZERO_CELSIUS) / ELECTRON_CHARGE
+
+
+def inversion_coefficient(gm_over_id, n, ut):
+    """IC of an EKV device from its gm/Id, where gm/Id = (1 - exp(-sqrt(IC))) / (sqrt(IC) n UT)."""
+    ratio = gm_over_id * n * ut
+    if not 0 < ratio < 1:
+        raise ParameterError(f"gm/Id of {gm_over_id:.4g} /V lies outside 0 to 1 / (n UT) = {1 / (n * ut):.4g} /V")
+    root = optimize.brentq(lambda s: -math.expm1(-s) / s - ratio, 1e-9, 1e3, xtol=1e-14, rtol=1e-14)
+    return root * root
+
+
+def pinch_off(current_ratio):
+    """(Vp - Vs) / UT of an EKV device in saturation carrying current_ratio times its specific current."""
+    return 2 * math.log(math.expm1(math.sqrt(current_ratio)))
+
+
+def atanh_shift(current, it, gm):
+    """The weak-inversion pair law, (It / gm) atanh(I / It)."""
     if not abs(current) < it:
-        raise ParameterError(f"trim current {current:.4g} A reaches the pair's limit {it:.4g} A")
-    return vc * math.atanh(current / it)
+        raise ParameterError(f"trim current {current:.4g} A reaches the tail current {it:.4g} A")
+    return it / gm * math.atanh(current / it)
 
 
-def pair_gm(vc, it):
-    """Small-signal transconductance at balance."""
-    return it / vc
+def ekv_shift(current, it, gm, n, ut):
+    """INN - INP at which M2 carries I more than M1, both EKV devices in saturation on one source.
+
+    The specific current comes from the devices' gm/Id at balance, where each carries It / 2.
+    """
+    if not abs(current) < it:
+        raise ParameterError(f"trim current {current:.4g} A reaches the tail current {it:.4g} A")
+    balance = it / 2
+    specific = balance / inversion_coefficient(gm / balance, n, ut)
+    return n * ut * (pinch_off((balance + current / 2) / specific) - pinch_off((balance - current / 2) / specific))
 
 
-def trip_voltage(current, params):
-    return params.trip_v + params.trip_slope * current
+def pair_shift(current, params):
+    return ekv_shift(current, params.pair_it, params.pair_gm, params.pair_n, params.thermal_voltage)
+
+
+def weak_pair_shift(current, params):
+    return atanh_shift(current, params.pair_it, params.pair_gm)
 
 
 def trim_current(code, range_name, params, bits=None):
     """The code's current into X at the trip point, with the drains at X."""
     bits = params.bit_currents[range_name] if bits is None else bits
-    measured = dac_current(code, bits)
-    current = measured
-    # X at the trip point moves a little with the current, so iterate a few times
-    for _ in range(3):
-        current = drain_corrected(measured, code, params.unit_conductance[range_name],
-                                  params.drain_v, trip_voltage(current, params))
-    return current
+    return drain_corrected(dac_current(code, bits), code, params.unit_conductance[range_name],
+                           params.drain_v, params.trip_v)
 
 
-def threshold(code, range_name, params, offset=0.0, bits=None):
-    """INP at which the channel fires: INN, the pair's offset, less the trim's shift."""
+def threshold(code, range_name, params, offset=0.0, bits=None, law=pair_shift):
+    """INP at which the channel fires: the untrimmed threshold and the pair's offset, less the trim's shift."""
     current = trim_current(code, range_name, params, bits)
-    return params.inn + offset - pair_shift(current, params.pair_vc, params.pair_it)
+    return params.base_v + offset - law(current, params)
 
 
-def thresholds(range_name, params, offset=0.0, bits=None):
-    return [threshold(code, range_name, params, offset, bits) for code in range(CODES)]
+def thresholds(range_name, params, offset=0.0, bits=None, law=pair_shift):
+    return [threshold(code, range_name, params, offset, bits, law) for code in range(CODES)]
 
 
-def threshold_range(range_name, params):
+def threshold_range(range_name, params, law=pair_shift):
     """Shift from code 0 to code 31, as a positive number of volts."""
-    return threshold(0, range_name, params) - threshold(CODES - 1, range_name, params)
+    return threshold(0, range_name, params, law=law) - threshold(CODES - 1, range_name, params, law=law)
 
+
+# ---- the model against the transistors
 
 def range_error_pct(model_range, transistor_range):
     if not transistor_range > 0:
         raise ParameterError(f"transistor range {transistor_range} is not positive")
     return abs(model_range - transistor_range) / transistor_range * 100
+
+
+def _paired(model_levels, transistor_levels):
+    model_levels = np.asarray(model_levels, dtype=float)
+    transistor_levels = np.asarray(transistor_levels, dtype=float)
+    if model_levels.shape != (CODES,) or transistor_levels.shape != (CODES,):
+        raise ParameterError(f"need {CODES} thresholds from the model and from the transistors")
+    if not (np.all(np.isfinite(model_levels)) and np.all(np.isfinite(transistor_levels))):
+        raise ParameterError("a threshold is not a finite number")
+    return model_levels, transistor_levels
+
+
+def code_error_pct(model_levels, transistor_levels):
+    """Largest |model - transistors| over the codes, as a share of the transistors' span."""
+    model_levels, transistor_levels = _paired(model_levels, transistor_levels)
+    span = abs(transistor_levels[0] - transistor_levels[-1])
+    if not span > 0:
+        raise ParameterError("the transistors' thresholds do not move with code")
+    return float(np.max(np.abs(model_levels - transistor_levels)) / span * 100)
+
+
+def endpoint_inl(levels):
+    """Each code's distance from the line through codes 0 and 31, in LSB of that line."""
+    levels = np.asarray(levels, dtype=float)
+    step = (levels[-1] - levels[0]) / (levels.size - 1)
+    if step == 0:
+        raise ParameterError("no shift from the first to the last code")
+    return (levels - levels[0]) / step - np.arange(levels.size)
+
+
+def inl_difference_lsb(model_levels, transistor_levels):
+    """Largest |model INL - transistors' INL| over the codes, each on its own endpoint line."""
+    model_levels, transistor_levels = _paired(model_levels, transistor_levels)
+    return float(np.max(np.abs(endpoint_inl(model_levels) - endpoint_inl(transistor_levels))))
 
 
 # ---- a matrix of pixels
@@ -216,3 +288,11 @@ def input_noise_rms(frequency, output_density, gain, band):
     inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
     power = integrate.trapezoid(output_density[inside] ** 2, frequency[inside])
     return math.sqrt(power) / gain
+
+
+def worst_noise(estimates):
+    """The largest of the noise estimates (a mapping of operating point to V rms)."""
+    values = list(estimates.values())
+    if not values or not all(math.isfinite(value) and value > 0 for value in values):
+        raise ParameterError("noise estimates missing or not positive")
+    return max(values)

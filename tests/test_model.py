@@ -9,19 +9,25 @@ from model.channel import ParameterError
 
 NANO = 1e-9
 
+# gm of a pair device at It / 2 = 0.75 uA, n = 1.2 and UT = 25 mV: deep in weak inversion
+# (gm/Id a millionth below 1 / (n UT)), and at an inversion coefficient of exactly 1
+WEAK_GM = 0.75e-6 / (1.2 * 0.025) * (1 - 1e-6)
+IC1_GM = 0.75e-6 * (1 - math.exp(-1)) / (1.2 * 0.025)
+
 
 def parameters(**changes):
     values = dict(
-        inn=0.9,
+        base_v=0.9,
         bit_currents={"low": [10 * NANO * (1 << bit) for bit in range(5)],
                       "high": [20 * NANO * (1 << bit) for bit in range(5)]},
         drain_v=1.3,
         unit_conductance={"low": 0.0, "high": 0.0},
         unit_sigma={"low": 0.0, "high": 0.0},
-        pair_vc=0.05,
         pair_it=1.5e-6,
+        pair_gm=WEAK_GM,
+        pair_n=1.2,
+        thermal_voltage=0.025,
         trip_v=1.3,
-        trip_slope=0.0,
         offset_sigma=0.0,
     )
     values.update(changes)
@@ -49,32 +55,78 @@ def test_a_lower_drain_gives_more_current():
     assert model.drain_corrected(100 * NANO, 31, 1e-10, 1.3, 1.4) == pytest.approx(99.69 * NANO)
 
 
-def test_pair_shift_is_atanh():
-    assert model.pair_shift(0.75e-6, 0.05, 1.5e-6) == pytest.approx(0.05 * 0.5493061443)
-    assert model.pair_shift(-0.75e-6, 0.05, 1.5e-6) == pytest.approx(-0.05 * 0.5493061443)
-    assert model.pair_gm(0.05, 1.5e-6) == pytest.approx(30e-6)
+def test_atanh_law():
+    assert model.atanh_shift(0.75e-6, 1.5e-6, 30e-6) == pytest.approx(0.05 * 0.5493061443)
+    assert model.atanh_shift(-0.75e-6, 1.5e-6, 30e-6) == pytest.approx(-0.05 * 0.5493061443)
     # small currents see the small-signal gm
-    assert model.pair_shift(1e-9, 0.05, 1.5e-6) == pytest.approx(1e-9 / 30e-6, rel=1e-6)
+    assert model.atanh_shift(1e-9, 1.5e-6, 30e-6) == pytest.approx(1e-9 / 30e-6, rel=1e-6)
 
 
-def test_threshold_falls_with_code_from_inn_plus_offset():
+def test_thermal_voltage():
+    assert model.thermal_voltage(27) == pytest.approx(25.865e-3, rel=1e-4)
+    assert model.thermal_voltage(70) / model.thermal_voltage(0) == pytest.approx(343.15 / 273.15)
+
+
+def test_inversion_coefficient_from_gm_over_id():
+    # gm/Id n UT = (1 - exp(-sqrt(IC))) / sqrt(IC): 0.6321 at IC = 1, 0.4323 at IC = 4
+    assert model.inversion_coefficient((1 - math.exp(-1)) / 0.03, 1.2, 0.025) == pytest.approx(1.0, rel=1e-9)
+    assert model.inversion_coefficient((1 - math.exp(-2)) / 2 / 0.03, 1.2, 0.025) == pytest.approx(4.0, rel=1e-9)
+    # gm/Id cannot reach its weak-inversion limit
+    with pytest.raises(ParameterError):
+        model.inversion_coefficient(1 / 0.03, 1.2, 0.025)
+    with pytest.raises(ParameterError):
+        model.inversion_coefficient(-10, 1.2, 0.025)
+
+
+def test_pinch_off():
+    assert model.pinch_off(1.0) == pytest.approx(2 * math.log(math.e - 1))
+    assert model.pinch_off(1e-6) == pytest.approx(math.log(1e-6), abs=1e-2)
+
+
+def test_ekv_pair_at_inversion_coefficient_one():
+    # I2 = 1.0 uA and I1 = 0.5 uA of a specific current of 0.75 uA, by hand:
+    # 1.2 x 25 mV x (2 ln(e^1.1547 - 1) - 2 ln(e^0.8165 - 1)) = 32.58 mV
+    assert model.ekv_shift(0.5e-6, 1.5e-6, IC1_GM, 1.2, 0.025) == pytest.approx(32.580e-3, rel=1e-4)
+    assert model.ekv_shift(-0.5e-6, 1.5e-6, IC1_GM, 1.2, 0.025) == pytest.approx(-32.580e-3, rel=1e-4)
+    # the same gm in the weak-inversion law compresses more
+    assert model.atanh_shift(0.5e-6, 1.5e-6, IC1_GM) == pytest.approx(32.896e-3, rel=1e-4)
+
+
+def test_ekv_pair_keeps_the_small_signal_gm():
+    assert model.ekv_shift(1e-10, 1.5e-6, IC1_GM, 1.2, 0.025) == pytest.approx(1e-10 / IC1_GM, rel=1e-5)
+
+
+def test_ekv_pair_in_weak_inversion_is_atanh():
+    current = 0.58e-6
+    expected = 2 * 1.2 * 0.025 * math.atanh(current / 1.5e-6)
+    assert model.ekv_shift(current, 1.5e-6, WEAK_GM, 1.2, 0.025) == pytest.approx(expected, rel=1e-3)
+    assert model.pair_shift(current, parameters()) == pytest.approx(expected, rel=1e-3)
+    assert model.weak_pair_shift(current, parameters()) == pytest.approx(expected, rel=1e-3)
+
+
+def test_threshold_falls_with_code_from_the_base_plus_offset():
     params = parameters()
     assert model.threshold(0, "low", params, offset=2e-3) == pytest.approx(0.902)
-    expected = 0.9 - 0.05 * math.atanh(310 * NANO / 1.5e-6)
-    assert model.threshold(31, "low", params) == pytest.approx(expected)
+    expected = 0.9 - 2 * 1.2 * 0.025 * math.atanh(310 * NANO / 1.5e-6)
+    assert model.threshold(31, "low", params) == pytest.approx(expected, rel=1e-4)
     levels = model.thresholds("high", params)
     assert all(b < a for a, b in zip(levels, levels[1:]))
 
 
 def test_range_is_the_shift_of_full_scale():
-    params = parameters()
-    assert model.threshold_range("high", params) == pytest.approx(0.05 * math.atanh(620 * NANO / 1.5e-6))
+    params = parameters(pair_gm=IC1_GM)
+    shift = model.ekv_shift(620 * NANO, 1.5e-6, IC1_GM, 1.2, 0.025)
+    assert model.threshold_range("high", params) == pytest.approx(shift)
+    weak = model.threshold_range("high", params, law=model.weak_pair_shift)
+    assert weak == pytest.approx(1.5e-6 / IC1_GM * math.atanh(620 * NANO / 1.5e-6))
 
 
 def test_trip_level_moves_the_drain():
-    # X 0.1 V lower at full scale gives 31 units of 1 nS 3.1 nA more
-    params = parameters(unit_conductance={"low": 1e-9, "high": 0.0}, trip_slope=-0.1 / (310 * NANO))
-    assert model.trim_current(31, "low", params) == pytest.approx(313.1 * NANO, rel=1e-3)
+    # X trips 0.1 V below where the bits were measured: 31 units of 1 nS give 3.1 nA more
+    params = parameters(unit_conductance={"low": 1e-9, "high": 0.0}, trip_v=1.2)
+    assert model.trim_current(31, "low", params) == pytest.approx(313.1 * NANO)
+    params = parameters(unit_conductance={"low": 1e-9, "high": 0.0}, trip_v=1.4)
+    assert model.trim_current(31, "low", params) == pytest.approx(306.9 * NANO)
 
 
 def test_range_error_in_both_orders():
@@ -83,6 +135,46 @@ def test_range_error_in_both_orders():
     assert model.range_error_pct(25e-3, 24.5e-3) == pytest.approx(0.5e-3 / 24.5e-3 * 100)
     with pytest.raises(ParameterError):
         model.range_error_pct(25e-3, 0)
+
+
+STRAIGHT = 0.9 - 1e-3 * np.arange(32)
+
+
+def test_code_error_is_the_worst_code_over_the_span():
+    # 0.31 mV off at one code against a span of 31 mV is 1%
+    model_levels = STRAIGHT.copy()
+    model_levels[5] += 0.31e-3
+    assert model.code_error_pct(model_levels, STRAIGHT) == pytest.approx(1.0)
+    # the larger error is picked wherever it stands and whatever its sign
+    for small, large in ((3, 28), (28, 3)):
+        model_levels = STRAIGHT.copy()
+        model_levels[small] += 0.1e-3
+        model_levels[large] -= 0.62e-3
+        assert model.code_error_pct(model_levels, STRAIGHT) == pytest.approx(2.0)
+
+
+def test_inl_difference_of_two_bows():
+    codes = np.arange(32)
+    bow = codes * (31 - codes) / (15 * 16)
+    transistors = STRAIGHT - 1e-3 * 0.4 * bow
+    assert abs(model.endpoint_inl(transistors)).max() == pytest.approx(0.4)
+    assert model.inl_difference_lsb(STRAIGHT, transistors) == pytest.approx(0.4)
+    # a model that bows 0.3 or 0.5 LSB misses by 0.1 LSB either way
+    for model_bow in (0.3, 0.5):
+        model_levels = STRAIGHT - 1e-3 * model_bow * bow
+        assert model.inl_difference_lsb(model_levels, transistors) == pytest.approx(0.1)
+        assert model.inl_difference_lsb(transistors, model_levels) == pytest.approx(0.1)
+
+
+def test_comparisons_refuse_garbled_thresholds():
+    with pytest.raises(ParameterError):
+        model.code_error_pct(STRAIGHT[:-1], STRAIGHT)
+    with pytest.raises(ParameterError):
+        model.code_error_pct(STRAIGHT, np.full(32, 0.9))
+    with pytest.raises(ParameterError):
+        model.inl_difference_lsb(np.where(np.arange(32) == 7, np.nan, STRAIGHT), STRAIGHT)
+    with pytest.raises(ParameterError):
+        model.inl_difference_lsb(STRAIGHT, np.full(32, 0.9))
 
 
 def test_noise_of_a_flat_spectrum():
@@ -102,6 +194,15 @@ def test_noise_band_outside_the_spectrum_fails():
         model.input_noise_rms(frequency, density * np.nan, 10, (1e3, 1e9))
     with pytest.raises(ParameterError):
         model.input_noise_rms(frequency, density, 0, (1e3, 1e9))
+
+
+def test_worst_noise_in_both_orders():
+    assert model.worst_noise({("low", 0): 60e-6, ("high", 31): 80e-6}) == 80e-6
+    assert model.worst_noise({("low", 0): 80e-6, ("high", 31): 60e-6}) == 80e-6
+    with pytest.raises(ParameterError):
+        model.worst_noise({})
+    with pytest.raises(ParameterError):
+        model.worst_noise({("low", 0): float("nan"), ("high", 31): 60e-6})
 
 
 # ---- the matrix
@@ -140,8 +241,12 @@ def test_a_matrix_with_no_spread_has_no_ratio():
     {"unit_sigma": {"low": 3.0, "high": 0.02}},
     {"unit_conductance": {"low": -1e-10, "high": 0.0}},
     {"trip_v": float("nan")},
-    {"pair_vc": 0.0},
     {"pair_it": 0.5e-6},
+    {"pair_gm": 0.0},
+    {"pair_gm": 2 * WEAK_GM},
+    {"pair_n": 0.9},
+    {"thermal_voltage": float("nan")},
+    {"base_v": -0.9},
     {"offset_sigma": -1e-3},
 ])
 def test_garbled_parameters_fail(changes):
@@ -153,9 +258,11 @@ def test_code_outside_the_dac_fails():
     with pytest.raises(ParameterError):
         model.threshold(32, "low", parameters())
     with pytest.raises(ParameterError):
-        model.pair_shift(2e-6, 0.05, 1.5e-6)
+        model.ekv_shift(2e-6, 1.5e-6, IC1_GM, 1.2, 0.025)
+    with pytest.raises(ParameterError):
+        model.atanh_shift(-2e-6, 1.5e-6, IC1_GM)
 
 
 def test_parameters_are_frozen():
     with pytest.raises(dataclasses.FrozenInstanceError):
-        parameters().inn = 1.0
+        parameters().base_v = 1.0

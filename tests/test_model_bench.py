@@ -1,30 +1,10 @@
-import numpy as np
+import math
+
 import pytest
 
 from measure import linearity
 from benches import model_bench
-from benches.model_bench import Runs, fit_pair
-
-CURRENTS = model_bench.PAIR_CURRENTS
-
-
-def test_fit_recovers_a_known_pair():
-    shift = 0.06 * np.arctanh(CURRENTS / 1.8e-6)
-    vc, it, residual = fit_pair(CURRENTS, shift)
-    assert vc == pytest.approx(0.06, rel=1e-3)
-    assert it == pytest.approx(1.8e-6, rel=1e-3)
-    assert residual < 1e-7
-
-
-def test_fit_refuses_a_falling_or_garbled_shift():
-    shift = 0.06 * np.arctanh(CURRENTS / 1.8e-6)
-    with pytest.raises(linearity.MeasurementError):
-        fit_pair(CURRENTS, -shift)
-    with pytest.raises(linearity.MeasurementError):
-        fit_pair(CURRENTS, np.where(CURRENTS > 0.3e-6, np.nan, shift))
-    with pytest.raises(linearity.MeasurementError):
-        fit_pair(CURRENTS, shift[:-1])
-
+from benches.model_bench import Runs, balance_point, disc_probes
 
 DISC = """\
 .subckt disc VDD VSS INP INN IBIAS X VBN
@@ -34,6 +14,8 @@ XM4 X MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2
 XM1 MIRROR INP COMMON VSS sky130_fd_pr__nfet_01v8 l=4 w=2
 XM2 X INN COMMON VSS sky130_fd_pr__nfet_01v8 l=4 w=2
 XMT1 COMMON VBN VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=1
+XMT2 COMMON VBN VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=1
+XMB1 IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=1
 .ends
 """
 
@@ -60,3 +42,54 @@ def test_a_disc_without_its_pair_fails():
 def test_the_unit_is_read_from_range_bias():
     line = "XMUNIT_MAIN1 DRAIN_MAIN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1"
     assert model_bench.UNIT_DEVICE.search(line).groups() == ("sky130_fd_pr__pfet_01v8", "18", "0.42")
+
+
+def probe(device, figure):
+    return f"@m.xdisc.{device}.msky130_fd_pr__nfet_01v8[{figure}]"
+
+
+def balance_values(**changes):
+    values = {"v(x)": 1.31,
+              probe("xmt1", "id"): 0.8e-6, probe("xmt2", "id"): 0.78e-6,
+              probe("xm1", "id"): 0.79e-6, probe("xm2", "id"): 0.79e-6,
+              probe("xm1", "gm"): 12e-6, probe("xm2", "gm"): 11e-6,
+              probe("xm1", "gmbs"): 2.6e-6, probe("xm2", "gmbs"): 2.4e-6}
+    values.update(changes)
+    return values
+
+
+def test_probes_cover_the_pair_and_every_tail_unit_but_not_the_bias():
+    probes = disc_probes(runs_with(DISC).disc_lines())
+    assert probes["tail"] == [probe("xmt1", "id"), probe("xmt2", "id")]
+    assert probes["gm"] == [probe("xm1", "gm"), probe("xm2", "gm")]
+
+
+def test_balance_point_of_a_known_operating_point():
+    point = balance_point(balance_values(), disc_probes(runs_with(DISC).disc_lines()))
+    assert point["tail"] == pytest.approx(1.58e-6)
+    assert point["gm"] == pytest.approx(11.5e-6)
+    assert point["n"] == pytest.approx(1 + 2.5 / 11.5)
+    assert point["x"] == 1.31
+
+
+@pytest.mark.parametrize("changes", [
+    {probe("xmt2", "id"): None},
+    {probe("xmt1", "id"): math.nan},
+    {probe("xm2", "gm"): None},
+    {"v(x)": None},
+    {probe("xmt1", "id"): -0.8e-6, probe("xmt2", "id"): -0.78e-6},
+    # a tail that is not what the pair carries
+    {probe("xmt2", "id"): 0.4e-6},
+])
+def test_an_operating_point_without_the_tail_or_the_pair_fails(changes):
+    values = {name: value for name, value in balance_values(**changes).items() if value is not None}
+    with pytest.raises(linearity.MeasurementError):
+        balance_point(values, disc_probes(runs_with(DISC).disc_lines()))
+
+
+def test_a_disc_without_a_tail_fails():
+    lines = runs_with(DISC.replace("XMT", "XMQ")).disc_lines()
+    with pytest.raises(linearity.MeasurementError):
+        balance_point(balance_values(), disc_probes(lines))
+    with pytest.raises(linearity.MeasurementError):
+        disc_probes(runs_with(DISC.replace("XM2 ", "XM9 ")).disc_lines())
