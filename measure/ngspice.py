@@ -48,6 +48,10 @@ class Ngspice:
         if status != 0:
             raise SpiceError("ngSpice_Init failed")
         self.command("set num_threads=1")
+        # The library reads no .spiceinit in a bench's run folder. Without this line it checks
+        # the kit's models again at every operating point and prints about 200 warnings each time,
+        # which took a third of the model bench's run at slow_cold.
+        self.command("set ng_nomodcheck")
 
     def _on_char(self, text, _id, _user):
         line = text.decode(errors="replace")
