@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn. The reviewers had only the specification and
 the plan, worked concrete cases through them and simulated nothing. A second reading of the plan
 added cases C1 to C3, and a review of the first cut, which reran it and tried one change on a
-copy, added R9 to R12. The table keeps each finding, its severity, what was done and the run or
+copy, added R9 to R12, and a review of the finished channel added R13 and R14. The table keeps each finding, its severity, what was done and the run or
 test that now covers it. Figures come from the CI run of ``signoff run signoff/channel.toml``,
 with trim_dac extracted from its layout and the other blocks as schematics, unless the last
 column names another run.
@@ -150,3 +150,25 @@ column names another run.
      - unit_mismatch is a bench of channel.toml with no row. signoff supplies models and seed.
      - ``make unit-mismatch`` (two mismatch draws of 200 units at tt: sigma 2.6 and 2.9% at
        9.2 nA, schematic).
+   * - R13
+     - The model's range row was nearly a read-back. Its pair term Vc atanh(I/It) was fitted to
+       disc's own threshold over 0 to 0.65 uA, which holds both full-scale currents, and the
+       fitted It (1.87 uA at slow_cold) was not the tail's 1.57 uA.
+     - serious
+     - The pair term is predicted from one operating point of disc at balance: the tail's own
+       current, the pair devices' gm and n = 1 + gmbs/gm, through the EKV law of two devices on
+       one source. Only the untrimmed threshold is taken from disc's own run. The weak-inversion
+       atanh law with the same gm missed the high range's INL by 0.16 to 0.21 LSB.
+     - model bench at every corner (``signoff sim``, not yet CI): ``code_err_low_pct`` and
+       ``code_err_high_pct`` at most 1.11%, ``inl_bow_lsb`` at most 0.033 LSB, with
+       ``model_it_ua`` equal to ``tail_ua``. ``tests/test_model.py`` and
+       ``tests/test_model_bench.py``.
+   * - R14
+     - The noise estimate left out the DAC and the bias, because its deck fed X from a bench
+       source.
+     - serious
+     - .noise of the whole channel at codes 0 and 31 in both ranges, INP at each threshold, the
+       worst printed as the estimate.
+     - model bench at every corner (``signoff sim``, not yet CI): worst 85.6, 174.7 and 106.7 uV
+       rms at tt, slow_cold and fast_hot. The slow_cold figure is the low range at code 31, where
+       the gain from INP to X peaks near 350 kHz.

@@ -122,7 +122,7 @@ offset is nearly the same for every code, which is what the ramped rows check.
 | signoff run of channel.toml | 699 s of benches, then 366 s for the three planted faults |
 | signoff run of trim_dac.toml | about 17 s |
 | the sequencer's flow inside it (seq_flow) | 188 s on 2 cores |
-| model bench, one corner | about 12 s |
+| model bench, one corner | about 12 s, and 33 to 49 s since it sweeps every code (see The model) |
 
 signoff's own tables say "met on the schematic" for the channel's rows because four of its five
 blocks are schematics. Its notes list them, and trim_dac is simulated from its extraction.
@@ -238,18 +238,26 @@ DNL row, whose bench (benches/array.sp) feeds VBP from a bench diode of 16 or 32
 ## The model
 
 model/channel.py predicts the threshold of every code from the parameters of block runs, with
-no circuit of its own. The code's trim current is the sum of its bits' currents, each measured
-with the drain held where X trips, and corrected by the units' output conductance for the small
-move of X with current. The pair turns that current into a shift of the threshold,
+no circuit of its own and no parameter fitted to thresholds. The code's trim current I(k) is the
+sum of its bits' currents, each measured with the drain held where X trips, and corrected by the
+units' output conductance. X trips where out_stage switches, whatever the trim current, so one
+trip level serves every code. The pair turns that current into a shift of the threshold,
 
-    Vth(k) = INN + Vos - Vc atanh(I(k) / It)
+    Vth(k) = Vth(0) + Vos - dV(I(k))
 
-with M2 taking I(k) more than the mirror gives. This is the large-signal law of a pair in weak
-inversion, with Vc and It fitted to a block run rather than derived from gm/Id, and the fit
-leaves at most 6 uV of residual. The pair's gm at balance is It/Vc, and the atanh term carries
-the compression at 0.37 of the tail. For a matrix,
-every pixel gets its own pair offset and its own 31 unit currents, drawn with the spreads that
-the block runs measure.
+where Vth(0) is disc's own threshold with no trim current and dV is the input difference at
+which M2 carries I(k) more than M1. We take dV from the EKV model of two devices in saturation on
+one source, each at It/2 at balance:
+
+    dV = n UT (v((It + I)/2) - v((It - I)/2)),   v(Id) = 2 ln(exp(sqrt(Id/Is)) - 1)
+
+Every figure in it comes from one operating point of disc at balance. It is the tail's own
+current, n is 1 + gmbs/gm of the pair devices, and the specific current Is follows from their
+gm/Id, which is (1 - exp(-sqrt(IC)))/(sqrt(IC) n UT) at an inversion coefficient IC. The pair
+runs at IC of 2.5 to 3.4 (gm/Id of 14 to 16), where the weak-inversion law (It/gm) atanh(I/It)
+with the same gm over-predicts the high range's bow by 0.16 to 0.21 LSB. The bench prints that
+law's figures beside the EKV law's (`atanh_*`) for comparison. For a matrix, every pixel gets its
+own pair offset and its own 31 unit currents, drawn with the spreads that the block runs measure.
 
 The model bench (benches/model_bench.py, `signoff sim signoff/channel.toml model`) makes those
 block runs at each corner through signoff's header and netlist, with trim_dac from its extracted
@@ -257,17 +265,46 @@ layout:
 
 | block run | gives |
 |---|---|
-| disc and out_stage with a bench current of 0 to 0.65 uA into X, the threshold by bisection | Vc and It by a least-squares fit, X at the trip point against current |
+| disc and out_stage with no trim current, threshold by bisection and its operating point | Vth(0), X at the trip point, It, gm and n of the pair |
 | range_bias and trim_dac with ITRIM held at X's trip level | each bit's current alone, both ranges, and the units' output conductance from a 0.1 V step |
 | 200 units from a 32- or 16-unit diode, with the kit's mismatch on | the unit's current sigma in each range |
 | 100 copies of disc's own pair and load as followers on a bench tail, mismatch on | the pair's offset sigma |
-| .noise of disc and out_stage at the untrimmed threshold | the input-referred noise estimate |
-| the whole channel at DC, codes 0 and 31 in both ranges | the transistors' own threshold range |
+| the whole channel at DC, all 32 codes in both ranges, by bisection to 20 uV | the transistors' own thresholds |
+| .noise of the whole channel at codes 0 and 31 in both ranges, INP at the threshold to 1 uV | the input-referred noise estimate |
 
-The model's range is held to the transistors' within 5% at every corner. The noise is the
-output noise at X from 1 kHz to 1 GHz over the low-frequency gain to X, which makes it an
-estimate: ngspice has no periodic noise analysis, and below 1 kHz the noise is drift over the
-millisecond that a pixel's scan takes. The dispersion figure tunes a 16 x 16 matrix with a fixed
+The model is then held to the transistors on figures that it never saw. The range error and the
+largest error at any code are given as a share of the transistors' span, and the INL difference
+is the largest |model INL - transistors' INL| over the high range's codes, each on its own
+endpoint line. The figures below come from `signoff sim signoff/channel.toml model --corner
+tt,slow_cold,fast_hot --samples 0 -j 2` on the schematic blocks with the extracted array. They
+are newer than the CI run in the results above.
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| tail current, the model's It (uA) | 1.587 | 1.570 | 1.605 |
+| pair gm (uS), gm/Id, n, IC | 11.97, 15.1, 1.22, 3.0 | 12.44, 15.8, 1.22, 3.4 | 11.20, 13.9, 1.21, 2.5 |
+| range error, low and high (%) | 0.78, 1.01 | 0.58, 0.83 | 0.93, 1.11 |
+| largest code error, low and high (% of span) | 0.78, 1.01 | 0.58, 0.83 | 0.93, 1.11 |
+| INL, high range, transistors and model (LSB) | 0.391, 0.360 | 0.389, 0.372 | 0.386, 0.357 |
+| INL difference (LSB) | 0.033 | 0.028 | 0.029 |
+| the same with the atanh law (LSB) | 0.177 | 0.208 | 0.161 |
+| noise, codes 0 and 31, low range (uV rms) | 61.8, 85.6 | 60.7, 174.7 | 69.3, 90.5 |
+| noise, codes 0 and 31, high range (uV rms) | 61.8, 81.7 | 60.7, 65.3 | 69.3, 106.7 |
+| tuned over untuned dispersion | 0.067 | 0.062 | 0.075 |
+| bench wall time on one core (s) | 36 | 49 | 33 |
+
+The largest code error is at code 31 at every corner, because code 0 comes from the same
+operating point in the model and the channel. The model's shift is about 1% short of the
+transistors', while its bow is within 0.04 LSB.
+
+The noise is the output noise at X of the whole channel from 1 kHz to 1 GHz over the
+low-frequency gain to X, which makes it an estimate: ngspice has no periodic noise analysis,
+and below 1 kHz the noise is drift over the millisecond that a pixel's scan takes. The worst
+figure, 175 uV, is at slow_cold in the low range at code 31. An AC run at that operating point,
+made outside the bench, shows the gain from INP to X peaking near 350 kHz at 515 against 89 at
+low frequency. Because the peak is sharp,
+the figure moved by a tenth across the 20 uV of the threshold search, so the noise runs bring
+INP to 1 uV of the threshold first. The dispersion figure tunes a 16 x 16 matrix with a fixed
 seed, every pixel to the code whose threshold lies nearest the matrix's untuned mean, and
 divides the tuned threshold sigma by the untuned one (all pixels at code 16). The matrix is tuned
 in the range that leaves the smaller spread, which is the low range at every corner.
@@ -363,7 +400,7 @@ signoff/pending ends the run SIGNOFF OPEN instead.
 | `make crossings` | the block benches, testline and channel at the four crossings |
 | `make datasheet` | transfer and testline at tt, slow_cold and fast_hot without mismatch, drawn as doc/datasheet_*.png, with a table of their figures |
 | `make unit-mismatch` | the unit's current mismatch over 200 instances, two mismatch draws at tt |
-| `make model` | the model bench at tt: block runs, the model's figures and the transistors' own range |
+| `make model` | the model bench at tt: block runs, the model's figures and the transistors' own thresholds |
 | `make seq-bench`, `make seq-reset` | the sequencer's self-checking bench and its reset test in Icarus |
 | `make seq-cosim` | the sequencer alone in Icarus through d_cosim, printing the strobe count to DONE |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow, printing its slack and router violations |

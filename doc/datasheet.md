@@ -124,26 +124,34 @@ circuit and the test-line error is 0.73%.
 
 ## Model
 
-The Python model (model/channel.py) gives each code's threshold as INN + Vos - Vc atanh(I(k)/It).
+The Python model (model/channel.py) gives each code's threshold as Vth(0) + Vos - dV(I(k)).
 I(k) sums the bits' currents, measured on the extracted array with ITRIM held at X's trip
-level and corrected for the units' output conductance. Vc and It are fitted to the
-discriminator's threshold against a bench current into X. The model bench takes these
-parameters from block runs at each corner.
+level and corrected for the units' output conductance. dV is the input difference at which the
+pair's M2 carries I(k) more than M1, from the EKV model of the two devices. Vth(0), the tail
+current, the pair's gm and its slope factor come from one operating point of the discriminator
+at balance, so no parameter is fitted to the thresholds that the model is compared with.
 
 | parameter at tt | value |
 |---|---|
 | unit current, low and high range | 9.30 and 18.65 nA |
 | unit current sigma, low and high range | 2.6 and 2.0% |
 | unit output conductance, low and high range | 0.31 and 0.49 nS |
-| pair gm at balance (It/Vc) | 11.9 uS |
+| tail current | 1.59 uA |
+| pair gm at balance, gm/Id, inversion coefficient | 11.97 uS, 15.1, 3.0 |
 | X at the trip point | 1.31 V |
 | pair offset sigma | 3.5 mV |
-| model's range, low and high | 24.46 and 50.29 mV (transistors 24.44 and 50.23 mV) |
+| model's range, low and high | 24.25 and 49.74 mV (transistors 24.44 and 50.24 mV) |
+| largest code error, low and high | 0.78 and 1.01% of the span |
+| high range's INL, model and transistors | 0.36 and 0.39 LSB |
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the output noise
-of disc and out_stage at X is taken from .noise at the untrimmed threshold, integrated from
-1 kHz to 1 GHz and divided by the low-frequency gain to X (83 at tt). It gives 64 uV rms at tt,
-63 uV at slow_cold and 72 uV at fast_hot, under a tenth of an LSB in the low range.
+of the whole channel at X is taken from .noise at the threshold of codes 0 and 31 in both
+ranges, integrated from 1 kHz to 1 GHz and divided by the low-frequency gain to X. The worst of
+the four is 86 uV rms at tt, 107 uV at fast_hot and 175 uV at slow_cold (low range, code 31,
+where the gain to X peaks near 350 kHz), about a fifth of an LSB in the low range. These
+figures and those of the table above come from `signoff sim signoff/channel.toml model` at the
+three corners, and are newer than the CI run in the results table, whose noise row covered disc
+and out_stage alone.
 
 ## Layout
 
