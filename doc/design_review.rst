@@ -3,11 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was drawn. The reviewers had only the specification and
 the plan, worked concrete cases through them and simulated nothing. A second reading of the plan
-added cases C1 to C3, and a review of the first cut, which reran it and tried one change on a
-copy, added R9 to R12, and a review of the finished channel added R13 and R14. The table keeps each finding, its severity, what was done and the run or
-test that now covers it. Figures come from the CI run of ``signoff run signoff/channel.toml``,
-with trim_dac extracted from its layout and the other blocks as schematics, unless the last
-column names another run.
+added cases C1 to C3, and a review of the first cut, which reran it and tried one change on a copy,
+added R9 to R12, and a review of the finished channel added R13 and R14. The table keeps each
+finding, its severity, what was done and the run or test that now covers it. Figures come from the
+CI run of ``signoff run signoff/channel.toml``, with trim_dac extracted from its layout and the
+other blocks as schematics, unless the last column names another run.
 
 .. list-table::
    :header-rows: 1
