@@ -1,0 +1,69 @@
+* burnish-trim recovery after a hit, high range, codes 16 and 31
+.include $ROOT/spice/channel.spice
+.param inn=0.9 rest=0.8 hit={inn+0.1} large={inn+0.4} edge=20n
+
+vdd vdd 0 {vdd}
+iref iref 0 0.3u
+ibias vdd ibias 0.375u
+vinn inn 0 {inn}
+
+* code 0, then 16 at 1 us and 31 at 23 us, with 5 ns edges
+vd4 pin_d4 0 pwl(0 0 1u 0 1.005u {vdd})
+vd3 pin_d3 0 pwl(0 0 23u 0 23.005u {vdd})
+vd2 pin_d2 0 pwl(0 0 23u 0 23.005u {vdd})
+vd1 pin_d1 0 pwl(0 0 23u 0 23.005u {vdd})
+vd0 pin_d0 0 pwl(0 0 23u 0 23.005u {vdd})
+vrange pin_range 0 {vdd}
+vtest pin_test 0 0
+
+* driver resistance and wire
+rd4 pin_d4 d4 1k
+rd3 pin_d3 d3 1k
+rd2 pin_d2 d2 1k
+rd1 pin_d1 d1 1k
+rd0 pin_d0 d0 1k
+rrange pin_range range 1k
+rtest pin_test test 1k
+cd4 d4 0 20f
+cd3 d3 0 20f
+cd2 d2 0 20f
+cd1 d1 0 20f
+cd0 d0 0 20f
+crange range 0 20f
+ctest test 0 20f
+
+* Each code gets 6 us for VBP to settle from the code step, a 1 us hit, and then a ramp of
+* 5 mV/us up through the threshold and back down. A hit from the front end lands far above
+* a threshold that sits within 0.1 V of INN, and INN + 0.1 V already puts X onto the clamp
+* at every corner. The last pulse, INN + 0.4 V, switches the whole tail onto the clamp.
+* benches/recovery_post.py keeps its own table of these times, so change both together.
+vinp inp_src 0 pwl(
++ 0 {rest} 7u {rest} {7u+edge} {hit} 8u {hit} {8u+edge} {rest}
++ 10u {rest} {10u+edge} 0.86 16u 0.89 22u 0.86 {22u+edge} {rest}
++ 29u {rest} {29u+edge} {hit} 30u {hit} {30u+edge} {rest}
++ 32u {rest} {32u+edge} 0.835 38u 0.865 44u 0.835 {44u+edge} {rest}
++ 46u {rest} {46u+edge} {large} 47u {large} {47u+edge} {rest})
+rinp inp_src inp 100k
+
+* the line, forced by the tester
+vtline tline_force 0 {vdd-0.6}
+rtline tline_force tline 1k
+
+xdut vdd 0 iref ibias range d4 d3 d2 d1 d0 test inp inn tline out channel
+xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save inp out xdut.x xdut.vbp xdut.xout.trip
+save @m.xdut.xsteer.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsteer.xm4.msky130_fd_pr__pfet_01v8[id]
+* a range_bias diode unit: the DAC unit's device at the DAC unit's current
+save @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[id]
+tran 10n 48.5u 0 20n
+* positive for current from ITRIM into X, which the post script checks against k LSB
+let into_x = (@m.xdut.xsteer.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xsteer.xm4.msky130_fd_pr__pfet_01v8[id])
+let unit_gm_over_id = abs(@m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[gm] / @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[id])
+set wr_singlescale
+set wr_vecnames
+wrdata recovery.dat v(inp) v(out) v(xdut.x) v(xdut.vbp) v(xdut.xout.trip) into_x unit_gm_over_id
+.endc
+.end
