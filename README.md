@@ -39,7 +39,7 @@ RANGE->| range_bias  |------->|  trim_dac   |          |
 | range_bias | xschem/range_bias.sch | VDD VSS IREF RANGE VBP | 0.30 uA reference |
 | trim_dac | xschem/trim_dac.sch (written by tools/gen_trim_dac.py), layout/trim_dac.tcl | VDD VSS VBP D4 D3 D2 D1 D0 ITRIM | 0.58 uA full scale, high range |
 | disc | xschem/disc.sch | VDD VSS INP INN IBIAS X VBN | 1.6 uA tail, 0.375 uA diode |
-| out_stage | xschem/out_stage.sch | VDD VSS X VBN OUT | 1.2 uA |
+| out_stage | xschem/out_stage.sch | VDD VSS X VBN OUT | 1.35 uA, and the tail's mirror current during a hit |
 | steer | xschem/steer.sch | VDD VSS ITRIM X TLINE TEST | none |
 | channel | spice/channel.spice | VDD VSS IREF IBIAS RANGE D4..D0 TEST INP INN TLINE OUT | 3.6 uA |
 | seq | rtl/seq.sv | STB RST_N START ADDR[7:0] D[4:0] RANGE TEST[255:0] DONE | logic |
@@ -207,6 +207,39 @@ where X equals the balanced mirror voltage. OUT rests high and falls on a hit.
 steer connects ITRIM to X while TEST is low and to TLINE while TEST is high. Its test-side PMOS is
 short and wide (4/0.5) so that full scale passes at slow_cold, where the line at 1.02 V turns the
 NMOS half off.
+
+### The clamp on X
+
+On a hit the mirror pushes nearly the whole tail into X on top of the trim current. Left alone,
+X would climb to within 0.08 V of VDD, the on DAC units would leave saturation, and their drains
+would kick VBP and spoil the threshold for a couple of microseconds. out_stage therefore holds X
+a little above the trip level. The limit has to follow the trip, which lies at VDD - 0.33 V at
+fast_hot and VDD - 0.63 V at slow_cold, while the units need X below about VDD - 0.19 V, so a
+fixed clamp cannot serve every corner.
+
+We build the limit from a replica of the output PMOS. Two narrow lvt units (MR) carry 75 nA each
+from VBN and sit at the trip level, node TRIP, within 6 mV at every corner. A diode (MG) below
+them sets CLAMP_GATE, the gate of the clamp device MC, whose source is X and whose body is on VDD.
+Because X drives MC at its source, MC's current climbs steeply with X. It carries about 240 nA
+with X at the trip and ten times as much, the tail plus full-scale trim, with X 0.11 to 0.12 V
+higher, which at fast_hot is VDD - 0.21 V. The 240 nA at the trip would raise every
+threshold by about 20 mV, so three more copies of MR (MK) put that current back into X, and the
+thresholds stay within 0.9 mV of where they were without the clamp. A gate capacitor on
+CLAMP_GATE keeps X's fast edges from lifting the clamp level.
+
+The recovery bench (benches/recovery.sp) checks the result at codes 16 and 31 in the high range.
+It fires the channel with INP at INN + 0.1 V for 1 us, reads VBP 1 us after INP returns, and
+then finds the threshold on a slow rising and a slow falling ramp. Its row holds VBP's deviation,
+converted to trim current, within 0.5 LSB. In design runs without mismatch the clamp brought
+that figure from 2.0 LSB to 0.26 LSB at fast_hot, the current into X during a hit from under 10%
+to over 95% of its value at the trip, and the falling-edge threshold from 12 to 18 mV below the
+rising one to within 1 mV of it.
+
+The clamp has costs. The replica adds 0.16 uA at rest, and during a hit the mirror's current now
+flows through MC instead of stopping, so the fired supply current at tt rises to 4.1 uA. MC's
+240 nA at the trip loads X with a few microsiemens, which shortens the decision but widens X's
+bandwidth, so the model's noise estimate (integrated at X) rises from 64 to 308 uV rms at tt.
+Mismatch in the clamp adds about 2.7 mV rms to the threshold offset at code 0 (30 samples at tt).
 
 Every size and its reason is written beside the device in the schematics. The failures met on the
 way are in doc/failures.md, and the design review with the run that covers each finding is in
