@@ -39,9 +39,9 @@ ctest test 0 20f
 * benches/recovery_post.py keeps its own table of these times, so change both together.
 vinp inp_src 0 pwl(
 + 0 {rest} 7u {rest} {7u+edge} {hit} 8u {hit} {8u+edge} {rest}
-+ 10u {rest} {10u+edge} 0.86 16u 0.89 22u 0.86 {22u+edge} {rest}
++ 10u {rest} {10u+edge} 0.88 16u 0.91 22u 0.88 {22u+edge} {rest}
 + 29u {rest} {29u+edge} {hit} 30u {hit} {30u+edge} {rest}
-+ 32u {rest} {32u+edge} 0.835 38u 0.865 44u 0.835 {44u+edge} {rest}
++ 32u {rest} {32u+edge} 0.855 38u 0.885 44u 0.855 {44u+edge} {rest}
 + 46u {rest} {46u+edge} {large} 47u {large} {47u+edge} {rest})
 rinp inp_src inp 100k
 

@@ -12,13 +12,13 @@ from measure.linearity import MeasurementError
 VDD = 1.8
 GM_OVER_ID = 10.0
 REST, HIT, LARGE, EDGE = 0.8, 1.0, 1.3, 20e-9
-RAMPS = {16: (0.86, 0.89), 31: (0.835, 0.865)}
+RAMPS = {16: (0.88, 0.91), 31: (0.855, 0.885)}
 ROOT = Path(__file__).resolve().parents[1]
 
 # per code: rising and falling threshold, VBP's deviation 1 us after the hit, and the share
 # of the trim current that X keeps at the top of the hit
-GOOD = {16: dict(rise=0.875, fall=0.873, deviation=1.0e-3, hold=0.80),
-        31: dict(rise=0.850, fall=0.8495, deviation=-0.5e-3, hold=0.90)}
+GOOD = {16: dict(rise=0.895, fall=0.893, deviation=1.0e-3, hold=0.80),
+        31: dict(rise=0.870, fall=0.8695, deviation=-0.5e-3, hold=0.90)}
 
 
 def inp_of(time):
@@ -80,8 +80,8 @@ def test_known_answer_for_each_code():
     assert codes[31]["vbp_deviation_mv"] == pytest.approx(-0.5, rel=0.02)
     assert codes[16]["trim_hold_pct"] == pytest.approx(80, abs=0.1)
     assert codes[31]["trim_hold_pct"] == pytest.approx(90, abs=0.1)
-    assert codes[16]["rise_v"] == pytest.approx(0.875, abs=0.1e-3)
-    assert codes[16]["fall_v"] == pytest.approx(0.873, abs=0.1e-3)
+    assert codes[16]["rise_v"] == pytest.approx(0.895, abs=0.1e-3)
+    assert codes[16]["fall_v"] == pytest.approx(0.893, abs=0.1e-3)
     # falling less rising, so a threshold that drops on the way down is negative
     assert codes[16]["fall_hysteresis_mv"] == pytest.approx(-2.0, abs=0.1)
     assert codes[31]["fall_hysteresis_mv"] == pytest.approx(-0.5, abs=0.1)
@@ -106,7 +106,7 @@ def test_worst_does_not_depend_on_the_order(order):
 
 
 def test_swapped_codes_move_the_worst_with_them():
-    swapped = {16: GOOD[31] | dict(rise=0.875, fall=0.8745), 31: GOOD[16] | dict(rise=0.850, fall=0.848)}
+    swapped = {16: GOOD[31] | dict(rise=0.895, fall=0.8945), 31: GOOD[16] | dict(rise=0.870, fall=0.868)}
     codes, _ = recovery_post.analyse(waveform(swapped), VDD)
     summary = recovery_post.worst(codes)
     assert codes[31]["after_hit_lsb"] == pytest.approx(1.0e-3 * GM_OVER_ID * 31, rel=0.02)

@@ -147,8 +147,8 @@ C {lab_pin.sym} 800 30 0 1 {name=l65 lab=OUT}
 C {lab_pin.sym} 760 60 0 0 {name=l66 lab=VBN}
 C {lab_pin.sym} 800 90 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 800 60 0 1 {name=l68 lab=VSS}
-T {3.2 x the diode: 1.22 to 1.24 uA at the trip} 940 -60 0 0 0.2 0.2 {}
-T {clamp: TRIP replicates the trip level, and MC holds X just above it during a hit so that the DAC units stay saturated} -300 200 0 0 0.2 0.2 {}
+T {3.2 x the diode, 1.22 to 1.24 uA at the trip} 940 -60 0 0 0.2 0.2 {}
+T {Clamp. TRIP replicates the trip level, and MC holds X just above it during a hit so that the DAC units stay saturated} -300 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 300 0 0 {name=MR1 L=2 W=0.64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -165,7 +165,7 @@ C {lab_pin.sym} -40 270 0 1 {name=l204 lab=VDD}
 C {lab_pin.sym} -80 300 0 0 {name=l205 lab=TRIP}
 C {lab_pin.sym} -40 330 0 1 {name=l206 lab=TRIP}
 C {lab_pin.sym} -40 300 0 1 {name=l207 lab=VDD}
-T {Narrow on purpose: at 75 nA each, TRIP lies within 6 mV of the trip at every corner (1.25 um wide sat 36 mV high)} 420 260 0 0 0.2 0.2 {}
+T {Narrow on purpose. At 75 nA each they put TRIP within 6 mV of the trip at every corner, where 1.25 um wide sat 36 mV high} 420 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 460 0 0 {name=MG L=2 W=14 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -174,7 +174,7 @@ C {lab_pin.sym} -180 430 0 1 {name=l208 lab=TRIP}
 C {lab_pin.sym} -220 460 0 0 {name=l209 lab=CLAMP_GATE}
 C {lab_pin.sym} -180 490 0 1 {name=l210 lab=CLAMP_GATE}
 C {lab_pin.sym} -180 460 0 1 {name=l211 lab=VDD}
-T {MC 225 to 248 nA at the trip} 420 420 0 0 0.2 0.2 {}
+T {Sets 226 to 249 nA in MC at the trip, which raises every threshold by 18 to 22 mV} 420 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 620 0 0 {name=MB1 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -200,7 +200,7 @@ C {lab_pin.sym} -180 750 0 1 {name=l220 lab=X}
 C {lab_pin.sym} -220 780 0 0 {name=l221 lab=CLAMP_GATE}
 C {lab_pin.sym} -180 810 0 1 {name=l222 lab=VSS}
 C {lab_pin.sym} -180 780 0 1 {name=l223 lab=VDD}
-T {Body on VDD, so X drives it as a source: 2.4 uA by 0.12 V above the trip, X at most VDD - 0.21 V at fast_hot} 420 740 0 0 0.2 0.2 {}
+T {Body on VDD, so that X drives it at its source. It sinks 2.2 uA with X 0.11 V above the trip (VDD - 0.22 V at fast_hot)} 420 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 940 0 0 {name=MCAP L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -209,29 +209,4 @@ C {lab_pin.sym} -180 910 0 1 {name=l224 lab=VDD}
 C {lab_pin.sym} -220 940 0 0 {name=l225 lab=CLAMP_GATE}
 C {lab_pin.sym} -180 970 0 1 {name=l226 lab=VDD}
 C {lab_pin.sym} -180 940 0 1 {name=l227 lab=VDD}
-T {X's top 7 mV lower} 420 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 1100 0 0 {name=MK1 L=2 W=0.64 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -180 1070 0 1 {name=l228 lab=VDD}
-C {lab_pin.sym} -220 1100 0 0 {name=l229 lab=TRIP}
-C {lab_pin.sym} -180 1130 0 1 {name=l230 lab=X}
-C {lab_pin.sym} -180 1100 0 1 {name=l231 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -60 1100 0 0 {name=MK2 L=2 W=0.64 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -40 1070 0 1 {name=l232 lab=VDD}
-C {lab_pin.sym} -80 1100 0 0 {name=l233 lab=TRIP}
-C {lab_pin.sym} -40 1130 0 1 {name=l234 lab=X}
-C {lab_pin.sym} -40 1100 0 1 {name=l235 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 1100 0 0 {name=MK3 L=2 W=0.64 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 100 1070 0 1 {name=l236 lab=VDD}
-C {lab_pin.sym} 60 1100 0 0 {name=l237 lab=TRIP}
-C {lab_pin.sym} 100 1130 0 1 {name=l238 lab=X}
-C {lab_pin.sym} 100 1100 0 1 {name=l239 lab=VDD}
-T {return MC's trip current, threshold within 0.9 mV} 420 1060 0 0 0.2 0.2 {}
+T {X's top 9 mV lower at fast_hot} 420 900 0 0 0.2 0.2 {}

@@ -220,26 +220,32 @@ fixed clamp cannot serve every corner.
 We build the limit from a replica of the output PMOS. Two narrow lvt units (MR) carry 75 nA each
 from VBN and sit at the trip level, node TRIP, within 6 mV at every corner. A diode (MG) below
 them sets CLAMP_GATE, the gate of the clamp device MC, whose source is X and whose body is on VDD.
-Because X drives MC at its source, MC's current climbs steeply with X. It carries about 240 nA
-with X at the trip and ten times as much, the tail plus full-scale trim, with X 0.11 to 0.12 V
-higher, which at fast_hot is VDD - 0.21 V. The 240 nA at the trip would raise every
-threshold by about 20 mV, so three more copies of MR (MK) put that current back into X, and the
-thresholds stay within 0.9 mV of where they were without the clamp. A gate capacitor on
-CLAMP_GATE keeps X's fast edges from lifting the clamp level.
+Because X drives MC at its source, MC's current climbs steeply with X. It carries 226 to 249 nA
+with X at the trip and ten times as much, the tail plus full-scale trim, with X 0.10 to 0.11 V
+higher, which at fast_hot is VDD - 0.22 V. A gate capacitor on CLAMP_GATE keeps X's fast edges
+from lifting the clamp level.
+
+MC's current at the trip works against the trim current, so every threshold sits 18 to 22 mV
+higher than it would without the clamp, the same at every code. The pair then balances near
+midscale rather than at code 0, which also cuts the high range's INL at tt from 0.38 to 0.11 LSB.
+The model takes the offset in through its block run of disc and out_stage. On the tester's ramp
+the clamp also removes most of the firing lag, because X now has only about 0.1 V to swing past
+the trip, so the firing levels there stay within a few millivolts of where they were.
 
 The recovery bench (benches/recovery.sp) checks the result at codes 16 and 31 in the high range.
 It fires the channel with INP at INN + 0.1 V for 1 us, reads VBP 1 us after INP returns, and
 then finds the threshold on a slow rising and a slow falling ramp. Its row holds VBP's deviation,
 converted to trim current, within 0.5 LSB. In design runs without mismatch the clamp brought
-that figure from 2.0 LSB to 0.26 LSB at fast_hot, the current into X during a hit from under 10%
-to over 95% of its value at the trip, and the falling-edge threshold from 12 to 18 mV below the
-rising one to within 1 mV of it.
+that figure from 2.0 LSB to 0.25 LSB at fast_hot, the current into X during a hit from under 10%
+to over 96% of its value at the trip, and the falling-edge threshold from 12 to 18 mV below the
+rising one to within 0.8 mV of it.
 
-The clamp has costs. The replica adds 0.16 uA at rest, and during a hit the mirror's current now
-flows through MC instead of stopping, so the fired supply current at tt rises to 4.1 uA. MC's
-240 nA at the trip loads X with a few microsiemens, which shortens the decision but widens X's
-bandwidth, so the model's noise estimate (integrated at X) rises from 64 to 308 uV rms at tt.
-Mismatch in the clamp adds about 2.7 mV rms to the threshold offset at code 0 (30 samples at tt).
+The clamp has costs. The replica adds 0.15 uA at rest, and during a hit the mirror's current now
+flows through MC instead of stopping, so the fired supply current at tt rises from 2.3 to 4.0 uA.
+MC loads X with a few microsiemens at the trip, which shortens the decision but widens X's
+bandwidth, so the model's noise estimate (integrated at X) rises from 64 to 320 uV rms at tt.
+In a 30-sample mismatch run of disc and out_stage at tt, the clamp added 3.7 mV rms to the
+threshold offset at code 0 (5.3 mV in all, against 3.8 mV without it).
 
 Every size and its reason is written beside the device in the schematics. The failures met on the
 way are in doc/failures.md, and the design review with the run that covers each finding is in
