@@ -58,7 +58,7 @@ foreach trim 0 0.29u 0.58u
   op
   let gm_id = @m.xdisc.xm2.msky130_fd_pr__nfet_01v8[gm] / @m.xdisc.xm2.msky130_fd_pr__nfet_01v8[id]
   let tail = (@m.xdisc.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdisc.xm2.msky130_fd_pr__nfet_01v8[id]) * 1e6
-  let stage = abs(@m.xout.xm1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+  let stage = abs(@m.xout.xm1.msky130_fd_pr__pfet_01v8[id]) * 1e6
   let pair_margin = @m.xdisc.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdisc.xm2.msky130_fd_pr__nfet_01v8[vdsat]
   let tail_margin = @m.xdisc.xmt1.msky130_fd_pr__nfet_01v8[vds] - @m.xdisc.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
   let common = @m.xdisc.xmt1.msky130_fd_pr__nfet_01v8[vds]

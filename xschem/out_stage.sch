@@ -9,15 +9,15 @@ C {iopin.sym} -600 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=X}
 C {ipin.sym} -600 -310 0 0 {name=p4 lab=VBN}
 C {opin.sym} -600 -280 0 0 {name=p5 lab=OUT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -300 0 0 {name=M1 L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=M1 L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -270 0 1 {name=l1 lab=OUT}
 C {lab_pin.sym} -220 -300 0 0 {name=l2 lab=X}
 C {lab_pin.sym} -180 -330 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} -180 -300 0 1 {name=l4 lab=VDD}
-T {1.6 x W/L of the disc load, same VSG at 1.2 uA} -100 -340 0 0 0.2 0.2 {}
+T {regular Vt: trips 0.93 to 1.08 V below VDD, which leaves the clamp room under the DAC's limit} -100 -340 0 0 0.2 0.2 {}
 T {load, 16 diode units} -300 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -60 0 0 {name=ML1 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -147,4 +147,66 @@ C {lab_pin.sym} 800 30 0 1 {name=l65 lab=OUT}
 C {lab_pin.sym} 760 60 0 0 {name=l66 lab=VBN}
 C {lab_pin.sym} 800 90 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 800 60 0 1 {name=l68 lab=VSS}
-T {3.2 x the diode gives 1.2 uA} 940 -60 0 0 0.2 0.2 {}
+T {3.2 x the diode, 1.2 uA} 940 -60 0 0 0.2 0.2 {}
+T {Clamp. TRIP follows the trip level, and MC holds X below VDD - 0.46 V during a hit, so the DAC units stay saturated} -300 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 300 0 0 {name=MR1 L=1 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 270 0 1 {name=l200 lab=VDD}
+C {lab_pin.sym} -220 300 0 0 {name=l201 lab=TRIP}
+C {lab_pin.sym} -180 330 0 1 {name=l202 lab=TRIP}
+C {lab_pin.sym} -180 300 0 1 {name=l203 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -60 300 0 0 {name=MR2 L=1 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -40 270 0 1 {name=l204 lab=VDD}
+C {lab_pin.sym} -80 300 0 0 {name=l205 lab=TRIP}
+C {lab_pin.sym} -40 330 0 1 {name=l206 lab=TRIP}
+C {lab_pin.sym} -40 300 0 1 {name=l207 lab=VDD}
+T {regular Vt at 1/32 of M1's density: TRIP 0.16 to 0.17 V above the trip} 420 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 460 0 0 {name=MG L=2 W=14 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -180 430 0 1 {name=l208 lab=TRIP}
+C {lab_pin.sym} -220 460 0 0 {name=l209 lab=CLAMP_GATE}
+C {lab_pin.sym} -180 490 0 1 {name=l210 lab=CLAMP_GATE}
+C {lab_pin.sym} -180 460 0 1 {name=l211 lab=TRIP}
+T {body on its source, so CLAMP_GATE keeps 0.2 V at slow_cold} 420 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 620 0 0 {name=MB1 L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 590 0 1 {name=l212 lab=CLAMP_GATE}
+C {lab_pin.sym} -220 620 0 0 {name=l213 lab=VBN}
+C {lab_pin.sym} -180 650 0 1 {name=l214 lab=VSS}
+C {lab_pin.sym} -180 620 0 1 {name=l215 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -60 620 0 0 {name=MB2 L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -40 590 0 1 {name=l216 lab=CLAMP_GATE}
+C {lab_pin.sym} -80 620 0 0 {name=l217 lab=VBN}
+C {lab_pin.sym} -40 650 0 1 {name=l218 lab=VSS}
+C {lab_pin.sym} -40 620 0 1 {name=l219 lab=VSS}
+T {replica load, 75 nA units} 420 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 780 0 0 {name=MC L=2 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -180 750 0 1 {name=l220 lab=X}
+C {lab_pin.sym} -220 780 0 0 {name=l221 lab=CLAMP_GATE}
+C {lab_pin.sym} -180 810 0 1 {name=l222 lab=VSS}
+C {lab_pin.sym} -180 780 0 1 {name=l223 lab=VDD}
+T {body on VDD: a few pA at the trip, 2.2 uA with X 0.4 V above it} 420 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 940 0 0 {name=MCAP L=4 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -180 910 0 1 {name=l224 lab=VDD}
+C {lab_pin.sym} -220 940 0 0 {name=l225 lab=CLAMP_GATE}
+C {lab_pin.sym} -180 970 0 1 {name=l226 lab=VDD}
+C {lab_pin.sym} -180 940 0 1 {name=l227 lab=VDD}
+T {holds CLAMP_GATE against X's edges} 420 900 0 0 0.2 0.2 {}
