@@ -9,7 +9,7 @@ C {iopin.sym} -600 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=X}
 C {ipin.sym} -600 -310 0 0 {name=p4 lab=VBN}
 C {opin.sym} -600 -280 0 0 {name=p5 lab=OUT}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=M1 L=1 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=M1 L=2 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
