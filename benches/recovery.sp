@@ -7,12 +7,12 @@ iref iref 0 0.3u
 ibias vdd ibias 0.375u
 vinn inn 0 {inn}
 
-* code 0, then 16 at 1 us and 31 at 23 us, with 5 ns edges
+* code 0, then 16 at 1 us and 31 at 41 us, with 5 ns edges
 vd4 pin_d4 0 pwl(0 0 1u 0 1.005u {vdd})
-vd3 pin_d3 0 pwl(0 0 23u 0 23.005u {vdd})
-vd2 pin_d2 0 pwl(0 0 23u 0 23.005u {vdd})
-vd1 pin_d1 0 pwl(0 0 23u 0 23.005u {vdd})
-vd0 pin_d0 0 pwl(0 0 23u 0 23.005u {vdd})
+vd3 pin_d3 0 pwl(0 0 41u 0 41.005u {vdd})
+vd2 pin_d2 0 pwl(0 0 41u 0 41.005u {vdd})
+vd1 pin_d1 0 pwl(0 0 41u 0 41.005u {vdd})
+vd0 pin_d0 0 pwl(0 0 41u 0 41.005u {vdd})
 vrange pin_range 0 {vdd}
 vtest pin_test 0 0
 
@@ -33,16 +33,18 @@ crange range 0 20f
 ctest test 0 20f
 
 * Each code gets 6 us for VBP to settle from the code step, a 1 us hit, and then a ramp of
-* 6.7 mV/us up through the threshold and back down. A hit from the front end lands far above
-* a threshold that sits within 0.1 V of INN, and INN + 0.1 V already puts X onto the clamp
-* at every corner. The last pulse, INN + 0.4 V, switches the whole tail onto the clamp.
-* benches/recovery_post.py keeps its own table of these times, so change both together.
+* 2 mV/us up through the threshold and back down. The X node's time constant is about 1 us,
+* so a faster ramp would show that lag on both edges rather than the threshold itself. A hit
+* from the front end lands far above a threshold that sits within 0.1 V of INN, and
+* INN + 0.1 V already puts X onto the clamp at every corner. The last pulse, INN + 0.4 V,
+* switches the whole tail onto the clamp. benches/recovery_post.py keeps its own table of
+* these times, so change both together.
 vinp inp_src 0 pwl(
 + 0 {rest} 7u {rest} {7u+edge} {hit} 8u {hit} {8u+edge} {rest}
-+ 10u {rest} {10u+edge} 0.85 16u 0.89 22u 0.85 {22u+edge} {rest}
-+ 29u {rest} {29u+edge} {hit} 30u {hit} {30u+edge} {rest}
-+ 32u {rest} {32u+edge} 0.82 38u 0.86 44u 0.82 {44u+edge} {rest}
-+ 46u {rest} {46u+edge} {large} 47u {large} {47u+edge} {rest})
++ 10u {rest} {10u+edge} 0.855 25u 0.885 40u 0.855 {40u+edge} {rest}
++ 47u {rest} {47u+edge} {hit} 48u {hit} {48u+edge} {rest}
++ 50u {rest} {50u+edge} 0.825 67.5u 0.86 85u 0.825 {85u+edge} {rest}
++ 87u {rest} {87u+edge} {large} 88u {large} {88u+edge} {rest})
 rinp inp_src inp 100k
 
 * the line, forced by the tester
@@ -58,7 +60,7 @@ save inp out xdut.x xdut.vbp xdut.xout.trip
 save @m.xdut.xsteer.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsteer.xm4.msky130_fd_pr__pfet_01v8[id]
 * a range_bias diode unit: the DAC unit's device at the DAC unit's current
 save @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[id]
-tran 10n 48.5u 0 20n
+tran 10n 89.5u 0 20n
 * positive for current from ITRIM into X, which the post script checks against k LSB
 let into_x = (@m.xdut.xsteer.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xsteer.xm4.msky130_fd_pr__pfet_01v8[id])
 let unit_gm_over_id = abs(@m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[gm] / @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[id])

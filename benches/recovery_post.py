@@ -27,11 +27,11 @@ class Schedule:
 
 
 SCHEDULE = (
-    Schedule(16, hit=(7e-6, 8e-6), rise=(10e-6, 16e-6), fall=(16e-6, 22e-6)),
-    Schedule(31, hit=(29e-6, 30e-6), rise=(32e-6, 38e-6), fall=(38e-6, 44e-6)),
+    Schedule(16, hit=(7e-6, 8e-6), rise=(10e-6, 25e-6), fall=(25e-6, 40e-6)),
+    Schedule(31, hit=(47e-6, 48e-6), rise=(50e-6, 67.5e-6), fall=(67.5e-6, 85e-6)),
 )
-LARGE_HIT = (46e-6, 47e-6)
-STOP = 48.5e-6
+LARGE_HIT = (87e-6, 88e-6)
+STOP = 89.5e-6
 
 
 def load(path):
