@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import linearity
+from measure import linearity, wrdata
 
 STROBE = 10e-6
 FIRST_PHASE = 10e-6          # the strobe that samples START enters phase 0
@@ -32,17 +32,7 @@ COLUMNS = ("time", "v(inp)", "v(out)", "i(vtline)", "v(xdut.vbp)", "v(xdut.x)", 
 
 
 def load(path):
-    with open(path) as data:
-        header = data.readline().split()
-        body = data.read()
-    if not body.strip():
-        raise linearity.MeasurementError(f"{path}: no data")
-    rows = np.loadtxt(body.splitlines(), ndmin=2)
-    columns = {name.lower(): rows[:, index] for index, name in enumerate(header)}
-    for name in COLUMNS:
-        if name not in columns:
-            raise linearity.MeasurementError(f"{path}: no column {name}")
-    return columns
+    return wrdata.load(path, COLUMNS)
 
 
 def phase_start(phase):

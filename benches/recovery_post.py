@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import linearity
+from measure import linearity, wrdata
 
 IREF = 0.30e-6
 UNIT = IREF / 16             # high range
@@ -35,22 +35,7 @@ STOP = 89.5e-6
 
 
 def load(path):
-    with open(path) as data:
-        header = data.readline().split()
-        body = data.read()
-    if not body.strip():
-        raise linearity.MeasurementError(f"{path}: no data")
-    try:
-        rows = np.loadtxt(body.splitlines(), ndmin=2)
-    except ValueError as error:
-        raise linearity.MeasurementError(f"{path}: {error}") from None
-    if rows.shape[1] != len(header):
-        raise linearity.MeasurementError(f"{path}: {rows.shape[1]} columns under {len(header)} names")
-    columns = {name.lower(): rows[:, index] for index, name in enumerate(header)}
-    for name in COLUMNS:
-        if name not in columns:
-            raise linearity.MeasurementError(f"{path}: no column {name}")
-    return columns
+    return wrdata.load(path, COLUMNS)
 
 
 def crossing(time, values, level, start, stop, direction):
