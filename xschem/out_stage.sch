@@ -17,7 +17,7 @@ C {lab_pin.sym} -180 -270 0 1 {name=l1 lab=OUT}
 C {lab_pin.sym} -220 -300 0 0 {name=l2 lab=X}
 C {lab_pin.sym} -180 -330 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} -180 -300 0 1 {name=l4 lab=VDD}
-T {regular Vt: trips 0.93 to 1.08 V below VDD, which leaves the clamp room under the DAC's limit} -100 -340 0 0 0.2 0.2 {}
+T {regular Vt: trips 0.95 to 1.10 V below VDD, which leaves the clamp room under the DAC's limit} -100 -340 0 0 0.2 0.2 {}
 T {load, 16 diode units} -300 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -60 0 0 {name=ML1 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -165,7 +165,7 @@ C {lab_pin.sym} -40 270 0 1 {name=l204 lab=VDD}
 C {lab_pin.sym} -80 300 0 0 {name=l205 lab=TRIP}
 C {lab_pin.sym} -40 330 0 1 {name=l206 lab=TRIP}
 C {lab_pin.sym} -40 300 0 1 {name=l207 lab=VDD}
-T {regular Vt at 1/32 of M1's density: TRIP 0.16 to 0.17 V above the trip} 420 260 0 0 0.2 0.2 {}
+T {regular Vt at 1/32 of M1's density: TRIP 0.21 to 0.23 V above the trip} 420 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 460 0 0 {name=MG L=2 W=14 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -200,7 +200,7 @@ C {lab_pin.sym} -180 750 0 1 {name=l220 lab=X}
 C {lab_pin.sym} -220 780 0 0 {name=l221 lab=CLAMP_GATE}
 C {lab_pin.sym} -180 810 0 1 {name=l222 lab=VSS}
 C {lab_pin.sym} -180 780 0 1 {name=l223 lab=VDD}
-T {body on VDD: a few pA at the trip, 2.2 uA with X 0.4 V above it} 420 740 0 0 0.2 0.2 {}
+T {body on VDD: a few pA at the trip, 2.2 uA with X 0.5 V above it} 420 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 940 0 0 {name=MCAP L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
