@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn. The reviewers had only the specification and
 the plan, worked concrete cases through them and simulated nothing. A second reading of the plan
 added cases C1 to C3, and a review of the first cut, which reran it and tried one change on a copy,
-added R9 to R12, and a review of the finished channel added R13 and R14. The table keeps each
+added R9 to R12, a review of the finished channel added R13 to R19, and a review of the plan
+beyond the specification added R20 to R24. The table keeps each
 finding, its severity, what was done and the run or test that now covers it. Figures come from the
 CI run of ``signoff run signoff/channel.toml``, with trim_dac extracted from its layout and the
 other blocks as schematics, unless the last column names another run.
@@ -158,17 +159,81 @@ other blocks as schematics, unless the last column names another run.
      - The pair term is predicted from one operating point of disc at balance: the tail's own
        current, the pair devices' gm and n = 1 + gmbs/gm, through the EKV law of two devices on
        one source. Only the untrimmed threshold is taken from disc's own run. The weak-inversion
-       atanh law with the same gm missed the high range's INL by 0.16 to 0.21 LSB.
-     - model bench at every corner (``signoff sim``, not yet CI): ``code_err_low_pct`` and
-       ``code_err_high_pct`` at most 1.11%, ``inl_bow_lsb`` at most 0.033 LSB, with
-       ``model_it_ua`` equal to ``tail_ua``. ``tests/test_model.py`` and
-       ``tests/test_model_bench.py``.
+       atanh law with the same gm missed the high range's INL bow by 0.12 to 0.15 LSB and stays
+       printed for comparison.
+     - own rows ``model_code_error_low``, ``model_code_error_high`` and ``model_inl_bow`` at every
+       corner: R13_FIGURES ``tests/test_model.py`` and ``tests/test_model_bench.py``.
    * - R14
      - The noise estimate left out the DAC and the bias, because its deck fed X from a bench
        source.
      - serious
      - .noise of the whole channel at codes 0 and 31 in both ranges, INP at each threshold, the
        worst printed as the estimate.
-     - model bench at every corner (``signoff sim``, not yet CI): worst 85.6, 174.7 and 106.7 uV
-       rms at tt, slow_cold and fast_hot. The slow_cold figure is the low range at code 31, where
-       the gain from INP to X peaks near 350 kHz.
+     - model bench at every corner: R14_FIGURES
+   * - R15
+     - A hit lifted X to within 0.08 V of VDD, the on units left saturation and kicked VBP, so the
+       threshold was off by 0.9 to 2 LSB for about 2 us, and the falling edge saw the untrimmed
+       threshold.
+     - serious
+     - out_stage's PMOS is now regular-threshold and trips 0.95 to 1.10 V below VDD, and a clamp
+       whose level follows a replica of it holds X at least 0.46 V below VDD during a hit. It
+       carries a few picoamperes at the trip, so it adds no offset. A first clamp on the lvt
+       stage had to conduct 0.23 uA at the trip to fit in 0.1 V of room, which raised the offset
+       spread to 5.3 mV and the noise estimate to 320 uV (doc/failures.md).
+     - own row ``after_hit`` (recovery bench) at every corner: R15_FIGURES
+   * - R16
+     - The tester's ramp stopped 11 mV (3.1 sigma of the offset) above code 0's firing level at
+       fast_hot.
+     - serious
+     - The ramp runs from 0.78 V to 0.96 V at 21.2 mV/us, starting later so that VBP still
+       settles before the first crossing.
+     - own row ``ramp_headroom`` (at least 17.5 mV, 5 sigma of 3.5 mV) at every corner:
+       R16_FIGURES
+   * - R17
+     - Notes beside devices in steer and disc, the voltage table and dac_block's bias disagreed
+       with the corner runs.
+     - minor
+     - Notes restated from DC runs at the three corners. dac_block now holds ITRIM at the trip
+       level of an out_stage replica at each corner (``trip_v``).
+     - the netlists read against testline, disc_block and dac_block at every corner, and the
+       README's voltage table.
+   * - R18
+     - Bit 2's drain net carried 1.09 fF a unit against 1.5 to 1.7 fF for the others.
+     - minor
+     - Waits for the next drawing of the array. With the bit switches now cascoding at the lower
+       trip, the drain nets no longer follow X during a decision.
+     - ramped DNL in the CI run: R18_FIGURES
+   * - R19
+     - The drawn array (4068 um2) is larger than a whole 55 um pixel.
+     - serious
+     - Waits for the drawing of every block to a pixel.
+     - none yet.
+   * - R20
+     - The planned second-ramp run could not fail, and another path for the trim current during
+       a hit keeps the falling-edge defect.
+     - serious
+     - The clamp of R15. The recovery bench reads VBP 1 us after INP returns and finds the
+       falling-edge threshold on a 2 mV/us ramp.
+     - recovery at every corner: R20_FIGURES
+   * - R21
+     - The SIGN sweep cannot be measured with today's ramp.
+     - serious
+     - Waits for the bipolar mode. The ramp headroom is already stated against the sweep's own
+       extremes.
+     - none yet.
+   * - R22
+     - A unit strip 18.3 um long cannot make a ring inside 55 um.
+     - serious
+     - Waits for the drawing to a pixel.
+     - none yet.
+   * - R23
+     - The per-pixel latch of the plan had no reset.
+     - serious
+     - Waits for the configuration register.
+     - none yet.
+   * - R24
+     - A SIGN sweep and a second ramp in the whole-circuit bench would take CI to 40 to 55 min.
+     - serious
+     - The whole-circuit bench keeps its sweep. The recovery row is its own short bench, and
+       ``x_gate_held_off`` is aimed at testline, which fails at DC.
+     - CI wall time and each bench's run time in the README: R24_FIGURES

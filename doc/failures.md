@@ -144,3 +144,71 @@ Under `set -o pipefail` the deeper search was cut short by head, find exited wit
 the script ended at once with status 1 and no message (first CI run of the finished
 sequencer). Both searches now end in `|| true`, and the script still fails with a message when
 the folder it found holds no flow.
+
+## The tester's ramp stopped short of the offset
+
+With the ramp from 0.80 V to 0.935 V at 15.9 mV/us, code 0 fired at 0.924 V at fast_hot, 10.8 mV
+below the ramp's top, which is 3.1 sigma of the pair's 3.5 mV offset (`signoff sim
+signoff/channel.toml channel --corner fast_hot --samples 0`, before the clamp). About one die in
+five would have a pixel whose code 0 never fires. Raising the top alone at the same slope would
+have reached the top code earlier after its code step. The ramp now runs from 0.78 V to 0.96 V at
+21.2 mV/us, so that it crosses the low thresholds later, and it clears code 0 by 30.6 mV there.
+
+## A weak-inversion pair law over-predicted the bow
+
+The first predictive model took the tail current and gm at balance and used the atanh law of a
+pair in weak inversion. It met the code error rows but missed the high range's INL bow by 0.16
+to 0.21 LSB against the 0.1 LSB row (model bench at the three corners, lvt output stage). The pair
+runs at an inversion coefficient of 2.5 to 3.4, where the real pair compresses less. The EKV law
+of two devices on one source, with n from gmbs/gm and the inversion coefficient from gm/Id of the
+same operating point, brought the bow within 0.08 LSB.
+
+## The model bench ran the kit's model checks at every operating point
+
+The shared ngspice library never reads signoff's .spiceinit, so every operating point in the
+command benches ran the kit's model parameter checks and printed about 150 000 lines at
+slow_cold. The model bench took 101 s there. measure/ngspice.py now sets ng_nomodcheck, which
+brought it to 52 s without moving any figure beyond the fifth digit.
+
+## A clamp on the lvt output stage cost offset spread and noise
+
+The first clamp replicated the lvt output PMOS (two 0.64/2 lvt units at 75 nA) and held X 0.1 V
+above a trip that lay only 0.33 V below VDD at fast_hot. In that room a clamp device can only
+sink the tail plus full scale if it already carries 0.23 to 0.25 uA at the trip. That current
+raised every threshold by 18 to 22 mV, added 3.7 mV rms to the offset (5.3 mV in all, 30 samples
+of disc and out_stage at tt), and loaded X with a few microsiemens, which took the whole-channel
+noise estimate from 64 to 320 uV rms at tt. The replica had to be narrow, because at 1.25 um it
+sat 36 mV above the trip, and the clamp device had to be long, because at L = 1 um its current at
+the trip spread from 178 to 286 nA across corners. Three replica copies feeding X cancelled the
+offset but made X leave rest 20 mV early on the ramp. The output PMOS is now regular-threshold,
+so it trips about 1 V below VDD, and the clamp sits 0.45 V above the trip, where it carries a few
+picoamperes at the trip and adds neither offset nor noise.
+
+## X's edges kicked the clamp's gate
+
+At fast_hot X's rising edge coupled through MC onto its gate and lifted X's top by about 21 mV
+during the first part of a hit. A MOS capacitor (lvt 8/4) from the gate to VDD holds it.
+
+## The clamp's bias branch ran out of headroom at slow_cold
+
+With the replica diode, MG and the 75 nA load stacked from VDD, MG's body on VDD raised its
+threshold so far that CLAMP_GATE sat at 0.04 V at slow_cold and the load units fell into triode.
+MG's body is now on its source, which leaves 0.2 V there.
+
+## A smaller output PMOS let the MSB step fire the channel
+
+A 10/1 output PMOS in place of 20/2 cut the falling-edge lag of the recovery bench from 14 to
+11 mV, but it also cut X's capacitance. At slow_cold the charge that the MSB's 16 drains dump
+into X at the code step then lifted X from 0.11 V to 0.61 V, past the 0.54 V trip, and OUT fell
+for 30 ns right after the strobe. The channel post script stopped on that firing (`signoff sim
+signoff/channel.toml channel --corner slow_cold --samples 0`). With the 20/2 device the kick
+reaches 0.31 V, and it stays.
+
+## The long X-side gate fault went unseen
+
+The planted fault that drew steer's X-side gate at L = 10 um was caught by the model's range row
+while X tripped at VDD - 0.6 V. With the trip about 1 V below VDD the NMOS half carries the
+current with 1.1 V of gate drive at slow_cold, and the patched channel's high range was 48.05 mV
+with and without the fault (model bench at the three corners). The design no longer cares about
+that slip, so the fault was replaced by one it does feel: range_bias's extra switch left on in
+both ranges, which halves the high range's shift and moves the model's own high-range figures.
