@@ -96,7 +96,7 @@ discriminator's X node has a time constant near 1 us, so on a slow falling ramp 
 arrives a few millivolts late, just as the rising edge does. A DC sweep up and down through the
 threshold shows no hysteresis.
 
-The regular-threshold output stage leaves M2 0.26 V above saturation at slow_cold, against 0.71 V
+The regular-threshold output stage leaves M2 0.24 V above saturation at slow_cold, against 0.71 V
 with the lvt stage it replaced.
 
 ### Voltages at the trip point

@@ -2,8 +2,8 @@
 
 burnish-trim is the per-pixel threshold trim of a hybrid pixel readout chip in SKY130 (sky130A,
 1.8 V devices). A 5-bit binary-weighted PMOS current DAC pushes its current into the output node
-of an NMOS-pair discriminator and lowers the discriminator's threshold by 0.79 mV a code in the
-low range or 1.62 mV a code in the high range (tt). In test mode the same current is steered onto
+of an NMOS-pair discriminator and lowers the discriminator's threshold by 0.78 mV a code in the
+low range or 1.61 mV a code in the high range (tt). In test mode the same current is steered onto
 a line shared by the 16 x 16 matrix, where a production tester forces VDD - 0.6 V and reads it.
 A tester-side sequencer steps the code and the mode on each tester strobe.
 
@@ -19,7 +19,7 @@ loads.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IREF | reference | 0.30 uA drawn from the pin by the bench reference, sets the LSB |
-| IBIAS | reference | 0.375 uA into the pin, biases the tail and the output stage |
+| IBIAS | reference | 0.375 uA into the pin, biases the tail, the output stage and the clamp |
 | RANGE | input | low sets the low range (LSB 9.4 nA), high the high range (LSB 18.7 nA) |
 | D4..D0 | input | trim code, active high |
 | TEST | input | high steers the DAC current onto TLINE, low into the discriminator |
@@ -43,7 +43,16 @@ DONE.
 | INN | | 0.9 | | V |
 | TLINE in test mode | | VDD - 0.6 | | V |
 | tester strobe period | 10 | | | us |
+| settling after a code step, before the threshold is valid | SETTLE_US | | | us |
+| tester ramp in a fire phase | | 0.78 to 0.96 V at 21.2 mV/us | | |
 | INP source resistance in the benches | | 100 | | kOhm |
+
+A code step kicks VBP, and the threshold is valid only once VBP has settled within 0.1 LSB of
+code 16's current. The settling time above is the worst of the three corners in the CI run
+(`vbp_settle_us` of the whole-circuit bench, after the MSB step). A tester or a front end must
+not rely on a threshold crossed earlier than that after the code changes. The tester's ramp
+starts 0.5 us after the strobe and reaches the top code's threshold about 3 us after it, which
+leaves the margin given under Characteristics.
 
 ## Tuning a pixel
 
@@ -53,7 +62,7 @@ offset sigma is 3.5 mV), so a matrix is normally tuned in the low range. To tune
 at each code, note where OUT falls, and keep the code whose firing level lies nearest the
 matrix's common target. The high range doubles the span for pixels that the low range cannot
 reach, at twice the step. For example, a pixel with a 6 mV offset needs about 8 low-range codes
-(6 mV / 0.79 mV) to come back to the untuned mean of code 16, so it lands on code 24.
+(6 mV / 0.78 mV) to come back to the untuned mean of code 16, so it lands on code 24.
 
 ## Screening a die
 
@@ -66,33 +75,7 @@ current within 2% of full scale. The strobe-by-strobe table is in the README.
 
 ## Characteristics
 
-Unless the table says otherwise, the figures come from the CI run of commit d354ec5 (`bash
-.ci/run` in a fresh clone), at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff,
-1.98 V, 70 C). Rows with mismatch take 10 fixed-seed samples at each corner, and the worst is
-given.
-
-| figure | limit | worst | where | source |
-|---|---|---|---|---|
-| DNL, low range | within 0.5 LSB | 0.37 LSB | slow_cold, sample 6 | transistors, extracted trim_dac |
-| DNL, high range | within 0.5 LSB | 0.30 LSB | slow_cold, sample 6 | transistors, extracted trim_dac |
-| INL, high range, endpoint fit | within 1.0 LSB | 0.59 LSB | tt, sample 6 | transistors, extracted trim_dac |
-| monotonic, smallest step low and high | at least 0 | 0.63 and 0.70 LSB | slow_cold, sample 6 | transistors, extracted trim_dac |
-| threshold shift, low range | at least 20 mV | 22.7 mV | slow_cold, sample 6 | transistors, extracted trim_dac |
-| threshold shift, high range | at least 30 mV | 46.5 mV | slow_cold, sample 10 | transistors, extracted trim_dac |
-| test-line error, low and high range | within 2% FS | 0.73 and 0.72% FS | fast_hot | transistors, extracted trim_dac |
-| supply current, high range, code 31 | at most 8 uA | 3.56 uA | tt | transistors, extracted trim_dac |
-| whole circuit with the sequencer, codes that work | 64 of 64 | 64 | every corner, and 5 mismatch samples at tt | transistors and RTL, extracted trim_dac |
-| ramped DNL low and high, ramped INL high | 0.5, 0.5 and 1.0 LSB | 0.23, 0.13 and 0.27 LSB | fast_hot | transistors, extracted trim_dac |
-| model's range against the transistors', low and high | within 5% | 0.34 and 0.35% | slow_cold | model and transistors, extracted trim_dac |
-| input-referred noise, an estimate from .noise | none | 72 uV rms | fast_hot | schematic disc and out_stage |
-| tuned over untuned dispersion, 16 x 16 matrix | below 0.2 (stretch) | 0.075 | fast_hot | model |
-| DNL stretch, low and high | within 0.25 LSB | 0.37 and 0.30 LSB | slow_cold, sample 6 | transistors, extracted trim_dac (missed, gates nothing) |
-| sequencer bench, failed checks | 0 | 0 | | RTL in Icarus |
-| sequencer outputs unknown after reset | 0 | 0 | | RTL in Icarus |
-| sequencer setup and hold slack, 5% derate | at least 0 | 4.35 and 0.21 ns | slow and fast Liberty | routed layout, OpenROAD |
-| sequencer router violations | 0 | 0 | | routed layout, OpenROAD |
-| array alone: DNL of the output current | within 0.5 LSB | 0.35 LSB | tt, sample 5 | extracted trim_dac |
-| array alone: DRC, LVS | clean, match | clean, 75 devices match | | layout |
+CHARACTERISTICS
 
 ![Threshold against code](datasheet_threshold.png)
 
@@ -100,63 +83,95 @@ given.
 
 ![Test-line error per code](datasheet_testline.png)
 
-The three plots are the transfer and testline benches without mismatch (`make datasheet`,
-tools/datasheet_plots.py). DNL stays within 0.07 LSB and INL within 0.39 LSB there, so the
-mismatch figures above are almost all the units' own spread. The high range's INL bows by
-0.39 LSB because the pair compresses at 0.37 of its tail, the same at every corner.
+The three plots are the transfer and testline benches without mismatch (`make datasheet` on
+commit ce89e39, tools/datasheet_plots.py). DNL stays within 0.08 LSB and INL within 0.45 LSB
+there, so the mismatch figures above are almost all the units' own spread. The high range's INL
+bows by 0.45 LSB because the pair compresses at 0.37 of its tail, the same at every corner.
+
+## Hits
+
+During a hit the mirror pushes nearly the whole tail into X. A clamp in out_stage, whose level
+follows a replica of the output PMOS, holds X at least 0.46 V below VDD, so the DAC's units stay
+saturated and VBP stays where it was. The recovery bench (benches/recovery.sp) fires the channel
+at codes 16 and 31 of the high range with INP at INN + 0.1 V for 1 us, reads VBP 1 us after INP
+returns, and then finds the threshold on a 2 mV/us ramp up and back down.
+
+RECOVERY_TABLE
+
+The falling-edge figure is the lag of both edges on that ramp, not a hysteresis: a DC sweep up
+and down through code 16's threshold at tt gives the same X at every INP in both directions. The
+discriminator's X node has a time constant of about 1 us at the trip, so on any ramp both edges
+arrive late by roughly the ramp's slope times that time.
+
+## Model
+
+The Python model (model/channel.py) gives each code's threshold as the untrimmed threshold less
+the pair's shift for the code's trim current. The trim current sums the bits' currents, measured
+on the extracted array with ITRIM held at X's trip level and corrected for the units' output
+conductance. The shift is the input difference at which M2 carries the trim current more than
+M1, from the EKV law of two devices on one source:
+
+    dV = n UT (v((It + I)/2) - v((It - I)/2)),   v(Id) = 2 ln(exp(sqrt(Id/Is)) - 1)
+
+It is the tail's own current, n is 1 + gmbs/gm of the pair devices, and the specific current Is
+follows from their gm/Id, which is (1 - exp(-sqrt(IC)))/(sqrt(IC) n UT) at an inversion
+coefficient IC. All three come from one operating point of disc at balance, so no parameter is
+fitted to thresholds. The model bench takes these parameters from block runs at each corner:
+
+| block run | gives |
+|---|---|
+| disc and out_stage with no trim current, threshold by bisection and its operating point | the untrimmed threshold, X at the trip, It, gm and n of the pair |
+| range_bias and trim_dac with ITRIM held at X's trip level | each bit's current alone, both ranges, and the units' output conductance from a 0.1 V step |
+| 200 units from a 32- or 16-unit diode, with the kit's mismatch on | the unit's current sigma in each range |
+| 100 copies of disc's own pair and load as followers on a bench tail, mismatch on | the pair's offset sigma |
+| the whole channel at DC, all 32 codes in both ranges, by bisection to 20 uV | the transistors' own thresholds |
+| .noise of the whole channel at codes 0 and 31 in both ranges, INP at the threshold to 1 uV | the input-referred noise estimate |
+
+MODEL_TABLE
+
+The noise is the output noise at X of the whole channel from 1 kHz to 1 GHz over the
+low-frequency gain to X, which makes it an estimate: ngspice has no periodic noise analysis,
+and below 1 kHz the noise is drift over the millisecond that a pixel's scan takes. The
+dispersion figure tunes a 16 x 16 matrix with a fixed seed, every pixel to the code whose
+threshold lies nearest the matrix's untuned mean, and divides the tuned threshold sigma by the
+untuned one (all pixels at code 16). The matrix is tuned in the range that leaves the smaller
+spread, which is the low range at every corner.
 
 ## Mismatch record
 
-`make mismatch` ran the transfer bench at tt over 100 fixed-seed samples, outside CI, with the
-extracted array and the circuits as of commit 1fd0462, which no later commit has changed. The
-worst DNL was 0.40 LSB (low) and 0.32 LSB (high), and the worst INL 0.59 LSB. Every sample met
-the specification's limits. The stretch limit of 0.25 LSB on DNL was missed by 9 samples in the
-low range and 3 in the high range.
+MISMATCH
 
 ## Crossings
 
 The block benches, the test-line bench and the whole channel were also run once at four
-crossings of the specification's ranges (`make crossings`, extracted array, no mismatch, the
-circuits as of commit 1fd0462): ff at 1.62 V and 70 C, ss at 1.98 V and 0 C, sf at 1.62 V and 70
-C and fs at 1.62 V and 0 C, each with the passives at the other extreme. Every figure met its
-limit. The tightest case was ff at 1.62 V and 70 C, where the MSB unit keeps 0.29 V of VSD in
-circuit and the test-line error is 0.73%.
+crossings of the specification's ranges (`make crossings` on commit 6c6165d, whose circuits are
+those of the CI run; extracted array, no mismatch), each with the passives at the other extreme.
+No row of the specification names them, so CI does not run them. Every figure met its limit.
 
-## Model
+CROSSINGS
 
-The Python model (model/channel.py) gives each code's threshold as Vth(0) + Vos - dV(I(k)).
-I(k) sums the bits' currents, measured on the extracted array with ITRIM held at X's trip
-level and corrected for the units' output conductance. dV is the input difference at which the
-pair's M2 carries I(k) more than M1, from the EKV model of the two devices. Vth(0), the tail
-current, the pair's gm and its slope factor come from one operating point of the discriminator
-at balance, so no parameter is fitted to the thresholds that the model is compared with.
+## Sequencer layout
 
-| parameter at tt | value |
-|---|---|
-| unit current, low and high range | 9.30 and 18.65 nA |
-| unit current sigma, low and high range | 2.6 and 2.0% |
-| unit output conductance, low and high range | 0.31 and 0.49 nS |
-| tail current | 1.59 uA |
-| pair gm at balance, gm/Id, inversion coefficient | 11.97 uS, 15.1, 3.0 |
-| X at the trip point | 1.31 V |
-| pair offset sigma | 3.5 mV |
-| model's range, low and high | 24.25 and 49.74 mV (transistors 24.44 and 50.24 mV) |
-| largest code error, low and high | 0.78 and 1.01% of the span |
-| high range's INL, model and transistors | 0.36 and 0.39 LSB |
+The sequencer is placed and routed by the kit's stock OpenROAD flow scripts on sky130hd, from
+rtl/seq.sv to a routed layout (`make flow`, or the seq_flow bench of signoff/channel.toml).
+Placement, repair, routing and the final timing load the slow (ss, 100 C, 1.60 V) and the fast
+(ff, -40 C, 1.95 V) Liberty together. We close on a 10 ns strobe with 5% early and late derates,
+which leaves a wide margin at the 10 us in use. The input and output budgets (2 ns, against STB)
+count from the mean clock arrival at the registers once the tree is built, so the flow's own
+repair after CTS is skipped and flow/post_cts.tcl reads the SDC again before it repairs. RST_N is
+released while START is low, and the reset state is then also the idle state, so removal is not
+timed. Its release must reach every register within 10 ns.
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the output noise
-of the whole channel at X is taken from .noise at the threshold of codes 0 and 31 in both
-ranges, integrated from 1 kHz to 1 GHz and divided by the low-frequency gain to X. The worst of
-the four is 86 uV rms at tt, 107 uV at fast_hot and 175 uV at slow_cold (low range, code 31,
-where the gain to X peaks near 350 kHz), about a fifth of an LSB in the low range. These
-figures and those of the table above come from `signoff sim signoff/channel.toml model` at the
-three corners, and are newer than the CI run in the results table, whose noise row covered disc
-and out_stage alone.
-
-## Layout
+## Layout of the unit array
 
 ![trim_dac layout](trim_dac_layout.png)
 
-The array is 31 x 130 um (4068 um2). The drain nets of bits 0 to 4 carry 1.7, 3.0, 4.4, 13.6
-and 24.7 fF, and no two drain nets couple by more than 0.9 fF. The picture is drawn from the
-GDS by `make layout-png` (tools/render_layout.py).
+The array is 31 x 130 um (4068 um2). The units stand vertically in six rows of ten, the outer
+rows and columns being dummies, with the LSB at the centre and the MSB's 16 units spread over
+both halves. One n-well with a tap ring holds the whole array, and each unit's gate has a short
+contact to a VBP strap across its row. Each drain drops onto a short track of its own between VDD
+shields, and the bit switches and inverters sit beside the array. The drain nets of bits 0 to 4
+carry 1.7, 3.0, 4.4, 13.6 and 24.7 fF, and no two drain nets couple by more than 0.9 fF.
+signoff/trim_dac.toml judges the array alone: DRC, LVS against the schematic (the dummies stay in
+the schematic with every terminal tied), extraction and its own DNL row. The picture is drawn
+from the GDS by `make layout-png` (tools/render_layout.py).
