@@ -88,8 +88,8 @@ class Runs:
         """Output noise at X of the whole channel with INP at the code's threshold, and the gain to X."""
         self.channel.set_code(range_name, code)
         self.channel.set_test(False)
-        # The gain to X peaks near 350 kHz in the low range at slow_cold, and the figure moves by
-        # a tenth across the search's 20 uV, so INP is brought to 1 uV of the threshold first.
+        # X's gain near the trip makes the figure sensitive to the operating point (it once moved
+        # by a tenth across the search's 20 uV), so INP is brought to 1 uV of the threshold first.
         inp = linearity.bisect_threshold(self.channel.fires, inp - NOISE_BRACKET, inp + NOISE_BRACKET,
                                          tolerance=NOISE_TOLERANCE)
         self.set("vinp", inp)

@@ -3,12 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was drawn. The reviewers had only the specification and
 the plan, worked concrete cases through them and simulated nothing. A second reading of the plan
-added cases C1 to C3, and a review of the first cut, which reran it and tried one change on a copy,
+added cases C1 to C3, a review of the first cut, which reran it and tried one change on a copy,
 added R9 to R12, a review of the finished channel added R13 to R19, and a review of the plan
-beyond the specification added R20 to R24. The table keeps each
-finding, its severity, what was done and the run or test that now covers it. Figures come from the
-CI run of ``signoff run signoff/channel.toml``, with trim_dac extracted from its layout and the
-other blocks as schematics, unless the last column names another run.
+beyond the specification added R20 to R24. The table keeps each finding, its severity, what was
+done and the run or test that now covers it. Figures come from the CI run of ``signoff run
+signoff/channel.toml`` (commit f4b706d for R13 to R24), with trim_dac extracted from its layout
+and the other blocks as schematics, unless the last column names another run.
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +77,8 @@ other blocks as schematics, unless the last column names another run.
      - A code counts only if it fires above the previous code and its line current rises and
        lies within 10% of k times the nominal LSB.
      - ``tests/test_channel_post.py`` (swapped bits, halved reference, lost path). The planted
-       fault ``x_gate_held_off`` holds the X-side gate off in a copy and must fail the function
-       row. With the first rule it left 35, 32 and 33 codes of 64 at tt, slow_cold and fast_hot,
+       fault ``x_gate_held_off`` holds the X-side gate off in a copy; it first failed the
+       function row and now fails the test-line row at DC (R24). With the first rule it left 35, 32 and 33 codes of 64 at tt, slow_cold and fast_hot,
        because a firing level only had to move by any amount. R11 sharpened the rule.
    * - C1
      - Nothing selects one pixel for the shared line. With TEST on all 256 pixels a high-range
@@ -143,8 +143,8 @@ other blocks as schematics, unless the last column names another run.
        that the specification's shift allows (20 mV/31 low, 30 mV/31 high), and its line current
        rises and lies within 10% of k times the nominal LSB (R8).
      - ``tests/test_linearity.py`` and ``tests/test_channel_post.py`` (a lost path that still
-       drifts by 30 uV or 0.1 mV a code). In the CI run the planted fault ``x_gate_held_off``
-       leaves 2 codes of 64 at tt, slow_cold and fast_hot, the two code 0s.
+       drifts by 30 uV or 0.1 mV a code). In the CI run of commit d354ec5 the planted fault
+       ``x_gate_held_off`` left 2 codes of 64 at tt, slow_cold and fast_hot, the two code 0s.
    * - R12
      - The unit mismatch deck named the kit's install path and set its own seed.
      - minor
@@ -162,14 +162,16 @@ other blocks as schematics, unless the last column names another run.
        atanh law with the same gm missed the high range's INL bow by 0.12 to 0.15 LSB and stays
        printed for comparison.
      - own rows ``model_code_error_low``, ``model_code_error_high`` and ``model_inl_bow`` at every
-       corner: R13_FIGURES ``tests/test_model.py`` and ``tests/test_model_bench.py``.
+       corner: at most 1.37% (low) and 0.86% (high) at fast_hot, INL difference at most 0.080 LSB
+       (slow_cold), with ``model_it_ua`` equal to ``tail_ua`` (1.569 to 1.605 uA). ``tests/test_model.py`` and ``tests/test_model_bench.py``.
    * - R14
      - The noise estimate left out the DAC and the bias, because its deck fed X from a bench
        source.
      - serious
      - .noise of the whole channel at codes 0 and 31 in both ranges, INP at each threshold, the
        worst printed as the estimate.
-     - model bench at every corner: R14_FIGURES
+     - model bench at every corner: worst 70.9, 66.8 and 69.1 uV rms at tt, slow_cold and fast_hot, each at
+       code 31 of the low range.
    * - R15
      - A hit lifted X to within 0.08 V of VDD, the on units left saturation and kicked VBP, so the
        threshold was off by 0.9 to 2 LSB for about 2 us, and the falling edge saw the untrimmed
@@ -180,7 +182,8 @@ other blocks as schematics, unless the last column names another run.
        carries a few picoamperes at the trip, so it adds no offset. A first clamp on the lvt
        stage had to conduct 0.23 uA at the trip to fit in 0.1 V of room, which raised the offset
        spread to 5.3 mV and the noise estimate to 320 uV (doc/failures.md).
-     - own row ``after_hit`` (recovery bench) at every corner: R15_FIGURES
+     - own row ``after_hit`` (recovery bench) at every corner: at most 0.069 LSB (fast_hot), and ``trim_hold_pct``
+       97.2 to 100.3%, X's top at least 0.46 V below VDD.
    * - R16
      - The tester's ramp stopped 11 mV (3.1 sigma of the offset) above code 0's firing level at
        fast_hot.
@@ -188,7 +191,8 @@ other blocks as schematics, unless the last column names another run.
      - The ramp runs from 0.78 V to 0.96 V at 21.2 mV/us, starting later so that VBP still
        settles before the first crossing.
      - own row ``ramp_headroom`` (at least 17.5 mV, 5 sigma of 3.5 mV) at every corner:
-       R16_FIGURES
+       at least 43.4 mV (fast_hot), and ``vbp_settle_margin`` at
+       least 0.95 us.
    * - R17
      - Notes beside devices in steer and disc, the voltage table and dac_block's bias disagreed
        with the corner runs.
@@ -202,7 +206,7 @@ other blocks as schematics, unless the last column names another run.
      - minor
      - Waits for the next drawing of the array. With the bit switches now cascoding at the lower
        trip, the drain nets no longer follow X during a decision.
-     - ramped DNL in the CI run: R18_FIGURES
+     - ramped DNL in the CI run: at most 0.09 LSB (low) and 0.06 LSB (high), against 0.23 and 0.13 LSB before.
    * - R19
      - The drawn array (4068 um2) is larger than a whole 55 um pixel.
      - serious
@@ -214,7 +218,8 @@ other blocks as schematics, unless the last column names another run.
      - serious
      - The clamp of R15. The recovery bench reads VBP 1 us after INP returns and finds the
        falling-edge threshold on a 2 mV/us ramp.
-     - recovery at every corner: R20_FIGURES
+     - recovery at every corner: falling edge 4.9 to 8.0 mV below the rising one on that ramp, which is the lag of
+       both edges (a DC sweep up and down shows no hysteresis).
    * - R21
      - The SIGN sweep cannot be measured with today's ramp.
      - serious
@@ -236,4 +241,4 @@ other blocks as schematics, unless the last column names another run.
      - serious
      - The whole-circuit bench keeps its sweep. The recovery row is its own short bench, and
        ``x_gate_held_off`` is aimed at testline, which fails at DC.
-     - CI wall time and each bench's run time in the README: R24_FIGURES
+     - CI wall time and each bench's run time in the README: 851 s on 8 cores for the CI run of commit f4b706d.

@@ -43,3 +43,11 @@ def test_a_run_with_one_file_fails(tmp_path):
     (folder / "run.log").write_text("")
     with pytest.raises(run_times.RunTimeError):
         run_times.summary(tmp_path)
+
+
+def test_a_folder_above_other_runs_is_not_a_run(tmp_path):
+    make_run(tmp_path / "faults/slip", 0, 400, log="command.log")
+    make_run(tmp_path / "faults/slip/run/spec/testline/tt", 0, 200, log="command.log")
+    rows = {bench: rest for bench, *rest in run_times.summary(tmp_path)}
+    assert list(rows) == ["faults/slip/run/spec/testline"]
+    assert rows["faults/slip/run/spec/testline"][1] == pytest.approx(200)

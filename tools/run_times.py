@@ -16,7 +16,10 @@ class RunTimeError(RuntimeError):
 
 
 def run_folders(root):
-    return sorted(path.parent for name in LOGS for path in Path(root).rglob(name))
+    """Folders that hold a simulation's log and no further run below them."""
+    folders = {path.parent for name in LOGS for path in Path(root).rglob(name)}
+    return sorted(folder for folder in folders
+                  if not any(other != folder and folder in other.parents for other in folders))
 
 
 def run_seconds(folder):
@@ -41,7 +44,7 @@ def main(roots):
     for root in roots:
         print(f"== run times under {root}: bench, runs, summed run time (one thread a run), longest run")
         for bench, runs, total, longest in summary(root):
-            print(f"{bench:40s} {runs:4d} {total:8.0f} s {longest:7.0f} s")
+            print(f"{bench:48s} {runs:4d} {total:8.0f} s {longest:7.0f} s")
 
 
 if __name__ == "__main__":

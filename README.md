@@ -50,7 +50,61 @@ RANGE->| range_bias  |------->|  trim_dac   |          |
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the CI run of commit f4b706d (`bash .ci/run` in a fresh clone with an
+empty HOME, 8 cores, 851 s), which runs `signoff run` on signoff/channel.toml and
+signoff/trim_dac.toml. Both end SIGNOFF PASS. In every channel bench trim_dac is its extracted
+layout (capacitance only) and the other four blocks are schematics with estimated wire loads, so
+every channel figure is "schematic blocks, extracted trim_dac" unless the row says otherwise.
+Rows with mismatch take 10 fixed-seed samples at each corner (5 at tt for the whole-circuit row).
+The first block of rows is the specification's, the second the project's own rows held to the
+specification's limits, and the last the stretch rows, which gate nothing.
+
+| row | limit | worst | where | bench |
+|---|---|---|---|---|
+| DNL, low range | within 0.5 LSB | 0.40 LSB | slow_cold, sample 6 | transfer |
+| DNL, high range | within 0.5 LSB | 0.32 LSB | tt, sample 6 | transfer |
+| INL, high range, endpoint fit | within 1.0 LSB | 0.64 LSB | slow_cold, sample 6 | transfer |
+| smallest step, low and high range | at least 0 | 0.60 and 0.68 LSB | slow_cold and tt, sample 6 | transfer |
+| threshold shift, low range | at least 20 mV | 22.4 mV | slow_cold, sample 6 | transfer |
+| threshold shift, high range | at least 30 mV | 45.9 mV | slow_cold, sample 10 | transfer |
+| test-line error, low and high range | within 2% FS | 0.80 and 0.59% FS | fast_hot | testline |
+| supply current, high range, code 31 | at most 8 uA | 3.71 uA | tt | supply |
+| whole circuit, codes that work | 64 of 64 | 64 | every corner, and 5 mismatch samples at tt | channel |
+| model's range against the transistors', low and high | within 5% | 1.37 and 0.84% | fast_hot | model |
+| sequencer bench, failed checks | 0 | 0 | RTL in Icarus | seq |
+| sequencer outputs unknown after reset | 0 | 0 | RTL in Icarus | seq_reset |
+| sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | 4.35 and 0.21 ns | routed layout | seq_flow |
+| sequencer router violations | 0 | 0 | routed layout | seq_flow |
+| array alone, DNL of its output current | within 0.5 LSB | 0.35 LSB | tt, sample 5 | array (trim_dac.toml) |
+| array alone, DRC, LVS and extraction | clean, match | clean, 75 devices match, 4068 um2, 513 fF of wiring | layout | trim_dac.toml |
+| ramped DNL, low and high range | within 0.5 LSB | 0.09 and 0.06 LSB | fast_hot | channel |
+| ramped INL, high range | within 1.0 LSB | 0.33 LSB | slow_cold | channel |
+| ramped shift, low and high range | at least 20 and 30 mV | 23.0 and 47.0 mV | slow_cold | channel |
+| VBP settled before the first decision | margin above 0 | 0.95 us | fast_hot | channel |
+| tester ramp's headroom on both sides of each sweep | at least 17.5 mV | 43.4 mV | fast_hot | channel |
+| model against the transistors at every code, low and high | within 5% of the span | 1.37 and 0.86% | fast_hot | model |
+| model's INL against the transistors', high range | within 0.1 LSB | 0.080 LSB | slow_cold | model |
+| VBP 1 us after a hit, as trim current | within 0.5 LSB | 0.069 LSB | fast_hot | recovery |
+| supply current at every corner | at most 8 uA | 3.76 uA | fast_hot | supply (stretch) |
+| input-referred noise, an estimate from .noise of the whole channel | printed | 70.9 uV rms | tt | model (stretch) |
+| tuned over untuned dispersion, 16 x 16 matrix | below 0.2 | 0.076 | fast_hot | model (stretch) |
+| DNL stretch, low and high range | within 0.25 LSB | 0.40 and 0.32 LSB | slow_cold and tt, sample 6 | transfer (stretch, missed, gates nothing) |
+
+Four planted faults are caught, each a patch that signoff applies to a copy:
+
+| fault | slip | caught by |
+|---|---|---|
+| x_gate_held_off | steer's X-side gate tied off, so no trim current reaches X | testline_high at every corner: the in-circuit current it is compared with is gone |
+| extra_switch_always_on | range_bias's extra switch left on in both ranges | range_high in all 30 runs, 22.4 to 26.6 mV; the model's own high range moves from 50 to 24.5 mV (a tt design run) |
+| done_one_strobe_early | the sweep ends one phase early, so DONE rises on strobe 128 | seq_bench: 896 failed checks |
+| msb_drain_on_bit3 | one MSB unit's drain drawn onto the bit-3 track | LVS of trim_dac.toml |
+
+![Threshold against code at tt](doc/transfer_tt.png)
+
+The plot is the transfer bench at tt without mismatch (`make plots`). The thresholds are found by
+bisection to 20 uV at DC. The channel bench instead reads them from OUT while INP is ramped at
+21.2 mV/us through 100 kOhm, so its firing levels sit a little above the DC thresholds, nearly
+the same for every code, which is what the ramped rows check.
 
 ## How it works
 
@@ -208,4 +262,23 @@ doc/datasheet_threshold.png, doc/datasheet_linearity.png and doc/datasheet_testl
 
 ## Run times
 
-RUN_TIMES
+`bash .ci/run` took 851 s on 8 cores in the CI run above: 427 s for the benches of
+channel.toml, 409 s for its three planted faults, and about 10 s for trim_dac.toml. `make
+run-times` (tools/run_times.py) sums each bench's runs from the run folders that signoff leaves.
+Every simulation is one ngspice thread, so a run's time is its CPU time on a free core; the
+sequencer's flow runs OpenROAD on 2 cores.
+
+| bench | runs | CPU time, all runs | longest run |
+|---|---|---|---|
+| channel (whole circuit, 1.3 ms of transient) | 8 | 2586 s | 432 s |
+| transfer | 30 | 732 s | 45 s |
+| testline | 3 | 477 s | 202 s |
+| seq_flow | 1 | 136 s | 136 s |
+| model | 3 | 98 s | 42 s |
+| recovery | 3 | 12 s | 4 s |
+| supply | 3 | 5 s | 2 s |
+| seq, seq_reset | 2 | 1 s | 1 s |
+| fault extra_switch_always_on (transfer) | 30 | 812 s | 46 s |
+| fault x_gate_held_off (testline) | 3 | 455 s | 197 s |
+| fault done_one_strobe_early (seq) | 1 | 1 s | 1 s |
+| trim_dac.toml: array, and its LVS fault | 31 | 25 s | 2 s |

@@ -43,7 +43,7 @@ DONE.
 | INN | | 0.9 | | V |
 | TLINE in test mode | | VDD - 0.6 | | V |
 | tester strobe period | 10 | | | us |
-| settling after a code step, before the threshold is valid | SETTLE_US | | | us |
+| settling after a code step, before the threshold is valid | 1.83 | | | us |
 | tester ramp in a fire phase | | 0.78 to 0.96 V at 21.2 mV/us | | |
 | INP source resistance in the benches | | 100 | | kOhm |
 
@@ -75,7 +75,38 @@ current within 2% of full scale. The strobe-by-strobe table is in the README.
 
 ## Characteristics
 
-CHARACTERISTICS
+Unless the table says otherwise, the figures come from the CI run of commit f4b706d (`bash
+.ci/run` in a fresh clone), at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff,
+1.98 V, 70 C), with schematic blocks and the extracted trim_dac. Rows with mismatch take 10
+fixed-seed samples at each corner, and the worst is given.
+
+| figure | limit | worst | where | source |
+|---|---|---|---|---|
+| DNL, low range | within 0.5 LSB | 0.40 LSB | slow_cold, sample 6 | transistors, extracted trim_dac |
+| DNL, high range | within 0.5 LSB | 0.32 LSB | tt, sample 6 | transistors, extracted trim_dac |
+| INL, high range, endpoint fit | within 1.0 LSB | 0.64 LSB | slow_cold, sample 6 | transistors, extracted trim_dac |
+| monotonic, smallest step low and high | at least 0 | 0.60 and 0.68 LSB | sample 6 | transistors, extracted trim_dac |
+| threshold shift, low range | at least 20 mV | 22.4 mV | slow_cold, sample 6 | transistors, extracted trim_dac |
+| threshold shift, high range | at least 30 mV | 45.9 mV | slow_cold, sample 10 | transistors, extracted trim_dac |
+| test-line error, low and high range | within 2% FS | 0.80 and 0.59% FS | fast_hot | transistors, extracted trim_dac |
+| supply current, high range, code 31 | at most 8 uA | 3.71 uA (3.66 to 3.76 over the corners) | tt | transistors, extracted trim_dac |
+| whole circuit with the sequencer, codes that work | 64 of 64 | 64 | every corner, and 5 mismatch samples at tt | transistors and RTL, extracted trim_dac |
+| ramped DNL low and high, ramped INL high | 0.5, 0.5 and 1.0 LSB | 0.09, 0.06 and 0.33 LSB | fast_hot, fast_hot, slow_cold | transistors, extracted trim_dac |
+| VBP settling after the MSB step, and the margin to the first decision | margin above 0 | 1.83 us, margin 0.95 us | slow_cold, fast_hot | transistors, extracted trim_dac |
+| tester ramp's headroom on both sides of each sweep | at least 17.5 mV | 43.4 mV | fast_hot | transistors, extracted trim_dac |
+| VBP 1 us after a hit, as trim current | within 0.5 LSB | 0.069 LSB | fast_hot | transistors, extracted trim_dac |
+| model's range against the transistors', low and high | within 5% | 1.37 and 0.84% | fast_hot | model and transistors, extracted trim_dac |
+| model against the transistors at every code, low and high | within 5% of the span | 1.37 and 0.86% | fast_hot | model and transistors, extracted trim_dac |
+| model's INL against the transistors', high range | within 0.1 LSB | 0.080 LSB | slow_cold | model and transistors, extracted trim_dac |
+| input-referred noise, an estimate from .noise of the whole channel | none | 70.9 uV rms | tt | transistors, extracted trim_dac |
+| tuned over untuned dispersion, 16 x 16 matrix | below 0.2 (stretch) | 0.076 | fast_hot | model |
+| DNL stretch, low and high | within 0.25 LSB | 0.40 and 0.32 LSB | sample 6 | transistors, extracted trim_dac (missed, gates nothing) |
+| sequencer bench, failed checks | 0 | 0 | | RTL in Icarus |
+| sequencer outputs unknown after reset | 0 | 0 | | RTL in Icarus |
+| sequencer setup and hold slack, 5% derate | at least 0 | 4.35 and 0.21 ns | slow and fast Liberty | routed layout, OpenROAD |
+| sequencer router violations | 0 | 0 | | routed layout, OpenROAD |
+| array alone: DNL of the output current | within 0.5 LSB | 0.35 LSB | tt, sample 5 | extracted trim_dac |
+| array alone: DRC, LVS | clean, match | clean, 75 devices match | | layout |
 
 ![Threshold against code](datasheet_threshold.png)
 
@@ -83,9 +114,9 @@ CHARACTERISTICS
 
 ![Test-line error per code](datasheet_testline.png)
 
-The three plots are the transfer and testline benches without mismatch (`make datasheet` on
-commit ce89e39, tools/datasheet_plots.py). DNL stays within 0.08 LSB and INL within 0.45 LSB
-there, so the mismatch figures above are almost all the units' own spread. The high range's INL
+The three plots are the transfer and testline benches without mismatch (`make datasheet` on the
+circuits of commit ce89e39, the same as the CI run's, tools/datasheet_plots.py). DNL stays within
+0.08 LSB and INL within 0.45 LSB there, so the mismatch figures above are almost all the units' own spread. The high range's INL
 bows by 0.45 LSB because the pair compresses at 0.37 of its tail, the same at every corner.
 
 ## Hits
@@ -96,7 +127,17 @@ saturated and VBP stays where it was. The recovery bench (benches/recovery.sp) f
 at codes 16 and 31 of the high range with INP at INN + 0.1 V for 1 us, reads VBP 1 us after INP
 returns, and then finds the threshold on a 2 mV/us ramp up and back down.
 
-RECOVERY_TABLE
+| figure (recovery bench, CI run of commit f4b706d, no mismatch) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| VBP 1 us after the hit, as trim current, codes 16 and 31 (row: within 0.5 LSB) | 0.001, 0.026 LSB | 0.003, 0.014 LSB | 0.010, 0.069 LSB |
+| current into X at the top of a hit against its value at the trip, worse code | 98.0% | 97.2% | 100.3% |
+| falling-edge threshold less rising, 2 mV/us ramp, codes 16 and 31 | -6.0, -6.6 mV | -4.9, -5.4 mV | -7.2, -8.0 mV |
+| X's top below VDD, hit at INN + 0.1 V and at INN + 0.4 V | 0.57, 0.55 V | 0.63, 0.62 V | 0.48, 0.46 V |
+| OUT during a hit | 0.06 mV | 0.04 mV | 0.11 mV |
+
+Before the clamp, the same bench gave 2.0 to 2.1 LSB of VBP deviation, 1 to 10% of the trim
+current during a hit and a falling edge 12 to 18 mV below the rising one (design runs on the
+earlier out_stage at the three corners).
 
 The falling-edge figure is the lag of both edges on that ramp, not a hysteresis: a DC sweep up
 and down through code 16's threshold at tt gives the same X at every INP in both directions. The
@@ -127,7 +168,28 @@ fitted to thresholds. The model bench takes these parameters from block runs at 
 | the whole channel at DC, all 32 codes in both ranges, by bisection to 20 uV | the transistors' own thresholds |
 | .noise of the whole channel at codes 0 and 31 in both ranges, INP at the threshold to 1 uV | the input-referred noise estimate |
 
-MODEL_TABLE
+| figure (model bench, CI run of commit f4b706d) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| tail current, the model's It | 1.586 uA | 1.569 uA | 1.605 uA |
+| pair gm, gm/Id, n, inversion coefficient | 11.96 uS, 15.1, 1.22, 3.0 | 12.42 uS, 15.8, 1.22, 3.4 | 11.19 uS, 13.9, 1.22, 2.5 |
+| untrimmed threshold, X at the trip | 0.8937 V, 0.759 V | 0.8943 V, 0.521 V | 0.8929 V, 1.025 V |
+| unit current, low and high range | 9.39, 18.77 nA | 9.39, 18.77 nA | 9.39, 18.76 nA |
+| unit current sigma, low and high range | 2.6, 2.0% | 2.6, 1.9% | 2.5, 2.0% |
+| unit output conductance, low and high range | 3.5, 5.1 pS | 2.8, 4.3 pS | 165, 219 pS |
+| pair offset sigma | 3.54 mV | 3.62 mV | 3.51 mV |
+| range, transistors and model, low range | 24.21, 24.50 mV | 23.35, 23.61 mV | 25.84, 26.19 mV |
+| range, transistors and model, high range | 49.78, 50.13 mV | 48.03, 48.30 mV | 53.11, 53.56 mV |
+| largest code error, low and high (share of the span) | 1.18, 0.72% | 1.08, 0.63% | 1.37, 0.86% |
+| INL, high range, transistors and model | 0.446, 0.372 LSB | 0.451, 0.374 LSB | 0.443, 0.369 LSB |
+| INL difference, EKV law and weak-inversion atanh law | 0.075, 0.138 LSB | 0.080, 0.148 LSB | 0.077, 0.120 LSB |
+| noise, codes 0 and 31, low range | 44.2, 70.9 uV rms | 44.5, 66.8 uV rms | 45.3, 69.1 uV rms |
+| noise, codes 0 and 31, high range | 44.2, 55.5 uV rms | 44.5, 59.9 uV rms | 45.3, 58.7 uV rms |
+| tuned over untuned dispersion (low range) | 0.067 | 0.062 | 0.076 |
+
+The largest code error sits at code 31, because code 0 comes from the same operating point in
+the model and in the channel. The model's shift is about 1% long, and its INL falls 0.07 LSB
+short of the transistors'. The source of that
+difference was not isolated; it stays within the 0.1 LSB row at every corner.
 
 The noise is the output noise at X of the whole channel from 1 kHz to 1 GHz over the
 low-frequency gain to X, which makes it an estimate: ngspice has no periodic noise analysis,
@@ -139,7 +201,20 @@ spread, which is the low range at every corner.
 
 ## Mismatch record
 
-MISMATCH
+`make mismatch` ran the transfer bench at tt over 100 fixed-seed samples, outside CI, with the
+extracted array and the circuits of the CI run (commit ce89e39). The limits are 0.5 LSB for DNL
+and 1.0 LSB for INL.
+
+| figure | worst | worst sample | mean | sigma | samples above 0.25 LSB | samples above 0.5 LSB |
+|---|---|---|---|---|---|---|
+| DNL, low range | 0.417 LSB | 63 | 0.146 LSB | 0.068 LSB | 7 | 0 |
+| DNL, high range | 0.337 LSB | 63 | 0.137 LSB | 0.048 LSB | 3 | 0 |
+| INL, high range | 0.640 LSB | 55 | 0.486 LSB | 0.048 LSB | 100 | 37 |
+
+Every sample meets the specification's limits. The INL is mostly systematic (0.45 LSB without
+mismatch, from the pair's compression at 0.37 of the tail), so every sample lies above 0.25 LSB.
+The stretch limit of 0.25 LSB on DNL is missed by 7 samples in the low range and 3 in the high
+range.
 
 ## Crossings
 
@@ -148,7 +223,37 @@ crossings of the specification's ranges (`make crossings` on commit 6c6165d, who
 those of the CI run; extracted array, no mismatch), each with the passives at the other extreme.
 No row of the specification names them, so CI does not run them. Every figure met its limit.
 
-CROSSINGS
+| crossing | process, supply, temperature, passives |
+|---|---|
+| ff_low_hot | ff, 1.62 V, 70 C, high |
+| ss_high_cold | ss, 1.98 V, 0 C, low |
+| sf_low_hot | sf, 1.62 V, 70 C, high |
+| fs_low_cold | fs, 1.62 V, 0 C, low |
+
+| bench: figure | limit | ff_low_hot | ss_high_cold | sf_low_hot | fs_low_cold |
+|---|---|---|---|---|---|
+| disc_block: shift at 0.29 uA (low-range full scale) | at least 20 mV | 25.8 mV | 23.3 mV | 26.0 mV | 23.0 mV |
+| disc_block: shift at 0.58 uA (high-range full scale) | at least 30 mV | 53.0 mV | 47.8 mV | 53.5 mV | 47.5 mV |
+| disc_block: M2 and tail VDS - VDSAT at 0.58 uA | above 0 | 0.31, 0.14 V | 0.60, 0.09 V | 0.24, 0.14 V | 0.30, 0.08 V |
+| dac_block: X's trip level, where ITRIM is held | | 0.67 V | 0.88 V | 0.62 V | 0.57 V |
+| dac_block: DNL, low and high range | within 0.5 LSB | 0.024, 0.019 | 0.033, 0.027 | 0.031, 0.026 | 0.028, 0.023 |
+| dac_block: test mode minus circuit, low and high range | | -0.30, -0.19% | -1.07, -0.73% | -0.18, -0.10% | -0.25, -0.15% |
+| testline: error, low and high range | within 2% FS | 0.35, 0.23% | 1.15, 0.78% | 0.25, 0.18% | 0.39, 0.28% |
+| testline: MSB unit VSD in circuit and in test mode, high range | | 0.64, 0.54 V | 0.81, 0.58 V | 0.55, 0.50 V | 0.59, 0.51 V |
+| testline: ITRIM - TLINE, high range, code 31 | | 23 mV | 5 mV | 44 mV | 57 mV |
+| channel: codes_ok | 64 | 64 | 64 | 64 | 64 |
+| channel: ramped DNL, low and high range | within 0.5 LSB | 0.05, 0.06 | 0.04, 0.05 | 0.05, 0.06 | 0.05, 0.05 |
+| channel: ramped INL, high range | within 1.0 LSB | 0.33 | 0.28 | 0.33 | 0.34 |
+| channel: ramped shift, low and high range | at least 20 and 30 mV | 25.5, 52.0 mV | 22.8, 46.3 mV | 25.9, 52.7 mV | 22.8, 46.5 mV |
+| channel: ramp headroom | at least 17.5 mV | 50.7 mV | 43.8 mV | 50.4 mV | 51.2 mV |
+| channel: VBP settling margin | above 0 | 1.00 us | 1.20 us | 1.05 us | 1.40 us |
+
+The tightest case is ss_high_cold, where the high supply puts X's trip 1.1 V below VDD and the
+MSB unit has 0.81 V of VSD in circuit against 0.58 V in test mode. The units' output conductance
+turns that difference into the 1.15% test-line error of the low range. At sf_low_hot and
+fs_low_cold the test-side PMOS runs just below threshold at full scale with 44 to 57 mV across
+it, which costs nothing yet but is the first thing to watch if the line is ever forced closer to
+VDD.
 
 ## Sequencer layout
 
