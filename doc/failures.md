@@ -152,7 +152,8 @@ below the ramp's top, which is 3.1 sigma of the pair's 3.5 mV offset (`signoff s
 signoff/channel.toml channel --corner fast_hot --samples 0`, before the clamp). About one die in
 five would have a pixel whose code 0 never fires. Raising the top alone at the same slope would
 have reached the top code earlier after its code step. The ramp now runs from 0.78 V to 0.96 V at
-21.2 mV/us, so that it crosses the low thresholds later, and it clears code 0 by 30.6 mV there.
+21.2 mV/us, so that it crosses the low thresholds later. It cleared code 0 by 30.6 mV there
+before the clamp, and by 43.4 mV with it (CI run of commit f4b706d).
 
 ## A weak-inversion pair law over-predicted the bow
 
@@ -161,7 +162,7 @@ pair in weak inversion. It met the code error rows but missed the high range's I
 to 0.21 LSB against the 0.1 LSB row (model bench at the three corners, lvt output stage). The pair
 runs at an inversion coefficient of 2.5 to 3.4, where the real pair compresses less. The EKV law
 of two devices on one source, with n from gmbs/gm and the inversion coefficient from gm/Id of the
-same operating point, brought the bow within 0.08 LSB.
+same operating point, brought the bow to 0.080 LSB or less in the CI run of commit f4b706d.
 
 ## The model bench ran the kit's model checks at every operating point
 
