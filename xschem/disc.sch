@@ -45,8 +45,8 @@ C {lab_pin.sym} 120 -330 0 1 {name=l13 lab=X}
 C {lab_pin.sym} 80 -300 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 120 -270 0 1 {name=l15 lab=COMMON}
 C {lab_pin.sym} 120 -300 0 1 {name=l16 lab=VSS}
-T {gm/Id 15 at 0.79 uA, long L for matching} 200 -340 0 0 0.2 0.2 {}
-T {tail, 22 diode units: the tail sits at 0.16 to 0.23 V against the diode at VGS, and 20 units ran 7% low} -300 -140 0 0 0.2 0.2 {}
+T {gm/Id 15 at 0.8 uA, long L for matching} 200 -340 0 0 0.2 0.2 {}
+T {tail, 22 diode units: the tail sits at 0.15 to 0.23 V against the diode at VGS, and 20 units ran 7% low} -300 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -60 0 0 {name=MT1 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -36,7 +36,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=X}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=TESTB}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=ITRIM}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=VSS}
-T {X-side NMOS, below threshold at the trip (VGS 0.31 to 0.63 V)} 470 -20 0 0 0.2 0.2 {}
+T {X-side NMOS carries the trim current, VGS 0.94 to 1.09 V at the trip} 470 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 120 0 0 {name=M4 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -45,7 +45,7 @@ C {lab_pin.sym} 420 150 0 1 {name=l13 lab=X}
 C {lab_pin.sym} 380 120 0 0 {name=l14 lab=TEST}
 C {lab_pin.sym} 420 90 0 1 {name=l15 lab=ITRIM}
 C {lab_pin.sym} 420 120 0 1 {name=l16 lab=VDD}
-T {X-side PMOS carries the trim current, 0.17 V across it at slow_cold} 470 100 0 0 0.2 0.2 {}
+T {X-side PMOS, on only at fast_hot (12% of full scale)} 470 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M5 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

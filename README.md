@@ -126,7 +126,7 @@ no longer swing with X during a decision, which is why the ramped DNL is a few h
 LSB.
 
 steer connects ITRIM to X while TEST is low and to TLINE while TEST is high. At the trip the X-side
-NMOS carries the current at slow_cold and the PMOS at fast_hot. The test-side PMOS is short and
+NMOS carries the current with 0.94 to 1.09 V of gate drive and 10 to 16 mV across it. The test-side PMOS is short and
 wide (4/0.5) so that full scale passes at slow_cold, where the line at 1.02 V turns the NMOS half
 off.
 

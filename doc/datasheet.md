@@ -50,7 +50,10 @@ DONE.
 A code step kicks VBP, and the threshold is valid only once VBP has settled within 0.1 LSB of
 code 16's current. The settling time above is the worst of the three corners in the CI run
 (`vbp_settle_us` of the whole-circuit bench, after the MSB step). A tester or a front end must
-not rely on a threshold crossed earlier than that after the code changes. The tester's ramp
+not rely on a threshold crossed earlier than that after the code changes. Units that always
+conduct, steered between ITRIM and a dump node at X's rest level, would remove most of the kick,
+because an off unit's drain would no longer sit at VDD. That change needs the array redrawn, so
+it waits for the drawing of every block to a pixel. The tester's ramp
 starts 0.5 us after the strobe and reaches the top code's threshold about 3 us after it, which
 leaves the margin given under Characteristics.
 
