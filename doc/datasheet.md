@@ -50,12 +50,13 @@ DONE.
 A code step kicks VBP, and the threshold is valid only once VBP has settled within 0.1 LSB of
 code 16's current. The settling time above is the worst of the three corners in the CI run
 (`vbp_settle_us` of the whole-circuit bench, after the MSB step). A tester or a front end must
-not rely on a threshold crossed earlier than that after the code changes. Units that always
-conduct, steered between ITRIM and a dump node at X's rest level, would remove most of the kick,
-because an off unit's drain would no longer sit at VDD. That change needs the array redrawn, so
-it waits for the drawing of every block to a pixel. The tester's ramp
+not rely on a threshold crossed earlier than that after the code changes. The tester's ramp
 starts 0.5 us after the strobe and reaches the top code's threshold about 3 us after it, which
-leaves the margin given under Characteristics.
+leaves the settling margin given in the results.
+
+Units that always conduct, steered between ITRIM and a dump node at X's rest level, would remove
+most of the kick, because an off unit's drain would no longer sit at VDD. That change needs the
+array redrawn, so it waits for the drawing of every block to a pixel.
 
 ## Tuning a pixel
 
@@ -78,38 +79,9 @@ current within 2% of full scale. The strobe-by-strobe table is in the README.
 
 ## Characteristics
 
-Unless the table says otherwise, the figures come from the CI run of commit f4b706d (`bash
-.ci/run` in a fresh clone), at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff,
-1.98 V, 70 C), with schematic blocks and the extracted trim_dac. Rows with mismatch take 10
-fixed-seed samples at each corner, and the worst is given.
-
-| figure | limit | worst | where | source |
-|---|---|---|---|---|
-| DNL, low range | within 0.5 LSB | 0.40 LSB | slow_cold, sample 6 | transistors, extracted trim_dac |
-| DNL, high range | within 0.5 LSB | 0.32 LSB | tt, sample 6 | transistors, extracted trim_dac |
-| INL, high range, endpoint fit | within 1.0 LSB | 0.64 LSB | slow_cold, sample 6 | transistors, extracted trim_dac |
-| monotonic, smallest step low and high | at least 0 | 0.60 and 0.68 LSB | sample 6 | transistors, extracted trim_dac |
-| threshold shift, low range | at least 20 mV | 22.4 mV | slow_cold, sample 6 | transistors, extracted trim_dac |
-| threshold shift, high range | at least 30 mV | 45.9 mV | slow_cold, sample 10 | transistors, extracted trim_dac |
-| test-line error, low and high range | within 2% FS | 0.80 and 0.59% FS | fast_hot | transistors, extracted trim_dac |
-| supply current, high range, code 31 | at most 8 uA | 3.71 uA (3.66 to 3.76 over the corners) | tt | transistors, extracted trim_dac |
-| whole circuit with the sequencer, codes that work | 64 of 64 | 64 | every corner, and 5 mismatch samples at tt | transistors and RTL, extracted trim_dac |
-| ramped DNL low and high, ramped INL high | 0.5, 0.5 and 1.0 LSB | 0.09, 0.06 and 0.33 LSB | fast_hot, fast_hot, slow_cold | transistors, extracted trim_dac |
-| VBP settling after the MSB step, and the margin to the first decision | margin above 0 | 1.83 us, margin 0.95 us | slow_cold, fast_hot | transistors, extracted trim_dac |
-| tester ramp's headroom on both sides of each sweep | at least 17.5 mV | 43.4 mV | fast_hot | transistors, extracted trim_dac |
-| VBP 1 us after a hit, as trim current | within 0.5 LSB | 0.069 LSB | fast_hot | transistors, extracted trim_dac |
-| model's range against the transistors', low and high | within 5% | 1.37 and 0.84% | fast_hot | model and transistors, extracted trim_dac |
-| model against the transistors at every code, low and high | within 5% of the span | 1.37 and 0.86% | fast_hot | model and transistors, extracted trim_dac |
-| model's INL against the transistors', high range | within 0.1 LSB | 0.080 LSB | slow_cold | model and transistors, extracted trim_dac |
-| input-referred noise, an estimate from .noise of the whole channel | none | 70.9 uV rms | tt | transistors, extracted trim_dac |
-| tuned over untuned dispersion, 16 x 16 matrix | below 0.2 (stretch) | 0.076 | fast_hot | model |
-| DNL stretch, low and high | within 0.25 LSB | 0.40 and 0.32 LSB | sample 6 | transistors, extracted trim_dac (missed, gates nothing) |
-| sequencer bench, failed checks | 0 | 0 | | RTL in Icarus |
-| sequencer outputs unknown after reset | 0 | 0 | | RTL in Icarus |
-| sequencer setup and hold slack, 5% derate | at least 0 | 4.35 and 0.21 ns | slow and fast Liberty | routed layout, OpenROAD |
-| sequencer router violations | 0 | 0 | | routed layout, OpenROAD |
-| array alone: DNL of the output current | within 0.5 LSB | 0.35 LSB | tt, sample 5 | extracted trim_dac |
-| array alone: DRC, LVS | clean, match | clean, 75 devices match | | layout |
+Every row of the specification and of the project, with its limit, its worst figure, the corner
+and sample where it falls and the run that made it, is in the results table of the
+[README](../README.md#results). The curves below show the same benches without mismatch.
 
 ![Threshold against code](datasheet_threshold.png)
 
@@ -119,8 +91,9 @@ fixed-seed samples at each corner, and the worst is given.
 
 The three plots are the transfer and testline benches without mismatch (`make datasheet` on the
 circuits of commit ce89e39, the same as the CI run's, tools/datasheet_plots.py). DNL stays within
-0.08 LSB and INL within 0.45 LSB there, so the mismatch figures above are almost all the units' own spread. The high range's INL
-bows by 0.45 LSB because the pair compresses at 0.37 of its tail, the same at every corner.
+0.08 LSB and INL within 0.45 LSB there, so the mismatch figures in the results are almost all the
+units' own spread. The high range's INL bows by 0.45 LSB because the pair compresses at 0.37 of
+its tail, the same at every corner.
 
 ## Hits
 
