@@ -122,13 +122,13 @@ falls with code, as INN - I(k)/gm to first order. OUT rests high and falls on a 
 
 At the trip the bit switches sit in saturation with their gates at ground, so they act as
 cascodes: the unit drains stay near 1.1 V while ITRIM follows X lower down. The drain nets then
-no longer swing with X during a decision, which is why the ramped DNL is a few hundredths of an
+no longer swing with X during a decision, which is why the ramped DNL stays under a tenth of an
 LSB.
 
-steer connects ITRIM to X while TEST is low and to TLINE while TEST is high. At the trip the X-side
-NMOS carries the current with 0.94 to 1.09 V of gate drive and 10 to 16 mV across it. The test-side PMOS is short and
-wide (4/0.5) so that full scale passes at slow_cold, where the line at 1.02 V turns the NMOS half
-off.
+steer connects ITRIM to X while TEST is low and to TLINE while TEST is high. At the trip the
+X-side NMOS carries the current with 0.94 to 1.09 V of gate drive and 10 to 16 mV across it. The
+test-side PMOS is short and wide (4/0.5) so that full scale passes at slow_cold, where the line
+at 1.02 V turns the NMOS half off.
 
 ### The clamp on X
 
