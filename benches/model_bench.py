@@ -293,10 +293,10 @@ def main():
         for code, (level, measured) in enumerate(zip(predicted, transistor[range_name])):
             print(f"# {range_name} {code:2d} model {level:.6f} transistors {measured:.6f}")
         span = transistor[range_name][0] - transistor[range_name][-1]
+        model_range = model.threshold_range(range_name, params)
         report(f"transistor_range_{range_name}_mv", span * 1e3)
-        report(f"model_range_{range_name}_mv", model.threshold_range(range_name, params) * 1e3)
-        report(f"range_err_{range_name}_pct",
-               model.range_error_pct(model.threshold_range(range_name, params), span))
+        report(f"model_range_{range_name}_mv", model_range * 1e3)
+        report(f"range_err_{range_name}_pct", model.range_error_pct(model_range, span))
         report(f"code_err_{range_name}_pct", model.code_error_pct(predicted, transistor[range_name]))
         report(f"atanh_code_err_{range_name}_pct", model.code_error_pct(weak, transistor[range_name]))
         if range_name == "high":
