@@ -16,7 +16,7 @@ xbias vdd 0 iref range vbp range_bias
 * trip-level replica: disc for VBN, out_stage with X tied to OUT
 ibias vdd ibias 0.375u
 vinn inn 0 0.9
-xdisc vdd 0 inn inn ibias x_balance vbn disc
+xdisc vdd 0 inn inn ibias x_balance y_balance vbn disc
 xtrip vdd 0 trip vbn trip out_stage
 xdac vdd 0 vbp d4 d3 d2 d1 d0 itrim trim_dac
 

@@ -9,7 +9,7 @@ ibias vdd ibias 0.375u
 itrim vdd x 0
 
 * block under test
-xdisc vdd 0 inp inn ibias x vbn disc
+xdisc vdd 0 inp inn ibias x y vbn disc
 xout vdd 0 x vbn out out_stage
 xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
 

@@ -31,7 +31,7 @@ vdd vdd 0 {vdd}
 vinn inn 0 {inn}
 vinp inp 0 {inn}
 ibias vdd ibias {ibias}
-xdisc vdd 0 inp inn ibias x vbn disc
+xdisc vdd 0 inp inn ibias x y vbn disc
 xout vdd 0 x vbn out out_stage
 xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
 .save v(out) v(x) {probes}

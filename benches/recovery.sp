@@ -15,6 +15,7 @@ vd1 pin_d1 0 pwl(0 0 41u 0 41.005u {vdd})
 vd0 pin_d0 0 pwl(0 0 41u 0 41.005u {vdd})
 vrange pin_range 0 {vdd}
 vtest pin_test 0 0
+vsign pin_sign 0 0
 
 * driver resistance and wire
 rd4 pin_d4 d4 1k
@@ -24,6 +25,7 @@ rd1 pin_d1 d1 1k
 rd0 pin_d0 d0 1k
 rrange pin_range range 1k
 rtest pin_test test 1k
+rsign pin_sign sign 1k
 cd4 d4 0 20f
 cd3 d3 0 20f
 cd2 d2 0 20f
@@ -31,6 +33,7 @@ cd1 d1 0 20f
 cd0 d0 0 20f
 crange range 0 20f
 ctest test 0 20f
+csign sign 0 20f
 
 * Each code gets 6 us for VBP to settle from the code step, a 1 us hit, and then a ramp of
 * 2 mV/us up through the threshold and back down. The X node's time constant is about 1 us,
@@ -51,7 +54,7 @@ rinp inp_src inp 100k
 vtline tline_force 0 {vdd-0.6}
 rtline tline_force tline 1k
 
-xdut vdd 0 iref ibias range d4 d3 d2 d1 d0 test inp inn tline out channel
+xdut vdd 0 iref ibias range d4 d3 d2 d1 d0 test sign inp inn tline out channel
 xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
 
 .control

@@ -18,12 +18,14 @@ rd1 hi d1 10k
 rd0 hi d0 10k
 vtest test_src 0 0
 rtest test_src test 10k
+vsign sign_src 0 0
+rsign sign_src sign 10k
 
 * input below code 31's threshold until 40 us, then 50 mV above code 0's
 vinp inp_src 0 pwl(0 0.8 40u 0.8 40.1u 0.95)
 rinp inp_src inp 100k
 
-xdut vdd 0 iref ibias range d4 d3 d2 d1 d0 test inp inn tline out channel
+xdut vdd 0 iref ibias range d4 d3 d2 d1 d0 test sign inp inn tline out channel
 xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
 
 .save i(vdd) v(out)

@@ -28,8 +28,9 @@ vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
 vtest test 0 0
+vsign sign 0 0
 vtline tline 0 {vline}
-xdut vdd 0 iref ibias range d4 d3 d2 d1 d0 test inp inn tline out channel
+xdut vdd 0 iref ibias range d4 d3 d2 d1 d0 test sign inp inn tline out channel
 xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
 """
 

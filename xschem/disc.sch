@@ -10,14 +10,15 @@ C {ipin.sym} -600 -340 0 0 {name=p3 lab=INP}
 C {ipin.sym} -600 -310 0 0 {name=p4 lab=INN}
 C {ipin.sym} -600 -280 0 0 {name=p5 lab=IBIAS}
 C {iopin.sym} -600 -250 0 0 {name=p6 lab=X}
+C {iopin.sym} -600 -190 0 0 {name=p8 lab=Y}
 C {opin.sym} -600 -220 0 0 {name=p7 lab=VBN}
 T {pair, mirror load. INP on the diode side, so X rests low and every DAC unit stays saturated until a hit} -300 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -480 0 0 {name=M3 L=2 W=12.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -180 -450 0 1 {name=l1 lab=MIRROR}
-C {lab_pin.sym} -220 -480 0 0 {name=l2 lab=MIRROR}
+C {lab_pin.sym} -180 -450 0 1 {name=l1 lab=Y}
+C {lab_pin.sym} -220 -480 0 0 {name=l2 lab=Y}
 C {lab_pin.sym} -180 -510 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} -180 -480 0 1 {name=l4 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -480 0 0 {name=M4 L=2 W=12.5 nf=1 mult=1
@@ -25,15 +26,15 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -450 0 1 {name=l5 lab=X}
-C {lab_pin.sym} 80 -480 0 0 {name=l6 lab=MIRROR}
+C {lab_pin.sym} 80 -480 0 0 {name=l6 lab=Y}
 C {lab_pin.sym} 120 -510 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 120 -480 0 1 {name=l8 lab=VDD}
-T {lvt at IC near 1: the mirror sits 0.33 to 0.63 V below VDD} 200 -520 0 0 0.2 0.2 {}
+T {lvt at IC near 1: the mirror node Y sits 0.33 to 0.63 V below VDD} 200 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -300 0 0 {name=M1 L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -330 0 1 {name=l9 lab=MIRROR}
+C {lab_pin.sym} -180 -330 0 1 {name=l9 lab=Y}
 C {lab_pin.sym} -220 -300 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} -180 -270 0 1 {name=l11 lab=COMMON}
 C {lab_pin.sym} -180 -300 0 1 {name=l12 lab=VSS}

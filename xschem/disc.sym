@@ -31,6 +31,9 @@ T {IBIAS} -75 84 0 0 0.2 0.2 {}
 B 5 97.5 7.5 102.5 12.5 {name=X dir=inout}
 L 4 80 10 100 10 {}
 T {X} 75 4 0 1 0.2 0.2 {}
+B 5 97.5 47.5 102.5 52.5 {name=Y dir=inout}
+L 4 80 50 100 50 {}
+T {Y} 75 44 0 1 0.2 0.2 {}
 B 5 97.5 27.5 102.5 32.5 {name=VBN dir=out}
 L 4 80 30 100 30 {}
 T {VBN} 75 24 0 1 0.2 0.2 {}
