@@ -10,7 +10,8 @@ import numpy as np
 from measure import linearity, wrdata
 
 STROBE = 10e-6
-FIRST_PHASE = 10e-6          # the strobe that samples START enters phase 0
+FIRST_PHASE = 40e-6          # strobe 4 enters phase 0, after the masked write and START
+MASKED = (20e-6, 30e-6)      # the pixel holds its masked pattern while the tester ramps
 IREF = 0.30e-6
 READ_LATE = 0.75             # the line is read in the last quarter of a read phase
 READ_EARLY = 1e-6            # and once 1 us after the edge, to see VBP settle
@@ -27,8 +28,8 @@ SETTLE_LSB = 0.1
 MSB_CODE = 16
 X_RISE = 0.1                 # X this far above its rest level ends the settling window
 X_KICK = 0.25e-6             # X's own kick from a code step is over by then
-COLUMNS = ("time", "v(inp)", "v(out)", "i(vtline)", "v(xdut.vbp)", "v(xdut.x)", "unit_gm_over_id",
-           "v(others)")
+COLUMNS = ("time", "v(inp)", "v(out)", "v(hit)", "i(vtline)", "v(xdut.vbp)", "v(xdut.x)",
+           "unit_gm_over_id", "v(others)")
 
 
 def load(path):
@@ -39,11 +40,16 @@ def phase_start(phase):
     return FIRST_PHASE + phase * STROBE
 
 
-def firing(time, inp, out, start, stop, half):
-    """(INP, time) where OUT first falls through half supply inside [start, stop], else None."""
+def firing(time, inp, out, start, stop, half, rising=False):
+    """(INP, time) where OUT first falls through half supply inside [start, stop], else None.
+
+    With `rising`, the output is one that rests low and rises on a hit (the pixel's HIT).
+    """
     inside = np.flatnonzero((time >= start) & (time <= stop))
     if inside.size < 2:
         return None
+    if rising:
+        out = 2 * half - out
     below = out[inside] < half
     if below[0]:
         return None
@@ -89,28 +95,49 @@ def settle_time(time, vbp, step, until, band):
     return time[after[np.flatnonzero(outside)[-1] + 1]] - step
 
 
-def ramp_headroom(time, inp, firings, fire_phases):
+def msb_settle(time, vbp, gm_over_id, step, decision):
+    """settle_time after a code step through the MSB, in a band of SETTLE_LSB of 16 units.
+
+    The window ends where X starts its last rise (`decision` after the step), or one strobe
+    after the step where the code never fired.
+    """
+    until = step + (decision if decision is not None else STROBE)
+    unit_gm_over_id = float(np.interp(step - 0.5e-6, time, gm_over_id))
+    if not 1 < unit_gm_over_id < 45:
+        raise linearity.MeasurementError(f"unit gm/Id of {unit_gm_over_id:.4g} is no MOS in this circuit")
+    return settle_time(time, vbp, step, until, SETTLE_LSB / (MSB_CODE * unit_gm_over_id))
+
+
+def ramp_headroom(time, inp, firings, windows):
     """Margins of the tester's ramp against one sweep's firing levels, in volts.
 
-    The lower margin is the lowest firing level less the highest level that any fire phase
-    starts from. The upper one is the lowest top that any fire phase reaches less the highest
-    firing level (code 0's).
+    `windows` holds the (start, stop) times of the sweep's fire phases. The lower margin is the
+    lowest firing level less the highest level that any fire phase starts from. The upper one
+    is the lowest top that any fire phase reaches less the highest firing level.
     """
     levels = [level for level in firings if level is not None]
     if not levels:
         raise linearity.MeasurementError("no code fired, so the ramp has no margin to measure")
     starts, tops = [], []
-    for phase in fire_phases:
-        inside = (time >= phase_start(phase)) & (time < phase_start(phase + 1))
+    for start, stop in windows:
+        inside = (time >= start) & (time < stop)
         if np.count_nonzero(inside) < 2:
-            raise linearity.MeasurementError(f"no samples in fire phase {phase}")
+            raise linearity.MeasurementError(f"no samples in the fire phase from {start:.4g} s")
         starts.append(inp[inside].min())
         tops.append(inp[inside].max())
     return min(levels) - max(starts), min(tops) - max(levels)
 
 
+def masked(time, out, hit):
+    """(HIT's highest level, OUT's lowest) while the pixel holds its masked pattern."""
+    inside = (time >= MASKED[0]) & (time < MASKED[1])
+    if np.count_nonzero(inside) < 2:
+        raise linearity.MeasurementError("no samples while the pixel is masked")
+    return float(hit[inside].max()), float(out[inside].min())
+
+
 def analyse(columns, vdd):
-    time, inp, out = columns["time"], columns["v(inp)"], columns["v(out)"]
+    time, inp, hit = columns["time"], columns["v(inp)"], columns["v(hit)"]
     line, vbp, x = columns["i(vtline)"], columns["v(xdut.vbp)"], columns["v(xdut.x)"]
     gm_over_id = columns["unit_gm_over_id"]
     if time[-1] < phase_start(128):
@@ -123,7 +150,7 @@ def analyse(columns, vdd):
         for code in range(32):
             fire = 64 * range_index + 2 * code
             read = fire + 1
-            found = firing(time, inp, out, phase_start(fire), phase_start(read), vdd / 2)
+            found = firing(time, inp, hit, phase_start(fire), phase_start(read), vdd / 2, rising=True)
             firings.append(found[0] if found else None)
             delays.append(found[1] - phase_start(fire) if found else None)
             decisions.append(decision_start(time, x, phase_start(fire), found[1]) - phase_start(fire)
@@ -135,14 +162,10 @@ def analyse(columns, vdd):
                                         MIN_MOVE[range_name], DIRECTION))
 
         # VBP after the MSB step, up to the moment that X starts its last rise
-        step = phase_start(64 * range_index + 2 * MSB_CODE)
-        until = step + (decisions[MSB_CODE] if decisions[MSB_CODE] is not None else STROBE)
-        unit_gm_over_id = float(np.interp(step - 0.5e-6, time, gm_over_id))
-        if not 1 < unit_gm_over_id < 45:
-            raise linearity.MeasurementError(f"unit gm/Id of {unit_gm_over_id:.4g} is no MOS in this circuit")
-        band = SETTLE_LSB / (MSB_CODE * unit_gm_over_id)
-        settle = settle_time(time, vbp, step, until, band)
-        margins = ramp_headroom(time, inp, firings, [64 * range_index + 2 * code for code in range(32)])
+        settle = msb_settle(time, vbp, gm_over_id, phase_start(64 * range_index + 2 * MSB_CODE),
+                            decisions[MSB_CODE])
+        fires = [64 * range_index + 2 * code for code in range(32)]
+        margins = ramp_headroom(time, inp, firings, [(phase_start(p), phase_start(p + 1)) for p in fires])
         results[range_name] = dict(firings=firings, delays=delays, decisions=decisions, late=late,
                                    early=early, ok=ok, unit=unit, settle=settle, margins=margins)
     return results
@@ -183,6 +206,12 @@ def main():
     # the ramp must clear 5 sigma of the pair's offset on both sides of every sweep
     headroom = min(margin for result in results.values() for margin in result["margins"])
     print(f"ramp_headroom_mv = {headroom * 1e3:.4g}")
+
+    # the masked pattern: the discriminator fires, and the pixel's hit output stays at rest
+    hit_max, out_min = masked(columns["time"], columns["v(out)"], columns["v(hit)"])
+    print(f"masked_hit_max_v = {hit_max:.4g}")
+    print(f"masked_out_min_v = {out_min:.4g}")
+    print(f"masked_silent = {int(out_min < vdd / 2 and hit_max < vdd / 2)}")
 
     # the other 255 pixels' TEST, folded into one line by the bench's wrapper
     print(f"others_test_max_v = {float(np.max(columns['v(others)'])):.4g}")

@@ -5,24 +5,25 @@ from tools.offgates import offgates
 
 X_GATE = ("@m.xdut.xsteer.xm3.msky130_fd_pr__nfet_01v8[id]",
           "@m.xdut.xsteer.xm4.msky130_fd_pr__pfet_01v8[id]")
+Y_GATE = ("@m.xdut.xsteer.xm7.msky130_fd_pr__pfet_01v8[id]",)
 MSB_DRAIN = "v(xdut.xdac.drain4)"
 TEST_GATE = "@m.xdut.xsteer.xm6.msky130_fd_pr__pfet_01v8"
 
 
 def main():
-    channel = DcChannel(extra=offgates(255), saves=X_GATE + ("v(xdut.itrim)", "v(xdut.x)", MSB_DRAIN, TEST_GATE + "[vgs]", TEST_GATE + "[vth]"))
+    channel = DcChannel(extra=offgates(255), saves=X_GATE + Y_GATE + ("v(xdut.itrim)", "v(xdut.x)", MSB_DRAIN, TEST_GATE + "[vgs]", TEST_GATE + "[vth]"))
     vdd = channel.vdd
     spice = channel.spice
 
-    def into_x():
-        return sum(spice.value(name) for name in X_GATE)
+    def into(gate):
+        return sum(spice.value(name) for name in gate)
 
     for range_name in RANGES:
         in_circuit, on_line, unit_vsd = {}, {}, {}
 
         def measure(code):
             spice.op()
-            in_circuit[code] = into_x()
+            in_circuit[code] = into(X_GATE)
             if code == 31:
                 unit_vsd["circuit"] = vdd - spice.value(MSB_DRAIN)
             channel.set_test(True)
@@ -43,6 +44,12 @@ def main():
         report(f"err_{range_name}_pct", max(errors))
         report(f"msb_vsd_circuit_{range_name}_v", unit_vsd["circuit"])
         report(f"msb_vsd_test_{range_name}_v", unit_vsd["test"])
+
+        # SIGN high at code 31: the current into Y at its threshold against the same line reading
+        channel.set_code(range_name, 31, sign=True)
+        channel.set("vinp", channel.threshold())
+        spice.op()
+        report(f"err_sign_31_{range_name}_pct", abs(on_line[31] - into(Y_GATE)) / full_scale * 100)
 
     # off-gate leakage on the line: code 0, TEST low, with 255 loads and then with 1
     for loads in (255, 1):

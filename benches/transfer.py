@@ -1,17 +1,30 @@
-"""Threshold against code in both ranges, each threshold by bisection at DC."""
+"""Threshold against code in both ranges and both signs, each threshold by bisection at DC."""
 
 from measure import linearity
-from measure.fixture import DcChannel, RANGES, report, unit_current
+from measure.fixture import DcChannel, RANGES, msb_unit, report, unit_current
 
 TAIL = tuple(f"@m.xdut.xdisc.xmt{unit}.msky130_fd_pr__nfet_01v8[id]" for unit in range(1, 23))
 PAIR = "@m.xdut.xdisc.xm2.msky130_fd_pr__nfet_01v8"
 TAIL_UNIT = "@m.xdut.xdisc.xmt1.msky130_fd_pr__nfet_01v8"
 HEADROOM = tuple(f"{device}[{value}]" for device in (PAIR, TAIL_UNIT) for value in ("vds", "vdsat"))
+MSB_DRAIN = "v(xdut.xdac.drain4)"
+
+# the lowest level from which the tester ramps INP, in either sweep
+RAMP_START = 0.78
+
+
+def signed_levels(falling, rising):
+    """Thresholds of levels -31 to +31: codes 31 to 1 with SIGN low, code 0, codes 1 to 31 with SIGN high."""
+    if len(falling) != 32 or len(rising) != 32:
+        raise linearity.MeasurementError("each sign needs the thresholds of codes 0 to 31")
+    return list(reversed(falling[1:])) + [falling[0]] + list(rising[1:])
 
 
 def main():
     channel = DcChannel(saves=TAIL + HEADROOM)
     spice = channel.spice
+    msb = msb_unit(channel.cells)
+    channel.load(saves=TAIL + HEADROOM + (MSB_DRAIN, f"{msb}[vdsat]"))
 
     def headroom(range_name, code):
         # VDS - VDSAT of M2 and of a tail unit with INP at this code's threshold
@@ -21,16 +34,41 @@ def main():
                 margin = spice.value(f"{device}[vds]") - spice.value(f"{device}[vdsat]")
                 report(f"{name}_headroom_{range_name}_{code}_v", margin)
 
+    def msb_headroom():
+        spice.op()
+        return channel.vdd - spice.value(MSB_DRAIN) - abs(spice.value(f"{msb}[vdsat]"))
+
     for range_name in RANGES:
-        thresholds = channel.sweep(range_name, lambda code: headroom(range_name, code))
-        for code, value in enumerate(thresholds):
+        falling = channel.sweep(range_name, lambda code: headroom(range_name, code))
+        for code, value in enumerate(falling):
             print(f"# {range_name} {code:2d} {value:.6f}")
-        figures = linearity.figures(thresholds)
+        figures = linearity.figures(falling)
         report(f"dnl_{range_name}_lsb", figures["dnl_lsb"])
         if range_name == "high":
             report("inl_high_lsb", figures["inl_lsb"])
         report(f"step_min_{range_name}_lsb", figures["step_min_lsb"])
         report(f"range_{range_name}_mv", figures["range_mv"])
+
+        # SIGN high: the same codes into Y, so the threshold rises
+        rising = channel.sweep(range_name, sign=True)
+        levels = signed_levels(falling, rising)
+        for level, value in zip(range(-31, 32), levels):
+            print(f"# sign {range_name} {level:+3d} {value:.6f}")
+        figures = linearity.figures(levels, count=63)
+        report(f"dnl_sign_{range_name}_lsb", figures["dnl_lsb"])
+        if range_name == "high":
+            report("inl_sign_high_lsb", figures["inl_lsb"])
+        report(f"step_min_sign_{range_name}_lsb", figures["step_min_lsb"])
+        shift = (rising[-1] - falling[0]) * 1e3
+        report(f"range_sign_{range_name}_mv", shift)
+        report(f"sign_gain_{range_name}", shift / linearity.figures(falling)["range_mv"])
+        report(f"zero_sign_difference_{range_name}_uv", (rising[0] - falling[0]) * 1e6)
+
+    # Y must not starve at rest: SIGN high, code 31, high range, INP where the ramp starts
+    channel.set_code("high", 31, sign=True)
+    channel.set_test(False)
+    channel.set("vinp", RAMP_START)
+    report("msb_headroom_sign_rest_v", msb_headroom())
 
     # full scale against the tail, with the DAC on the line and the pair balanced at INN
     channel.set_code("high", 31)

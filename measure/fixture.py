@@ -1,6 +1,7 @@
 """The channel at DC between bench references, for the benches that search over codes."""
 
 import os
+import re
 from pathlib import Path
 
 from measure import linearity
@@ -35,6 +36,26 @@ xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
 """
 
 
+def msb_unit(cells):
+    """Operating-point probe of one MSB unit of trim_dac in the channel, from the netlist's text.
+
+    The unit is a PMOS whose gate is VBP and whose drain or source is bit 4's drain net. The
+    extracted netlist renumbers its devices and may swap drain and source, so it is found by
+    its nets.
+    """
+    body = re.search(r"^\.subckt trim_dac .*?^\.ends", cells, re.M | re.S | re.I)
+    if not body:
+        raise linearity.MeasurementError("no trim_dac in the netlist")
+    for line in re.sub(r"\n\+", " ", body.group(0)).splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].upper().startswith("X"):
+            continue
+        nets = [net.upper() for net in fields[1:4]]
+        if nets[1] == "VBP" and "DRAIN4" in (nets[0], nets[2]) and "pfet" in fields[5].lower():
+            return f"@m.xdut.xdac.{fields[0].lower()}.m{fields[5].lower()}"
+    raise linearity.MeasurementError("trim_dac has no PMOS unit between VBP and DRAIN4")
+
+
 def unit_current(range_name):
     return IREF / (16 if range_name == "high" else 32)
 
@@ -62,8 +83,9 @@ class DcChannel:
     def set(self, source, value):
         self.spice.command(f"alter {source} dc={value}")
 
-    def set_code(self, range_name, code):
+    def set_code(self, range_name, code, sign=False):
         self.set("vrange", self.vdd if range_name == "high" else 0.0)
+        self.set("vsign", self.vdd if sign else 0.0)
         for bit in range(5):
             self.set(f"vd{bit}", self.vdd if code >> bit & 1 else 0.0)
 
@@ -81,17 +103,20 @@ class DcChannel:
         self.spice.op()
         return self.spice.value("vtline#branch")
 
-    def threshold(self, previous=None):
+    def threshold(self, previous=None, direction=-1):
         """INP at which OUT falls, to 20 uV."""
-        return threshold_search(self.fires, previous)
+        return threshold_search(self.fires, previous, direction)
 
-    def sweep(self, range_name, at_threshold=None):
-        """Thresholds of codes 0 to 31 in one range; `at_threshold(code)` runs at each one."""
+    def sweep(self, range_name, at_threshold=None, sign=False):
+        """Thresholds of codes 0 to 31 in one range; `at_threshold(code)` runs at each one.
+
+        With SIGN low the threshold falls with code, and with SIGN high it rises.
+        """
         thresholds = []
         for code in CODES:
-            self.set_code(range_name, code)
+            self.set_code(range_name, code, sign)
             self.set_test(False)
-            found = self.threshold(thresholds[-1] if thresholds else None)
+            found = self.threshold(thresholds[-1] if thresholds else None, 1 if sign else -1)
             thresholds.append(found)
             if at_threshold:
                 self.set("vinp", found)
@@ -99,11 +124,18 @@ class DcChannel:
         return thresholds
 
 
-def threshold_search(fires, previous=None):
-    """INP at which `fires` turns true, to 20 uV; a narrow bracket below the previous level first."""
+def threshold_search(fires, previous=None, direction=-1):
+    """INP at which `fires` turns true, to 20 uV.
+
+    A narrow bracket around the previous level is tried first, reaching further in `direction`
+    (-1 where the threshold falls with code, +1 where it rises).
+    """
+    if direction not in (-1, 1):
+        raise linearity.MeasurementError(f"direction {direction} is neither -1 nor +1")
     if previous is not None:
+        below, above = (8e-3, 3e-3) if direction < 0 else (3e-3, 8e-3)
         try:
-            return linearity.bisect_threshold(fires, previous - 8e-3, previous + 3e-3)
+            return linearity.bisect_threshold(fires, previous - below, previous + above)
         except linearity.MeasurementError:
             pass
     return linearity.bisect_threshold(fires, INN - 0.2, INN + 0.3)

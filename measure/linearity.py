@@ -86,27 +86,36 @@ def figures(thresholds, count=32):
 
 
 def code_ok(code, firing, previous_firing, line_current, previous_line, unit_current, min_move,
-            direction=-1, tolerance=0.10):
+            direction=-1, tolerance=0.10, first=0):
     """Whether one code passes the whole-circuit check.
 
     The discriminator must fire on the ramp, and its firing level must move from the previous
-    code's by at least `min_move` volts in `direction` (-1 where the threshold falls with code).
-    The test line must carry more than the previous code and lie within `tolerance` of
-    code x unit_current (of one LSB for code 0). Above code 0, a previous code that never
-    fired leaves nothing to compare with, so the code fails.
+    code's (code - 1) by at least `min_move` volts in `direction` (-1 where the threshold falls
+    with code). The test line must lie within `tolerance` of |code| x unit_current (of one LSB
+    for code 0), and move from the previous code's line current the way |code| does. In a SIGN
+    sweep the codes are signed levels from `first` upward, and the line carries |code| units.
+    Past the first code, a previous code that never fired leaves nothing to compare with, so
+    the code fails.
     """
     if direction not in (-1, 1) or not min_move > 0:
         raise MeasurementError(f"bad rule: direction {direction}, minimum move {min_move}")
+    if code < first:
+        raise MeasurementError(f"code {code} lies below the sweep's first code {first}")
     if firing is None or not math.isfinite(firing):
         return False
-    if code > 0:
+    if code > first:
         if previous_firing is None or not math.isfinite(previous_firing):
             return False
         if not direction * (firing - previous_firing) >= min_move:
             return False
     if line_current is None or not math.isfinite(line_current):
         return False
-    if code > 0 and (previous_line is None or not line_current > previous_line):
-        return False
-    allowed = tolerance * max(code, 1) * unit_current
-    return abs(line_current - code * unit_current) <= allowed
+    if code > first:
+        if previous_line is None or not math.isfinite(previous_line):
+            return False
+        if abs(code) > abs(code - 1) and not line_current > previous_line:
+            return False
+        if abs(code) < abs(code - 1) and not line_current < previous_line:
+            return False
+    allowed = tolerance * max(abs(code), 1) * unit_current
+    return abs(line_current - abs(code) * unit_current) <= allowed

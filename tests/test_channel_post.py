@@ -8,17 +8,20 @@ VDD = 1.8
 GM_OVER_ID = 12.0
 
 
-def waveform(thresholds, line_of_code, stop=1.3e-3, step=20e-9, vbp=None):
+def waveform(thresholds, line_of_code, stop=1.325e-3, step=20e-9, vbp=None, masked_hit=False):
     """A channel that fires at thresholds[range][code] and puts line_of_code(range, code) on the line.
 
-    OUT rests high and falls on a hit, as X rises from 0.3 V. VBP is flat at 1.2 V unless
-    `vbp(time)` is given.
+    OUT rests high and falls on a hit, as X rises from 0.3 V, and HIT follows it inverted once
+    the sweep has begun. In the masked window OUT falls at 0.88 V and HIT stays low, unless
+    `masked_hit`. VBP is flat at 1.2 V unless `vbp(time)` is given.
     """
     time = np.arange(0, stop, step)
-    cycle = (time - 10.5e-6) % 20e-6
-    inp = np.where(time < 10.5e-6, 0.82, np.where(cycle < 8.5e-6, 0.82 + 0.11 * cycle / 8.5e-6, 0.82))
+    cycle = (time - 20.5e-6) % 20e-6
+    inp = np.where(time < 20.5e-6, 0.82, np.where(cycle < 8.5e-6, 0.82 + 0.11 * cycle / 8.5e-6, 0.82))
     out = np.full_like(time, VDD)
     line = np.zeros_like(time)
+    window = (time >= channel_post.MASKED[0]) & (time < channel_post.MASKED[1])
+    out[window] = VDD / 2 * (1 - np.tanh((inp[window] - 0.88) / 1e-3))
     for phase in range(128):
         start = channel_post.phase_start(phase)
         inside = (time >= start) & (time < start + 10e-6)
@@ -31,8 +34,9 @@ def waveform(thresholds, line_of_code, stop=1.3e-3, step=20e-9, vbp=None):
             line[inside] = line_of_code(range_name, code)
     level = np.full_like(time, 1.2) if vbp is None else vbp(time)
     x = 0.3 + (VDD - out) / VDD
-    return {"time": time, "v(inp)": inp, "v(out)": out, "i(vtline)": line, "v(xdut.vbp)": level,
-            "v(xdut.x)": x, "unit_gm_over_id": np.full_like(time, GM_OVER_ID)}
+    hit = np.where((time >= channel_post.phase_start(0)) | (window & masked_hit), VDD - out, 0.0)
+    return {"time": time, "v(inp)": inp, "v(out)": out, "v(hit)": hit, "i(vtline)": line,
+            "v(xdut.vbp)": level, "v(xdut.x)": x, "unit_gm_over_id": np.full_like(time, GM_OVER_ID)}
 
 
 def straight(range_name, code):
@@ -83,12 +87,13 @@ def test_a_code_that_never_fires_is_a_miss():
 
 def test_a_short_run_fails():
     with pytest.raises(MeasurementError):
-        channel_post.analyse(waveform(THRESHOLDS, straight, stop=1.0e-3), VDD)
+        channel_post.analyse(waveform(THRESHOLDS, straight, stop=1.2e-3), VDD)
 
 
 def test_missing_column_fails(tmp_path):
     path = tmp_path / "channel.dat"
-    path.write_text("time v(inp) v(out) v(xdut.vbp) v(xdut.x) unit_gm_over_id\n0 0.82 0 1.2 0.3 12\n1e-6 0.82 0 1.2 0.3 12\n")
+    path.write_text("time v(inp) v(out) v(hit) v(xdut.vbp) v(xdut.x) unit_gm_over_id v(others)\n"
+                    "0 0.82 0 0 1.2 0.3 12 0\n1e-6 0.82 0 0 1.2 0.3 12 0\n")
     with pytest.raises(MeasurementError):
         channel_post.load(path)
 
@@ -199,10 +204,11 @@ def test_ramp_headroom_is_the_smaller_margin_in_either_order():
     # phase 0 runs from 10 to 20 us and ramps from 0.80 V to 0.95 V
     inp = np.where(time >= 10e-6, 0.80 + 0.15 * ((time - 10e-6) % 20e-6) / 10e-6, 0.80)
     inp = np.where(((time - 10e-6) % 20e-6) >= 10e-6, 0.80, inp)
-    assert channel_post.ramp_headroom(time, inp, [0.90, 0.93], [0])[1] == pytest.approx(
+    phase = [(10e-6, 20e-6)]
+    assert channel_post.ramp_headroom(time, inp, [0.90, 0.93], phase)[1] == pytest.approx(
         0.95 - 0.93, abs=0.2e-3)
-    low_first = channel_post.ramp_headroom(time, inp, [0.81, 0.85], [0])
-    high_first = channel_post.ramp_headroom(time, inp, [0.85, 0.81], [0])
+    low_first = channel_post.ramp_headroom(time, inp, [0.81, 0.85], phase)
+    high_first = channel_post.ramp_headroom(time, inp, [0.85, 0.81], phase)
     assert low_first == high_first
     assert low_first[0] == pytest.approx(0.01, abs=0.2e-3)
 
@@ -210,4 +216,35 @@ def test_ramp_headroom_is_the_smaller_margin_in_either_order():
 def test_ramp_headroom_with_no_firing_fails():
     time = np.arange(0, 40e-6, 10e-9)
     with pytest.raises(MeasurementError):
-        channel_post.ramp_headroom(time, np.full_like(time, 0.8), [None, None], [0])
+        channel_post.ramp_headroom(time, np.full_like(time, 0.8), [None, None], [(10e-6, 20e-6)])
+
+
+def test_the_masked_pattern_is_silent():
+    columns = waveform(THRESHOLDS, straight)
+    hit, out = channel_post.masked(columns["time"], columns["v(out)"], columns["v(hit)"])
+    assert hit == pytest.approx(0.0)
+    assert out < VDD / 2
+
+
+def test_a_mask_that_lets_the_hit_through_is_seen():
+    columns = waveform(THRESHOLDS, straight, masked_hit=True)
+    hit, out = channel_post.masked(columns["time"], columns["v(out)"], columns["v(hit)"])
+    assert hit > VDD / 2 and out < VDD / 2
+
+
+def test_the_masked_window_needs_samples():
+    columns = waveform(THRESHOLDS, straight)
+    late = columns["time"] >= channel_post.MASKED[1]
+    with pytest.raises(MeasurementError):
+        channel_post.masked(columns["time"][late], columns["v(out)"][late], columns["v(hit)"][late])
+
+
+def test_a_rising_output_fires_where_a_falling_one_would():
+    time = np.linspace(0, 10e-6, 1001)
+    inp = 0.8 + 0.02 * time / 1e-6
+    out = np.where(inp > 0.9, 0.0, VDD)
+    falling = channel_post.firing(time, inp, out, 0, 10e-6, VDD / 2)
+    rising = channel_post.firing(time, inp, VDD - out, 0, 10e-6, VDD / 2, rising=True)
+    assert rising == pytest.approx(falling)
+    assert falling[0] == pytest.approx(0.9, abs=0.2e-3)
+    assert channel_post.firing(time, inp, out, 0, 10e-6, VDD / 2, rising=True) is None

@@ -183,3 +183,32 @@ def test_table_refuses_a_missing_code():
     lines = [f"# low {k:2d} 0.9" for k in range(32)] + [f"# high {k:2d} 0.9" for k in range(31)]
     with pytest.raises(MeasurementError):
         read_thresholds(lines)
+
+
+# ---- signed levels of the SIGN sweep, from -31 upward
+
+def test_the_line_falls_toward_level_zero():
+    # level -5 after -6: the line must carry less than before
+    assert linearity.code_ok(-5, 0.9, 0.8997, 5 * UNIT, 6 * UNIT, UNIT, MOVE, direction=1, first=-31)
+    assert not linearity.code_ok(-5, 0.9, 0.8997, 5 * UNIT, 4.9 * UNIT, UNIT, MOVE, direction=1, first=-31)
+
+
+def test_the_line_rises_again_past_level_zero():
+    assert linearity.code_ok(1, 0.9003, 0.9, 1 * UNIT, 0.0, UNIT, MOVE, direction=1, first=-31)
+    assert not linearity.code_ok(1, 0.9003, 0.9, 1 * UNIT, 1.05 * UNIT, UNIT, MOVE, direction=1, first=-31)
+
+
+def test_level_zero_comes_after_level_minus_one():
+    assert linearity.code_ok(0, 0.9, 0.8997, 0.05 * UNIT, UNIT, UNIT, MOVE, direction=1, first=-31)
+    # no previous level to compare with is a miss past the first level
+    assert not linearity.code_ok(0, 0.9, None, 0.05 * UNIT, None, UNIT, MOVE, direction=1, first=-31)
+
+
+def test_a_negative_level_reads_its_magnitude_on_the_line():
+    assert linearity.code_ok(-31, 0.88, None, 31 * UNIT, None, UNIT, MOVE, direction=1, first=-31)
+    assert not linearity.code_ok(-31, 0.88, None, -31 * UNIT, None, UNIT, MOVE, direction=1, first=-31)
+
+
+def test_a_level_below_the_first_is_refused():
+    with pytest.raises(MeasurementError):
+        linearity.code_ok(-32, 0.88, None, 32 * UNIT, None, UNIT, MOVE, direction=1, first=-31)
