@@ -17,6 +17,7 @@ PAIR_SAMPLES = 100
 DRAIN_STEP = 0.05
 MATRIX_SEED = 1
 NOISE_CODES = (0, model.CODES - 1)
+SIGN_RANGE = "low"
 PAIR_FIGURES = ("id", "gm", "gmbs")
 
 # A scan takes about a millisecond a pixel on the tester, so noise below 1 kHz is drift
@@ -25,7 +26,7 @@ NOISE_BAND = (1e3, 1e9)
 NOISE_BRACKET = 20e-6
 NOISE_TOLERANCE = 1e-6
 
-# disc and out_stage alone, with no trim current into X
+# disc and out_stage alone, with no trim current into X or Y
 DISC_BENCH = """\
 vdd vdd 0 {vdd}
 vinn inn 0 {inn}
@@ -34,8 +35,10 @@ ibias vdd ibias {ibias}
 xdisc vdd 0 inp inn ibias x y vbn disc
 xout vdd 0 x vbn out out_stage
 xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
-.save v(out) v(x) {probes}
 """
+
+# the same with a bench current into Y, held at zero for the small-signal run
+Y_SOURCE = "iy vdd y 0\n"
 
 DAC_BENCH = """\
 vdd vdd 0 {vdd}
@@ -80,9 +83,26 @@ class Runs:
     def value(self, name):
         return self.spice.value(name)
 
+    def forget_plots(self, *_):
+        """Drop every plot that the session holds."""
+        # ngspice keeps each op's plot, and every op gets slower with their number. Dropping them
+        # at each code took the three sweeps at tt from 37 s to 18 s.
+        self.spice.command("destroy all")
+
     # the whole channel at DC, every code of both ranges
     def transistor_thresholds(self):
-        return {range_name: self.channel.sweep(range_name) for range_name in model.RANGES}
+        return {range_name: self.channel.sweep(range_name, self.forget_plots) for range_name in model.RANGES}
+
+    # the whole channel at DC with SIGN high, codes 1 to 31 of one range
+    def transistor_sign_thresholds(self, range_name, level_zero):
+        """Levels 0 to +31; level 0 is code 0 with SIGN low, found by the sweep with SIGN low."""
+        levels = [level_zero]
+        for code in range(1, model.CODES):
+            self.forget_plots()
+            self.channel.set_code(range_name, code, sign=True)
+            self.channel.set_test(False)
+            levels.append(threshold_search(self.channel.fires, levels[-1], 1))
+        return levels
 
     def noise(self, range_name, code, inp):
         """Output noise at X of the whole channel with INP at the code's threshold, and the gain to X."""
@@ -118,8 +138,8 @@ class Runs:
     def balance(self):
         probes = disc_probes(self.disc_lines())
         names = [probe for group in probes.values() for probe in group]
-        self.load("disc and out_stage at balance", DISC_BENCH.format(vdd=self.vdd, inn=INN, ibias=IBIAS,
-                                                                      probes=" ".join(names)))
+        self.load("disc and out_stage at balance", DISC_BENCH.format(vdd=self.vdd, inn=INN, ibias=IBIAS)
+                  + ".save v(out) v(x) " + " ".join(names) + "\n")
 
         # the deck keeps the channel's names for INP's source and OUT, so the channel's own
         # firing test serves on it
@@ -134,7 +154,22 @@ class Runs:
                 pass
         return level, balance_point(values, probes)
 
-    # range_bias and the extracted trim_dac, ITRIM held at X's trip level
+    # disc and out_stage at balance again, X's response to INP and to a current into Y
+    def y_side(self, level):
+        """Y's level at balance, and dX/dINP and dX/dIY there from transfer-function runs."""
+        # tf refuses to run on a deck whose .save list leaves out its own vectors, so this deck saves all
+        self.load("disc and out_stage, a current into Y", DISC_BENCH.format(vdd=self.vdd, inn=INN, ibias=IBIAS)
+                  + Y_SOURCE)
+        self.set("vinp", level)
+        self.spice.op()
+        y_level = self.value("v(y)")
+        gains = {}
+        for source in ("vinp", "iy"):
+            self.spice.command(f"tf v(x) {source}")
+            gains[source] = self.value("transfer_function")
+        return y_level, gains["vinp"], gains["iy"]
+
+    # range_bias and the extracted trim_dac, ITRIM held at X's trip level (or Y's level at balance)
     def dac(self, drain):
         self.load("range_bias and trim_dac, ITRIM forced", DAC_BENCH.format(vdd=self.vdd, iref=IREF, drain=drain))
         bits, conductance = {}, {}
@@ -210,6 +245,17 @@ class Runs:
         return found
 
 
+def y_gain(x_per_inp, x_per_iy, gm):
+    """gm times the threshold's rise per ampere into Y, which is -(dX/dIY) / (dX/dINP) at balance."""
+    if not all(math.isfinite(value) for value in (x_per_inp, x_per_iy, gm)):
+        raise linearity.MeasurementError("a small-signal figure of the Y-side run is not a finite number")
+    # a hit raises X, and current into Y starves the mirror, so X falls
+    if not (x_per_inp > 0 and x_per_iy < 0 and gm > 0):
+        raise linearity.MeasurementError(f"dX/dINP {x_per_inp:.4g} V/V and dX/dIY {x_per_iy:.4g} V/A "
+                                         f"do not have opposite signs")
+    return gm * -x_per_iy / x_per_inp
+
+
 def disc_probes(lines):
     """Operating-point probes of the pair (id, gm, gmbs of M1 and M2) and of every tail unit (id)."""
     def probe(line, figure):
@@ -252,6 +298,7 @@ def main():
 
     # the transistors' own thresholds, and the whole channel's noise at the end codes
     transistor = runs.transistor_thresholds()
+    transistor_sign = runs.transistor_sign_thresholds(SIGN_RANGE, transistor[SIGN_RANGE][0])
     noise = {}
     for range_name in model.RANGES:
         for code in NOISE_CODES:
@@ -262,13 +309,17 @@ def main():
     base, balance = runs.balance()
     runs.tail = balance["tail"]
     bits, conductance = runs.dac(balance["x"])
+    y_level, x_per_inp, x_per_iy = runs.y_side(base)
+    bits_y, _ = runs.dac(y_level)
+    gain_y = y_gain(x_per_inp, x_per_iy, balance["gm"])
     unit_sigma = runs.unit_sigma(balance["x"])
     offset_sigma = runs.offset_sigma()
 
     params = model.Parameters(base_v=base, bit_currents=bits, drain_v=balance["x"], unit_conductance=conductance,
                               unit_sigma=unit_sigma, pair_it=balance["tail"], pair_gm=balance["gm"],
                               pair_n=balance["n"], thermal_voltage=model.thermal_voltage(temperature),
-                              trip_v=balance["x"], offset_sigma=offset_sigma)
+                              trip_v=balance["x"], offset_sigma=offset_sigma, bit_currents_y=bits_y,
+                              gain_y=gain_y)
 
     # parameters from the block runs
     for range_name in model.RANGES:
@@ -285,6 +336,10 @@ def main():
     report("base_v", base)
     report("trip_v", params.trip_v)
     report("offset_sigma_mv", offset_sigma * 1e3)
+    report("y_balance_v", y_level)
+    for range_name in model.RANGES:
+        report(f"unit_y_{range_name}_na", params.full_scale_y(range_name) / (model.CODES - 1) * 1e9)
+    report("gain_y", gain_y)
 
     # the model against the transistors, and the weak-inversion law beside it for comparison
     for range_name in model.RANGES:
@@ -305,6 +360,17 @@ def main():
             report("inl_bow_lsb", model.inl_difference_lsb(predicted, transistor["high"]))
             report("atanh_inl_bow_lsb", model.inl_difference_lsb(weak, transistor["high"]))
 
+    # SIGN high against the transistors, levels 0 to +31
+    predicted = model.sign_thresholds(SIGN_RANGE, params)
+    for code, (level, measured) in enumerate(zip(predicted, transistor_sign)):
+        print(f"# {SIGN_RANGE} +{code:<2d} model {level:.6f} transistors {measured:.6f}")
+    rise = transistor_sign[-1] - transistor_sign[0]
+    model_rise = model.sign_range(SIGN_RANGE, params)
+    report("transistor_range_sign_mv", rise * 1e3)
+    report("model_range_sign_mv", model_rise * 1e3)
+    report("range_err_sign_pct", model.range_error_pct(model_rise, rise))
+    report("code_err_sign_pct", model.code_error_pct(predicted, transistor_sign))
+
     # noise, an estimate
     print(f"# noise is an estimate from .noise of the whole channel: output noise at X from "
           f"{NOISE_BAND[0]:g} Hz to {NOISE_BAND[1]:g} Hz over the low-frequency gain to X, INP at the "
@@ -323,6 +389,12 @@ def main():
         report(f"tuned_ratio_{range_name}", ratios[range_name])
     # the matrix is tuned in the range that leaves the smaller spread
     report("tuned_ratio", min(ratios.values()))
+
+    # the same matrix over the 63 signed levels of the low range, untuned at level 0
+    untuned, tuned = model.signed_matrix_dispersion(SIGN_RANGE, params, MATRIX_SEED)
+    report("untuned_sigma_sign_mv", untuned * 1e3)
+    report("tuned_sigma_sign_mv", tuned * 1e3)
+    report("tuned_ratio_sign", model.tuned_ratio(untuned, tuned))
 
 
 if __name__ == "__main__":

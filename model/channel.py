@@ -1,6 +1,7 @@
-"""Threshold of the trim channel against code, from the parameters of its block runs."""
+"""Threshold of the trim channel against code and SIGN, from the parameters of its block runs."""
 
 import math
+import numbers
 from dataclasses import dataclass
 
 import numpy as np
@@ -9,6 +10,7 @@ from scipy import integrate, optimize
 RANGES = ("low", "high")
 BITS = 5
 CODES = 32
+LEVELS = tuple(range(-(CODES - 1), CODES))
 UNITS_PER_BIT = tuple(1 << bit for bit in range(BITS))
 
 BOLTZMANN = 1.380649e-23
@@ -26,11 +28,13 @@ class Parameters:
 
     base_v: INP at which disc and out_stage fire with no trim current
     bit_currents: each bit's current alone (A), per range, with its drain at drain_v
+    bit_currents_y: the same with the drain at Y's level at balance, for SIGN high
     unit_conductance: a unit's output conductance (S), per range
     unit_sigma: a unit's relative current sigma, per range
     pair_it, pair_gm, pair_n: the tail's current, and gm and slope factor of one pair device at balance
     thermal_voltage: kT/q at the corner's temperature
     trip_v: X at the trip point, set by out_stage alone
+    gain_y: threshold shift per ampere into Y over the law's 1 / gm, at balance
     """
 
     base_v: float
@@ -44,12 +48,15 @@ class Parameters:
     thermal_voltage: float
     trip_v: float
     offset_sigma: float
+    bit_currents_y: dict
+    gain_y: float
 
     def __post_init__(self):
         scalars = ("base_v", "drain_v", "pair_it", "pair_gm", "pair_n", "thermal_voltage", "trip_v",
-                   "offset_sigma")
+                   "offset_sigma", "gain_y")
         for name in scalars:
-            if not math.isfinite(getattr(self, name)):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
                 raise ParameterError(f"{name} is not a finite number")
         for name in ("base_v", "drain_v", "pair_it", "pair_gm", "thermal_voltage", "trip_v"):
             if not getattr(self, name) > 0:
@@ -58,32 +65,46 @@ class Parameters:
             raise ParameterError(f"pair_n {self.pair_n} is not a slope factor")
         if self.offset_sigma < 0:
             raise ParameterError("offset_sigma is negative")
+        # the mirror passes Y's current to X at close to unity
+        if not 0.5 < self.gain_y < 2:
+            raise ParameterError(f"gain_y {self.gain_y} is far from the mirror's unity")
         # gm/Id cannot pass its weak-inversion limit 1 / (n UT)
         inversion_coefficient(self.pair_gm / (self.pair_it / 2), self.pair_n, self.thermal_voltage)
 
-        for name in ("bit_currents", "unit_conductance", "unit_sigma"):
+        for name in ("bit_currents", "bit_currents_y", "unit_conductance", "unit_sigma"):
             table = getattr(self, name)
             if not isinstance(table, dict) or set(table) != set(RANGES):
                 raise ParameterError(f"{name} needs exactly the ranges {RANGES}")
         for range_name in RANGES:
-            currents = [float(value) for value in self.bit_currents[range_name]]
-            if len(currents) != BITS or not all(math.isfinite(c) and c > 0 for c in currents):
-                raise ParameterError(f"bit_currents[{range_name}] needs {BITS} positive currents")
-            # each bit must be near its binary weight, or the table is garbled
-            unit = currents[0]
-            for bit, current in enumerate(currents):
-                if not 0.5 < current / (unit * UNITS_PER_BIT[bit]) < 2:
-                    raise ParameterError(f"bit {bit} of the {range_name} range is {current:.4g} A, "
-                                         f"far from {UNITS_PER_BIT[bit]} units of {unit:.4g} A")
+            for name in ("bit_currents", "bit_currents_y"):
+                check_bits(name, range_name, getattr(self, name)[range_name])
             if not (math.isfinite(self.unit_conductance[range_name]) and self.unit_conductance[range_name] >= 0):
                 raise ParameterError(f"unit_conductance[{range_name}] must be zero or positive")
             if not (math.isfinite(self.unit_sigma[range_name]) and 0 <= self.unit_sigma[range_name] < 0.5):
                 raise ParameterError(f"unit_sigma[{range_name}] must lie in 0 to 0.5")
-            if not self.full_scale(range_name) < self.pair_it:
+            if not max(self.full_scale(range_name), self.full_scale_y(range_name)) < self.pair_it:
                 raise ParameterError(f"full scale of the {range_name} range reaches the tail current")
 
     def full_scale(self, range_name):
         return sum(self.bit_currents[range_name])
+
+    def full_scale_y(self, range_name):
+        return sum(self.bit_currents_y[range_name])
+
+
+def check_bits(name, range_name, bits):
+    """Five positive currents, each near its binary weight, or the table is garbled."""
+    try:
+        currents = [float(value) for value in bits]
+    except (TypeError, ValueError):
+        raise ParameterError(f"{name}[{range_name}] is not a list of currents") from None
+    if len(currents) != BITS or not all(math.isfinite(c) and c > 0 for c in currents):
+        raise ParameterError(f"{name}[{range_name}] needs {BITS} positive currents")
+    unit = currents[0]
+    for bit, current in enumerate(currents):
+        if not 0.5 < current / (unit * UNITS_PER_BIT[bit]) < 2:
+            raise ParameterError(f"bit {bit} of {name}[{range_name}] is {current:.4g} A, "
+                                 f"far from {UNITS_PER_BIT[bit]} units of {unit:.4g} A")
 
 
 # ---- the DAC
@@ -191,6 +212,43 @@ def threshold_range(range_name, params, law=pair_shift):
     return threshold(0, range_name, params, law=law) - threshold(CODES - 1, range_name, params, law=law)
 
 
+# ---- SIGN high: the trim current into Y
+
+def sign_current(code, range_name, params, bits=None):
+    """The code's current into Y at the trip point, with the drains at Y's level at balance."""
+    return dac_current(code, params.bit_currents_y[range_name] if bits is None else bits)
+
+
+def sign_threshold(code, range_name, params, offset=0.0, bits=None, law=pair_shift):
+    """INP at which the channel fires with SIGN high: the same law, raising the threshold through gain_y."""
+    current = sign_current(code, range_name, params, bits)
+    return params.base_v + offset + params.gain_y * law(current, params)
+
+
+def sign_thresholds(range_name, params, offset=0.0, bits=None, law=pair_shift):
+    """Codes 0 to 31 with SIGN high, which are levels 0 to +31."""
+    return [sign_threshold(code, range_name, params, offset, bits, law) for code in range(CODES)]
+
+
+def sign_range(range_name, params, law=pair_shift):
+    """Rise from level 0 to level +31, as a positive number of volts."""
+    return (sign_threshold(CODES - 1, range_name, params, law=law)
+            - threshold(0, range_name, params, law=law))
+
+
+def level_threshold(level, range_name, params, offset=0.0, bits=None, bits_y=None):
+    """Level -k is code k with SIGN low, +k is code k with SIGN high, and 0 is code 0 with SIGN low."""
+    if level not in LEVELS:
+        raise ParameterError(f"level {level} outside {LEVELS[0]} to {LEVELS[-1]}")
+    if level <= 0:
+        return threshold(-level, range_name, params, offset, bits)
+    return sign_threshold(level, range_name, params, offset, bits_y)
+
+
+def signed_thresholds(range_name, params, offset=0.0, bits=None, bits_y=None):
+    return [level_threshold(level, range_name, params, offset, bits, bits_y) for level in LEVELS]
+
+
 # ---- the model against the transistors
 
 def range_error_pct(model_range, transistor_range):
@@ -254,6 +312,29 @@ def matrix_dispersion(range_name, params, seed, side=16, untuned_code=16):
         table = np.array(thresholds(range_name, params, offset, bits))
         tables.append(table)
         untuned.append(table[untuned_code])
+    target = float(np.mean(untuned))
+    tuned = [table[np.argmin(np.abs(table - target))] for table in tables]
+    return float(np.std(untuned)), float(np.std(tuned))
+
+
+def signed_matrix_dispersion(range_name, params, seed, side=16):
+    """Threshold sigma of a side x side matrix at level 0, and after tuning over the 63 levels.
+
+    A pixel's units serve both signs, so each draw scales its bit on the X side and on the Y
+    side alike. Tuned, each pixel takes the level whose threshold lies nearest to the matrix's
+    untuned mean.
+    """
+    rng = np.random.default_rng(seed)
+    untuned, tables = [], []
+    for _ in range(side * side):
+        offset = params.offset_sigma * rng.standard_normal()
+        drawn = bit_currents_from_units(unit_currents(1.0, params.unit_sigma[range_name], rng))
+        scale = [total / UNITS_PER_BIT[bit] for bit, total in enumerate(drawn)]
+        bits = [current * factor for current, factor in zip(params.bit_currents[range_name], scale)]
+        bits_y = [current * factor for current, factor in zip(params.bit_currents_y[range_name], scale)]
+        table = np.array(signed_thresholds(range_name, params, offset, bits, bits_y))
+        tables.append(table)
+        untuned.append(table[LEVELS.index(0)])
     target = float(np.mean(untuned))
     tuned = [table[np.argmin(np.abs(table - target))] for table in tables]
     return float(np.std(untuned)), float(np.std(tuned))

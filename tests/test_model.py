@@ -29,6 +29,9 @@ def parameters(**changes):
         thermal_voltage=0.025,
         trip_v=1.3,
         offset_sigma=0.0,
+        bit_currents_y={"low": [9 * NANO * (1 << bit) for bit in range(5)],
+                        "high": [18 * NANO * (1 << bit) for bit in range(5)]},
+        gain_y=1.0,
     )
     values.update(changes)
     return model.Parameters(**values)
@@ -129,6 +132,74 @@ def test_trip_level_moves_the_drain():
     assert model.trim_current(31, "low", params) == pytest.approx(306.9 * NANO)
 
 
+def test_sign_current_sums_the_y_side_bits():
+    params = parameters()
+    assert model.sign_current(21, "low", params) == pytest.approx(189 * NANO)
+    assert model.sign_current(1, "high", params) == pytest.approx(18 * NANO)
+    assert model.sign_current(0, "low", params) == 0
+    # the X side keeps its own bits
+    assert model.trim_current(21, "low", params) == pytest.approx(210 * NANO)
+    bits = [1 * NANO, 2 * NANO, 4 * NANO, 8 * NANO, 16 * NANO]
+    assert model.sign_current(3, "low", params, bits=bits) == pytest.approx(3 * NANO)
+
+
+def test_sign_threshold_rises_by_the_law_times_gain_y():
+    params = parameters(gain_y=1.1)
+    # 31 units of 9 nA in weak inversion: 1.1 x 2 x 1.2 x 25 mV x atanh(279 nA / 1.5 uA) = 12.42 mV
+    assert model.sign_threshold(31, "low", params) - 0.9 == pytest.approx(12.4206e-3, rel=1e-3)
+    assert model.sign_threshold(31, "low", params, offset=-2e-3) - 0.898 == pytest.approx(12.4206e-3, rel=1e-3)
+    assert model.sign_threshold(0, "low", params, offset=2e-3) == pytest.approx(0.902)
+    levels = model.sign_thresholds("high", params)
+    assert len(levels) == 32
+    assert all(b > a for a, b in zip(levels, levels[1:]))
+
+
+def test_sign_range_at_inversion_coefficient_one():
+    # a Y-side full scale of 0.5 uA gives 32.58 mV through the law, and gain_y 1.02 on top
+    bits_y = [0.5e-6 / 31 * (1 << bit) for bit in range(5)]
+    params = parameters(pair_gm=IC1_GM, gain_y=1.02, bit_currents_y={"low": bits_y, "high": bits_y})
+    assert model.sign_range("low", params) == pytest.approx(1.02 * 32.580e-3, rel=1e-4)
+    # gain_y leaves the X side alone
+    assert model.threshold_range("low", params) == pytest.approx(
+        model.threshold_range("low", parameters(pair_gm=IC1_GM)))
+
+
+def test_signed_levels_run_from_minus_to_plus_31():
+    params = parameters(gain_y=1.1)
+    levels = model.signed_thresholds("low", params, offset=1e-3)
+    assert len(levels) == 63 == len(model.LEVELS)
+    assert all(b > a for a, b in zip(levels, levels[1:]))
+    assert levels[31] == pytest.approx(0.901)
+    assert levels[0] == pytest.approx(model.threshold(31, "low", params, offset=1e-3))
+    assert levels[-1] == pytest.approx(model.sign_threshold(31, "low", params, offset=1e-3))
+    assert model.level_threshold(-5, "low", params) == pytest.approx(model.threshold(5, "low", params))
+    assert model.level_threshold(5, "low", params) == pytest.approx(model.sign_threshold(5, "low", params))
+
+
+def test_each_side_takes_its_own_bits():
+    params = parameters()
+    bits = [1 * NANO * (1 << bit) for bit in range(5)]
+    bits_y = [3 * NANO * (1 << bit) for bit in range(5)]
+    levels = model.signed_thresholds("low", params, bits=bits, bits_y=bits_y)
+    assert levels[30] == pytest.approx(0.9 - model.pair_shift(1 * NANO, params))
+    assert levels[32] == pytest.approx(0.9 + model.pair_shift(3 * NANO, params))
+
+
+def test_equal_sides_give_symmetric_levels():
+    # with the same bits on both sides and unity gain, level +k sits as far above level 0 as -k below
+    bits = {"low": [10 * NANO * (1 << bit) for bit in range(5)], "high": [20 * NANO * (1 << bit) for bit in range(5)]}
+    levels = np.array(model.signed_thresholds("low", parameters(bit_currents_y=bits)))
+    assert levels[31:] - 0.9 == pytest.approx(0.9 - levels[31::-1], abs=1e-12)
+
+
+def test_a_level_outside_the_range_fails():
+    for level in (-32, 32):
+        with pytest.raises(ParameterError):
+            model.level_threshold(level, "low", parameters())
+    with pytest.raises(ParameterError):
+        model.sign_threshold(32, "low", parameters())
+
+
 def test_range_error_in_both_orders():
     assert model.range_error_pct(24.5e-3, 25e-3) == pytest.approx(2.0)
     assert model.range_error_pct(25.5e-3, 25e-3) == pytest.approx(2.0)
@@ -225,6 +296,39 @@ def test_the_same_seed_gives_the_same_matrix():
 def test_a_matrix_with_no_spread_has_no_ratio():
     with pytest.raises(ParameterError):
         model.tuned_ratio(*model.matrix_dispersion("low", parameters(), seed=1))
+    with pytest.raises(ParameterError):
+        model.tuned_ratio(*model.signed_matrix_dispersion("low", parameters(), seed=1))
+
+
+def test_signed_tuning_leaves_about_one_lsb_over_root_twelve():
+    # offsets of 3 mV on either side, and 31 steps of about 0.4 mV each way: every pixel can
+    # be tuned, but only with both signs
+    params = parameters(offset_sigma=3e-3)
+    untuned, tuned = model.signed_matrix_dispersion("low", params, seed=1)
+    step = model.threshold_range("low", params) / 31
+    assert untuned == pytest.approx(3e-3, rel=0.15)
+    assert tuned == pytest.approx(step / math.sqrt(12), rel=0.25)
+
+
+def test_signed_tuning_with_a_doubled_y_side_is_coarser():
+    # steps twice as large above level 0 leave the pixels tuned upward twice the residue
+    fine = model.signed_matrix_dispersion("low", parameters(offset_sigma=3e-3), seed=1)[1]
+    coarse = model.signed_matrix_dispersion("low", parameters(offset_sigma=3e-3, gain_y=1.99), seed=1)[1]
+    assert coarse > 1.3 * fine
+
+
+def test_signed_untuned_level_carries_no_unit_mismatch():
+    # level 0 has no trim current, so unit spread alone leaves nothing to tune
+    params = parameters(unit_sigma={"low": 0.03, "high": 0.02})
+    untuned, _ = model.signed_matrix_dispersion("low", params, seed=1)
+    assert untuned < 1e-9
+
+
+def test_the_same_seed_gives_the_same_signed_matrix():
+    params = parameters(offset_sigma=3e-3, unit_sigma={"low": 0.03, "high": 0.02}, gain_y=1.02)
+    first = model.signed_matrix_dispersion("low", params, seed=7)
+    assert model.signed_matrix_dispersion("low", params, seed=7) == first
+    assert model.signed_matrix_dispersion("low", params, seed=8) != first
 
 
 # ---- garbled parameter sets fail
@@ -248,6 +352,23 @@ def test_a_matrix_with_no_spread_has_no_ratio():
     {"thermal_voltage": float("nan")},
     {"base_v": -0.9},
     {"offset_sigma": -1e-3},
+    {"bit_currents_y": {"low": [9 * NANO * (1 << b) for b in range(5)]}},
+    {"bit_currents_y": {"low": [9 * NANO * (1 << b) for b in reversed(range(5))],
+                        "high": [18 * NANO * (1 << b) for b in range(5)]}},
+    {"bit_currents_y": {"low": [9 * NANO * (1 << b) for b in range(4)],
+                        "high": [18 * NANO * (1 << b) for b in range(5)]}},
+    {"bit_currents_y": {"low": [-9 * NANO * (1 << b) for b in range(5)],
+                        "high": [18 * NANO * (1 << b) for b in range(5)]}},
+    {"bit_currents_y": {"low": "garbled", "high": [18 * NANO * (1 << b) for b in range(5)]}},
+    {"bit_currents_y": {"low": [9 * NANO * (1 << b) for b in range(5)],
+                        "high": [0.1e-6 * (1 << b) for b in range(5)]}},
+    {"bit_currents_y": None},
+    {"gain_y": float("nan")},
+    {"gain_y": None},
+    {"gain_y": "1.0"},
+    {"gain_y": 0.0},
+    {"gain_y": -1.0},
+    {"gain_y": 2.0},
 ])
 def test_garbled_parameters_fail(changes):
     with pytest.raises(ParameterError):

@@ -4,7 +4,7 @@ import pytest
 
 from measure import linearity
 from benches import model_bench
-from benches.model_bench import Runs, balance_point, disc_probes
+from benches.model_bench import Runs, balance_point, disc_probes, y_gain
 
 DISC = """\
 .subckt disc VDD VSS INP INN IBIAS X VBN
@@ -93,3 +93,80 @@ def test_a_disc_without_a_tail_fails():
         balance_point(balance_values(), disc_probes(lines))
     with pytest.raises(linearity.MeasurementError):
         disc_probes(runs_with(DISC.replace("XM2 ", "XM9 ")).disc_lines())
+
+
+# ---- SIGN high
+
+def test_y_gain_of_a_known_operating_point():
+    # X moves 100 V per volt of INP and -10 V per uA into Y: the threshold rises 0.1 V/uA,
+    # which is 1.1 times the law's 1 / gm for gm = 11 uS
+    assert y_gain(100.0, -1e7, 11e-6) == pytest.approx(1.1)
+    assert y_gain(200.0, -1e7, 11e-6) == pytest.approx(0.55)
+
+
+@pytest.mark.parametrize("figures", [
+    (100.0, 1e7, 11e-6),
+    (-100.0, -1e7, 11e-6),
+    (100.0, -1e7, 0.0),
+    (math.nan, -1e7, 11e-6),
+    (100.0, math.inf, 11e-6),
+])
+def test_a_y_side_run_with_the_wrong_signs_or_no_figure_fails(figures):
+    with pytest.raises(linearity.MeasurementError):
+        y_gain(*figures)
+
+
+def test_the_bench_current_flows_into_y():
+    # an ngspice current source takes its current from its first node and drives it into its second
+    name, plus, minus = model_bench.Y_SOURCE.split()[:3]
+    assert (name, plus, minus) == ("iy", "vdd", "y")
+
+
+class FakeChannel:
+    """A channel whose threshold rises 0.8 mV a code with SIGN high and falls with SIGN low."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.sources = {"vsign": 0.0}
+        self.code = 0
+
+    def set_code(self, range_name, code, sign=False):
+        self.code = code
+        self.sources["vsign"] = self.vdd if sign else 0.0
+
+    def set(self, source, value):
+        self.sources[source] = value
+
+    def set_test(self, high):
+        self.sources["vtest"] = self.vdd if high else 0.0
+
+    def fires(self, inp):
+        sign = 1 if self.sources["vsign"] > self.vdd / 2 else -1
+        return inp >= 0.9 + sign * 0.8e-3 * self.code
+
+
+class FakeSpice:
+    def __init__(self):
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+
+def fake_runs():
+    runs = Runs.__new__(Runs)
+    runs.vdd = 1.8
+    runs.channel = FakeChannel(runs.vdd)
+    runs.spice = FakeSpice()
+    return runs
+
+
+def test_the_sign_sweep_holds_sign_high():
+    runs = fake_runs()
+    levels = runs.transistor_sign_thresholds("low", 0.9)
+    assert len(levels) == 32
+    assert levels[0] == 0.9
+    assert levels[31] == pytest.approx(0.9 + 31 * 0.8e-3, abs=20e-6)
+    assert all(b > a for a, b in zip(levels, levels[1:]))
+    assert runs.channel.sources["vtest"] == 0
+    assert runs.spice.commands.count("destroy all") == 31
