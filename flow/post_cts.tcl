@@ -1,7 +1,7 @@
 # Port budgets against the built tree, then the repair that CTS skipped
 
 set ::clock_tree_built 1
-source $::env(SEQ_SDC)
+source $::env(BLOCK_SDC)
 estimate_parasitics -placement
 
 repair_timing_helper

@@ -1,6 +1,6 @@
 # Icarus image of the sequencer for ngspice d_cosim (simulation="ivlng")
 
-SEQ_RTL := rtl/seq.sv
+SEQ_RTL := rtl/seq.sv rtl/pixel_cfg.sv
 SEQ_VVP := build/seq/seq.vvp
 
 .PHONY: seq

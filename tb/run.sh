@@ -4,12 +4,12 @@
 case "$1" in
     bench)
         top=seq_tb
-        sources="tb/channel_model.sv tb/seq_tb.sv"
+        sources="rtl/pixel_cfg.sv tb/channel_model.sv tb/seq_tb.sv"
         figure=failures
         ;;
     reset)
         top=seq_reset_tb
-        sources="tb/seq_reset_tb.sv"
+        sources="rtl/pixel_cfg.sv tb/seq_reset_tb.sv"
         figure=unknown_outputs
         ;;
     *)

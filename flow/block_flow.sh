@@ -1,9 +1,16 @@
 #!/usr/bin/env bash
-# Sequencer from RTL to routed layout in the kit's stock flow, and its closure figures
+# A strobe-clocked block from RTL to routed layout in the kit's stock flow, and its
+# closure figures: flow/block_flow.sh seq|pixel_cfg
 set -euo pipefail
 
+design=${1:-}
 root=$(cd "$(dirname "$0")/.." && pwd)
-out=${SIGNOFF_DIR:-$root/build/flow}
+config=$root/flow/$design.mk
+if [ -z "$design" ] || [ ! -f "$config" ]; then
+    echo "usage: flow/block_flow.sh DESIGN, with DESIGN one of: seq pixel_cfg" >&2
+    exit 2
+fi
+out=${SIGNOFF_DIR:-$root/build/flow/$design}
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 work=$out/orfs
@@ -12,11 +19,13 @@ work=$out/orfs
 
 # run folder
 # Qt and KLayout keep settings under HOME and XDG_RUNTIME_DIR, so both are
-# kept in the run folder when the caller has none to give.
+# kept in the run folder when the caller has none to give. Yosys's abc hangs
+# under a long TMPDIR, so it gets a short one.
 if [ -z "${HOME:-}" ] || [ ! -w "$HOME" ]; then
     export HOME=$out/home
 fi
 export XDG_RUNTIME_DIR=$out/runtime
+export TMPDIR=/tmp
 rm -rf "$work"
 mkdir -p "$work" "$HOME"
 mkdir -p -m 700 "$XDG_RUNTIME_DIR"
@@ -27,26 +36,27 @@ unset MAKEFLAGS MFLAGS MAKELEVEL
 # flow
 start=$(date +%s)
 cd "$work"
-if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" \
         WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" finish >"$out/flow.log" 2>&1; then
     tail -n 30 "$out/flow.log" >&2
-    echo "seq_flow: the flow failed, see $out/flow.log" >&2
+    echo "$design: the flow failed, see $out/flow.log" >&2
     exit 1
 fi
 echo "flow wall time: $(( $(date +%s) - start )) s"
 
 # figures
-python3 - "$work/logs/sky130hd/seq/base" "$work/reports/sky130hd/seq/base" <<'PYTHON'
+python3 - "$design" "$work/logs/sky130hd/$design/base" "$work/reports/sky130hd/$design/base" <<'PYTHON'
 import json
 import math
 import pathlib
 import sys
 
-logs, reports = (pathlib.Path(name) for name in sys.argv[1:3])
+design = sys.argv[1]
+logs, reports = (pathlib.Path(name) for name in sys.argv[2:4])
 
 
 def fail(message):
-    print(f"seq_flow: {message}", file=sys.stderr)
+    print(f"{design}: {message}", file=sys.stderr)
     sys.exit(1)
 
 
@@ -71,8 +81,10 @@ if not (reports / "5_route_drc.rpt").exists():
 setup = metric("6_report.json", "finish__timing__setup__ws")
 hold = metric("6_report.json", "finish__timing__hold__ws")
 violations = metric("5_2_route.json", "detailedroute__route__drc_errors")
+area = metric("6_report.json", "finish__design__instance__area")
 
 print(f"setup_slack_ns = {setup:.4f}")
 print(f"hold_slack_ns = {hold:.4f}")
 print(f"route_violations = {int(violations)}")
+print(f"area_um2 = {area:.1f}")
 PYTHON

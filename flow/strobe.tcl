@@ -1,4 +1,4 @@
-# Sequencer constraints, read before and again after the clock tree
+# Strobe clock, derates, tester drive and the reset release, common to every block
 
 source /opt/signoff/sdc.tcl
 
@@ -16,17 +16,18 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# port budgets
-set inputs [get_ports {START ADDR[*] RST_N}]
-set outside [at_mean_arrival STB]
-set_input_delay {*}$outside -max 2.0 $inputs
-set_input_delay {*}$outside -min 0.1 $inputs
-set_output_delay {*}$outside -max 2.0 [all_outputs]
-set_output_delay {*}$outside -min 0.0 [all_outputs]
-
 # asynchronous reset
 # The tester releases RST_N many strobes before START, and the state that reset
 # gives is also the idle state, so removal is not timed. The release must still
 # reach every register within one period of the closure clock.
 set_false_path -hold -from [get_ports RST_N]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports RST_N]
+
+# port budgets of the strobe-timed ports, against the tree's mean arrival
+proc strobe_budgets {inputs outputs} {
+    set outside [at_mean_arrival STB]
+    set_input_delay {*}$outside -max 2.0 $inputs
+    set_input_delay {*}$outside -min 0.1 $inputs
+    set_output_delay {*}$outside -max 2.0 $outputs
+    set_output_delay {*}$outside -min 0.0 $outputs
+}
