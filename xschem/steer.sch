@@ -139,21 +139,39 @@ C {lab_pin.sym} 380 440 0 0 {name=l58 lab=ENYB}
 C {lab_pin.sym} 420 470 0 1 {name=l59 lab=Y}
 C {lab_pin.sym} 420 440 0 1 {name=l60 lab=VDD}
 T {Y-side gate, a PMOS alone: Y sits 0.30 to 0.62 V below VDD at the trip, where an NMOS beside it carried 0.2 nA at most. 0.84/0.5 drops 134 mV at full scale at slow_cold and 8 mV at fast_hot, which leaves the MSB unit 0.14 V above VDSAT at fast_hot} 470 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 560 0 0 {name=M18 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 530 0 1 {name=l61 lab=X}
+C {lab_pin.sym} 380 560 0 0 {name=l62 lab=ENXB}
+C {lab_pin.sym} 420 590 0 1 {name=l63 lab=XLOAD}
+C {lab_pin.sym} 420 560 0 1 {name=l64 lab=VSS}
+T {Whenever ITRIM is off X, this switch hangs MLOAD on X in its place, so X slews at the same rate in both signs} 470 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 680 0 0 {name=M19 L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 650 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 380 680 0 0 {name=l66 lab=XLOAD}
+C {lab_pin.sym} 420 710 0 1 {name=l67 lab=VDD}
+C {lab_pin.sym} 420 680 0 1 {name=l68 lab=VDD}
+T {MOS capacitor of about 9 fF, ITRIM's own load on X. Without it code 0 fired 0.22 to 0.40 mV earlier on the tester's ramp with SIGN high than with SIGN low (0.50 LSB of ramped DNL across zero at fast_hot), and with it 0.02 mV at most. It stands for ITRIM's wiring and junctions, so it follows their extraction} 470 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M5 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 170 0 1 {name=l61 lab=TLINE}
-C {lab_pin.sym} 780 200 0 0 {name=l62 lab=TEST}
-C {lab_pin.sym} 820 230 0 1 {name=l63 lab=ITRIM}
-C {lab_pin.sym} 820 200 0 1 {name=l64 lab=VSS}
+C {lab_pin.sym} 820 170 0 1 {name=l69 lab=TLINE}
+C {lab_pin.sym} 780 200 0 0 {name=l70 lab=TEST}
+C {lab_pin.sym} 820 230 0 1 {name=l71 lab=ITRIM}
+C {lab_pin.sym} 820 200 0 1 {name=l72 lab=VSS}
 T {test-side NMOS, off at every corner with the line at VDD - 0.6 V} 870 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 320 0 0 {name=M6 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 290 0 1 {name=l65 lab=ITRIM}
-C {lab_pin.sym} 780 320 0 0 {name=l66 lab=TESTB}
-C {lab_pin.sym} 820 350 0 1 {name=l67 lab=TLINE}
-C {lab_pin.sym} 820 320 0 1 {name=l68 lab=VDD}
+C {lab_pin.sym} 820 290 0 1 {name=l73 lab=ITRIM}
+C {lab_pin.sym} 780 320 0 0 {name=l74 lab=TESTB}
+C {lab_pin.sym} 820 350 0 1 {name=l75 lab=TLINE}
+C {lab_pin.sym} 820 320 0 1 {name=l76 lab=VDD}
 T {test-side PMOS short and wide: full scale at slow_cold with 106 mV across it} 870 300 0 0 0.2 0.2 {}
