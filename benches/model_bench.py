@@ -83,22 +83,16 @@ class Runs:
     def value(self, name):
         return self.spice.value(name)
 
-    def forget_plots(self, *_):
-        """Drop every plot that the session holds."""
-        # ngspice keeps each op's plot, and every op gets slower with their number. Dropping them
-        # at each code took the three sweeps at tt from 37 s to 18 s.
-        self.spice.command("destroy all")
-
     # the whole channel at DC, every code of both ranges
     def transistor_thresholds(self):
-        return {range_name: self.channel.sweep(range_name, self.forget_plots) for range_name in model.RANGES}
+        return {range_name: self.channel.sweep(range_name) for range_name in model.RANGES}
 
     # the whole channel at DC with SIGN high, codes 1 to 31 of one range
     def transistor_sign_thresholds(self, range_name, level_zero):
         """Levels 0 to +31; level 0 is code 0 with SIGN low, found by the sweep with SIGN low."""
         levels = [level_zero]
         for code in range(1, model.CODES):
-            self.forget_plots()
+            self.channel.forget_plots()
             self.channel.set_code(range_name, code, sign=True)
             self.channel.set_test(False)
             levels.append(threshold_search(self.channel.fires, levels[-1], 1))

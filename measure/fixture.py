@@ -83,6 +83,12 @@ class DcChannel:
     def set(self, source, value):
         self.spice.command(f"alter {source} dc={value}")
 
+    def forget_plots(self):
+        """Drop every plot that the session holds."""
+        # ngspice keeps each op's plot, and every op gets slower with their number. Dropping them
+        # at each code took the model bench's three sweeps at tt from 37 s to 18 s.
+        self.spice.command("destroy all")
+
     def set_code(self, range_name, code, sign=False):
         self.set("vrange", self.vdd if range_name == "high" else 0.0)
         self.set("vsign", self.vdd if sign else 0.0)
@@ -114,6 +120,7 @@ class DcChannel:
         """
         thresholds = []
         for code in CODES:
+            self.forget_plots()
             self.set_code(range_name, code, sign)
             self.set_test(False)
             found = self.threshold(thresholds[-1] if thresholds else None, 1 if sign else -1)

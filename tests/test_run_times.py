@@ -51,3 +51,13 @@ def test_a_folder_above_other_runs_is_not_a_run(tmp_path):
     rows = {bench: rest for bench, *rest in run_times.summary(tmp_path)}
     assert list(rows) == ["faults/slip/run/spec/testline"]
     assert rows["faults/slip/run/spec/testline"][1] == pytest.approx(200)
+
+
+def test_a_link_to_an_older_file_does_not_stretch_the_run(tmp_path):
+    image = tmp_path / "seq.vvp"
+    image.write_text("image\n")
+    os.utime(image, (10, 10))
+    make_run(tmp_path / "spec/channel/tt", 100, 290)
+    (tmp_path / "spec/channel/tt/cosim1612").symlink_to(image)
+    rows = {bench: rest for bench, *rest in run_times.summary(tmp_path / "spec")}
+    assert rows["channel"] == [1, pytest.approx(190), pytest.approx(190)]

@@ -23,7 +23,8 @@ def run_folders(root):
 
 
 def run_seconds(folder):
-    times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+    # A link (d_cosim's image) carries the time of the file it points to, not of the run.
+    times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file() and not path.is_symlink()]
     if len(times) < 2:
         raise RunTimeError(f"{folder}: too few files to time the run")
     return max(times) - min(times)

@@ -7,6 +7,11 @@ range) or 49 mV (high range) from code 0 to code 31. In test mode the same curre
 a line shared by the whole matrix, where a production tester forces VDD - 0.6 V and reads it. The
 channel runs from 1.62 to 1.98 V over 0 to 70 C.
 
+With SIGN high the same current goes into the pair's diode node instead and raises the threshold
+by the same law, so the five bits give 63 levels from -31 to +31 LSB. Each pixel keeps its code,
+SIGN and a MASK bit in a small register (rtl/pixel_cfg.sv), which the tester-side sequencer
+writes, and MASK holds the pixel's hit output at rest until the pixel has been tuned.
+
 What sets the design apart is the unit array of the DAC. Its 31 unit sources and one spare sit in
 a 4 x 8 array inside a complete ring of 28 dummy units, so the LSB unit at the centre sees the same
 well surroundings as the MSB units at the edges. The unit (0.42/18 um) is sized for about 3%
@@ -28,25 +33,27 @@ RANGE->| range_bias  |------->|  trim_dac   |          |
                               +------+------+          |
                                      | ITRIM           |
                               +------v------+          |
-                     TEST --->|    steer    |---------------------> TLINE (shared line,
-                              +------+------+          |             forced to VDD - 0.6 V)
-                                     | X               |
- INP (signal) ---------->+-----------v---+   VBN   +-----------+
- INN (threshold) ------->|     disc      |-------->| out_stage |---> OUT
-                         +---------------+    X    | and clamp |
-                                                   +-----------+
- seq (tester side, strobe-clocked): STB RST_N START ADDR -> D4..D0 RANGE TEST[pixel] DONE
+               TEST, SIGN --->|    steer    |---------------------> TLINE (shared line,
+                              +--+-------+--+          |             forced to VDD - 0.6 V)
+                                 | X     | Y           |
+ INP (signal) ---------->+-------v-------v---+  VBN   +-----------+       +-----+
+ INN (threshold) ------->|       disc        |------->| out_stage |--OUT->| NOR |--> HIT
+                         +-------------------+   X    | and clamp |   MASK->|     |
+                                                      +-----------+       +-----+
+ pixel_cfg (per pixel, strobe-clocked): SEL WR DATA[6:0] -> D4..D0 SIGN MASK, HIT = OUT NOR MASK
+ seq (tester side): STB RST_N START SWEEP_SIGN WRITE ADDR WDATA -> RANGE TEST[pixel] DATA WR SEL DONE
 ```
 
 | block | source | ports | current |
 |---|---|---|---|
 | range_bias | xschem/range_bias.sch | VDD VSS IREF RANGE VBP | 0.30 uA reference |
 | trim_dac | xschem/trim_dac.sch (written by tools/gen_trim_dac.py), layout/trim_dac.tcl | VDD VSS VBP D4 D3 D2 D1 D0 ITRIM | 0.58 uA full scale, high range |
-| disc | xschem/disc.sch | VDD VSS INP INN IBIAS X VBN | 1.6 uA tail, 0.375 uA diode |
+| disc | xschem/disc.sch | VDD VSS INP INN IBIAS X Y VBN | 1.6 uA tail, 0.375 uA diode |
 | out_stage | xschem/out_stage.sch | VDD VSS X VBN OUT | 1.2 uA, and 0.15 uA in the clamp's replica |
-| steer | xschem/steer.sch | VDD VSS ITRIM X TLINE TEST | none |
-| channel | spice/channel.spice | VDD VSS IREF IBIAS RANGE D4..D0 TEST INP INN TLINE OUT | 3.7 uA |
-| seq | rtl/seq.sv | STB RST_N START ADDR[7:0] D[4:0] RANGE TEST[255:0] DONE | logic |
+| steer | xschem/steer.sch | VDD VSS ITRIM X Y TLINE TEST SIGN | none |
+| channel | spice/channel.spice | VDD VSS IREF IBIAS RANGE D4..D0 TEST SIGN INP INN TLINE OUT | 3.7 uA |
+| pixel_cfg | rtl/pixel_cfg.sv | STB RST_N SEL WR DATA[6:0] OUT D[4:0] SIGN MASK HIT | logic, one a pixel |
+| seq | rtl/seq.sv | STB RST_N START ADDR[7:0] SWEEP_SIGN WRITE WDATA[6:0] RANGE TEST[255:0] DONE DATA[6:0] WR SEL[255:0] | logic, tester side |
 
 ## Results
 
@@ -125,10 +132,32 @@ cascodes: the unit drains stay near 1.1 V while ITRIM follows X lower down. The 
 no longer swing with X during a decision, which is why the ramped DNL stays under a tenth of an
 LSB.
 
-steer connects ITRIM to X while TEST is low and to TLINE while TEST is high. At the trip the
-X-side NMOS carries the current with 0.94 to 1.09 V of gate drive and 10 to 16 mV across it. The
-test-side PMOS is short and wide (4/0.5) so that full scale passes at slow_cold, where the line
-at 1.02 V turns the NMOS half off.
+steer connects ITRIM to X while TEST and SIGN are low, to disc's diode node Y while TEST is low
+and SIGN high, and to TLINE while TEST is high. A local NOR and NAND decode the two inputs, so
+exactly one of the three gates conducts. At the trip the X-side NMOS carries the current with
+0.94 to 1.09 V of gate drive and 10 to 16 mV across it. The test-side PMOS is short and wide
+(4/0.5) so that full scale passes at slow_cold, where the line at 1.02 V turns the NMOS half off.
+
+### Bipolar trim
+
+Current pushed into Y, the mirror's diode node, is taken from M1's share before the mirror copies
+it to X, so M1 must carry that much more at the trip and the threshold rises as INN + I(k)/gm.
+The law is the pair's own in both signs. The Y side comes out 0.5 to 2% steeper than the X side
+(the model's small-signal `gain_y` is 1.017 to 1.021), so the SIGN figures are measured on their
+own at every corner. Levels -31 to -1 are codes 31 to 1 with SIGN low, level 0 is code 0, and
+levels +1 to +31 are codes 1 to 31 with SIGN high. In the low range the 63 levels then span
+about 48 mV at 0.78 mV a level, which covers the pair's offset spread at half the high range's
+step.
+
+Y sits 0.30 to 0.62 V below VDD at the trip, much higher than X, so the Y-side gate is a PMOS
+alone and the units keep less headroom than in the X mode: the MSB unit stays 0.14 V above
+VDSAT at fast_hot. With INP far below threshold the pair's common source falls, M1 carries the
+tail plus the trim current, and Y does not starve. At slow_cold, high range, code 31 and INP at
+0.78 V, where the tester's ramp starts, the MSB unit still keeps 0.28 V above VDSAT.
+
+X lags a ramp by about 20 mV, and ITRIM's own load (about 9 fF) slows X whenever it hangs on it.
+With SIGN high ITRIM is off X, so steer hangs a small MOS capacitor on X in its place. Without it
+the ramped levels stepped by up to half an LSB across zero (doc/failures.md).
 
 ### The clamp on X
 
@@ -171,40 +200,73 @@ with the extracted array).
 | ITRIM in test mode | 1.21 V | 1.13 V | 1.38 V |
 | TLINE | 1.2 V | 1.02 V | 1.38 V |
 
+### Pixel register and mask
+
+Every pixel holds its own setting in pixel_cfg, seven flops clocked by the tester strobe. The
+pixel takes the shared DATA bus at a strobe when the sequencer has raised both its one-hot select
+and WR. Reset gives code 0, SIGN low and MASK high, so a pixel stays silent until it is written.
+
+| DATA bit | field | reset |
+|---|---|---|
+| 4 to 0 | TRIM, the channel's D4..D0 | 0 |
+| 5 | SIGN | 0 |
+| 6 | MASK | 1 |
+
+The pixel's hit output is HIT = OUT NOR MASK, one kit gate after the discriminator, so MASK high
+holds HIT low whatever OUT does. It rests low and rises on a hit. The whole-circuit benches use
+the kit's transistor-level NOR there.
+
 ### Test sequencer
 
-The sequencer sits on the tester side and is clocked by the tester strobe (rising edge). The
-strobe that samples START high also latches the 8-bit pixel address (ADDR), which picks one pixel
-of the 16 x 16 matrix. One sweep then walks the low range and the high range, codes 0 to 31 in
-each, with a fire phase (TEST low, the tester ramps INP) and a read phase (TEST high at the
-addressed pixel, the tester reads TLINE) for every code. D and RANGE go to every pixel, but TEST
-is a registered one-hot word, so only the addressed pixel ever drives the line and a decoder
+The sequencer sits on the tester side and is clocked by the tester strobe (rising edge). In
+screen mode it walks one pixel through a sweep, and in run mode it passes the tester's writes to
+any pixel. The strobe that samples START high latches the 8-bit pixel address (ADDR), which picks
+one pixel of the 16 x 16 matrix, and SWEEP_SIGN, which picks the sweep. The default sweep walks
+the low range and then the high range, codes 0 to 31 in each. The SIGN sweep walks the low range
+from level -31 to +31. Each setting has a fire phase (TEST low, the tester ramps INP) and a read
+phase (TEST high at the addressed pixel, the tester reads TLINE). RANGE goes to every pixel, but
+TEST is a registered one-hot word, so only the addressed pixel ever drives the line and a decoder
 glitch cannot reach it.
 
+A pixel takes at each strobe what the sequencer presented during the period before it, so every
+phase presents the next phase's setting (MASK low) and a load phase comes first. The last phase
+presents the reset state, so the screened pixel falls silent when the sweep ends.
+
+| strobe | phase entered | RANGE | TEST | presented to the pixels | addressed pixel holds | DONE |
+|---|---|---|---|---|---|---|
+| reset | idle | 0 | all 0 | WR 0 | every pixel: MASK 1, SIGN 0, code 0 | 0 |
+| 1 (samples START high) | load | 0 | all 0 | WR 1, SEL[pixel], phase 0's setting | what it held before | 0 |
+| p + 2 | p (0 to 127, or 0 to 125 in the SIGN sweep) | p[6] in the default sweep, else 0 | TEST[pixel] = p[0] | WR 1, SEL[pixel], phase p + 1's setting (the reset state in the last phase) | phase p's setting | 0 |
+| 130 (default) or 128 (SIGN) | done | 0 | all 0 | WR 0 | MASK 1, SIGN 0, code 0 | 1 |
+| later | done until reset or the next START | 0 | all 0 | run-mode writes | | 1 |
+
+| sweep | phase p | MASK | SIGN | code |
+|---|---|---|---|---|
+| default (SWEEP_SIGN low) | 0 to 127 | 0 | 0 | p[5:1] |
+| SIGN (SWEEP_SIGN high) | 0 to 125, level L = (p >> 1) - 31 | 0 | 1 when L > 0 | \|L\| |
+
+Outside a sweep, a strobe that samples WRITE high (and START low) presents WR 1, SEL[ADDR] and
+DATA = WDATA, and the addressed pixel takes it at the next strobe. START wins over WRITE. START
+and WRITE are ignored from the load phase to the end of the sweep, and a START in done clears
+DONE and begins a new sweep. Reset clears every output at once, between strobes.
+
 The strobe period in use is 10 us or more, and the line is read in the last quarter of a read
-phase because VBP takes microseconds to settle after TEST moves. In a fire phase the tester
-starts its ramp 0.5 us after the strobe, rises from 0.78 V to 0.96 V at 21.2 mV/us, and brings
-INP back low 0.5 us before the next strobe. The top code is crossed first, after VBP has settled
-from the code step.
+phase because VBP takes microseconds to settle after TEST moves. In a fire phase the tester starts
+its ramp 0.5 us after the strobe and brings INP back low 0.5 us before the next strobe. The
+default sweep's ramp rises from 0.78 V to 0.96 V and the SIGN sweep's from 0.80 V to 0.98 V, both
+at 21.2 mV/us, so each clears 5 sigma of the pair's offset beyond its own lowest and highest
+thresholds and crosses its first threshold after VBP has settled from the code step.
 
-| strobe | phase entered | RANGE | D | TEST | DONE |
-|---|---|---|---|---|---|
-| reset | idle | 0 | 0 | all 0 | 0 |
-| 1 (samples START high, latches ADDR as the pixel) | 0: fire, low range, code 0 | 0 | 0 | all 0 | 0 |
-| p + 1 | p (0 to 127) | p[6] | p[5:1] | TEST[pixel] = p[0], every other bit 0 | 0 |
-| 129 | done | 0 | 0 | all 0 | 1 |
-| later | done until reset or the next START | 0 | 0 | all 0 | 1 |
-
-START and ADDR are ignored during a sweep. A START in done clears DONE and latches a new pixel.
-Reset clears every output at once, between strobes.
-
-tb/seq_tb.sv wraps the sequencer in a 16 x 16 matrix of behavioural channels (tb/channel_model.sv)
-and checks every output after every strobe against the table above, one-hot TEST, firing on the
-tester's ramp and the line current in every read phase. tb/seq_reset_tb.sv drives every input
-unknown before reset and counts unknown output bits after it. The whole-circuit channel bench
-runs the same RTL in ngspice through d_cosim, with tb/seq_pixel.sv bringing out pixel 165's TEST
-and the OR of the other 255 bits. The sequencer goes through the kit's stock OpenROAD flow on
-sky130hd (flow/seq_flow.sh), closed on a 10 ns strobe with 5% derates at the slow and fast
+tb/seq_tb.sv wraps the sequencer in a 16 x 16 matrix of pixel registers, each driving a
+behavioural channel (tb/channel_model.sv). It checks every output after every strobe against the
+tables above, one-hot TEST, each pixel's register against the tester's own record, firing on the
+tester's ramp in both sweeps, the line current in every read phase, run-mode writes, a masked
+pixel that never raises HIT, and the reset state. tb/seq_reset_tb.sv drives every input unknown
+before reset and counts unknown output bits of the sequencer and a pixel register after it. The
+whole-circuit benches run the same RTL in ngspice through d_cosim, with tb/seq_pixel.sv bringing
+out pixel 165's register outputs, its TEST and the OR of the other 255 bits, on one input and one
+output vector. The sequencer and pixel_cfg each go through the kit's stock OpenROAD flow on
+sky130hd (flow/block_flow.sh), closed on a 10 ns strobe with 5% derates at the slow and fast
 Liberty corners.
 
 ### The model
@@ -246,7 +308,7 @@ signoff/pending ends the run SIGNOFF OPEN instead.
 | `make model` | the model bench at tt: block runs, the model's figures and the transistors' own thresholds |
 | `make seq-bench`, `make seq-reset` | the sequencer's self-checking bench and its reset test in Icarus |
 | `make seq-cosim` | the sequencer alone in Icarus through d_cosim, printing the strobe count to DONE |
-| `make flow` | the sequencer through the stock OpenROAD flow into build/flow |
+| `make flow` | the sequencer and pixel_cfg through the stock OpenROAD flow into build/flow/seq and build/flow/pixel_cfg |
 | `make run-times` | each bench's runs and summed run time from the last `signoff run` |
 
 The placement and sizes of the unit array live in layout/trim_dac.plan, which the layout script

@@ -213,3 +213,21 @@ current with 1.1 V of gate drive at slow_cold, and the patched channel's high ra
 with and without the fault (model bench at the three corners). The design no longer cares about
 that slip, so the fault was replaced by one it does feel: range_bias's extra switch left on in
 both ranges, which halves the high range's shift and moves the model's own high-range figures.
+
+## The SIGN sweep's ramped levels stepped across zero
+
+The first SIGN mode steered ITRIM off X whenever SIGN was high, and nothing took its place. On
+the sign bench's ramp (21.2 mV/us) the firing levels of SIGN high then ran early against those of
+SIGN low, so the step from level 0 to level +1 came out 0.35, 0.18 and 0.50 LSB short at tt,
+slow_cold and fast_hot (ramped DNL 0.345, 0.274 and 0.496 LSB, `signoff sim
+signoff/channel.toml sign --corner CORNER --samples 0`). The DC transfer bench saw nothing, with
+DNL across zero of 0.04 to 0.07 LSB and the two code-0 thresholds equal to the microvolt.
+
+X lags the ramp by about 20 mV, set by how fast it can slew from rest to the trip, and ITRIM's
+wiring and junctions (about 9 fF) slow it whenever they hang on X. A short ramp of code 0 in
+both signs fired 0.27, 0.22 and 0.40 mV earlier with SIGN high, and 10 fF added on X moved the
+level by 0.43 mV at fast_hot. steer now hangs a 1/1 PMOS capacitor on X through an NMOS switch
+on ENXB whenever the X-side gate is off. The two code-0 levels then differ by 0.02 mV at most,
+and the sign bench gives ramped DNL of 0.19, 0.30 and 0.14 LSB with the zero step no longer the
+worst. The capacitor stands for ITRIM's extracted load, so it must follow the drawings of
+trim_dac and steer.
