@@ -129,6 +129,7 @@ class FakeChannel:
         self.vdd = vdd
         self.sources = {"vsign": 0.0}
         self.code = 0
+        self.forgotten = 0
 
     def set_code(self, range_name, code, sign=False):
         self.code = code
@@ -140,24 +141,18 @@ class FakeChannel:
     def set_test(self, high):
         self.sources["vtest"] = self.vdd if high else 0.0
 
+    def forget_plots(self):
+        self.forgotten += 1
+
     def fires(self, inp):
         sign = 1 if self.sources["vsign"] > self.vdd / 2 else -1
         return inp >= 0.9 + sign * 0.8e-3 * self.code
-
-
-class FakeSpice:
-    def __init__(self):
-        self.commands = []
-
-    def command(self, text):
-        self.commands.append(text)
 
 
 def fake_runs():
     runs = Runs.__new__(Runs)
     runs.vdd = 1.8
     runs.channel = FakeChannel(runs.vdd)
-    runs.spice = FakeSpice()
     return runs
 
 
@@ -169,4 +164,4 @@ def test_the_sign_sweep_holds_sign_high():
     assert levels[31] == pytest.approx(0.9 + 31 * 0.8e-3, abs=20e-6)
     assert all(b > a for a, b in zip(levels, levels[1:]))
     assert runs.channel.sources["vtest"] == 0
-    assert runs.spice.commands.count("destroy all") == 31
+    assert runs.channel.forgotten == 31
