@@ -128,6 +128,19 @@ def ramp_headroom(time, inp, firings, windows):
     return min(levels) - max(starts), min(tops) - max(levels)
 
 
+def pixel_firing(time, inp, out, hit, start, stop, half):
+    """(INP, time) where the pixel fires inside [start, stop], else None.
+
+    The level and time are OUT's, whose fall is smooth enough to interpolate between the
+    simulator's steps. HIT switches within one step, which would blur the level by up to a
+    millivolt on the ramp, so it only has to rise in the same window.
+    """
+    found = firing(time, inp, out, start, stop, half)
+    if found is None or firing(time, inp, hit, start, stop, half, rising=True) is None:
+        return None
+    return found
+
+
 def masked(time, out, hit):
     """(HIT's highest level, OUT's lowest) while the pixel holds its masked pattern."""
     inside = (time >= MASKED[0]) & (time < MASKED[1])
@@ -137,7 +150,7 @@ def masked(time, out, hit):
 
 
 def analyse(columns, vdd):
-    time, inp, hit = columns["time"], columns["v(inp)"], columns["v(hit)"]
+    time, inp, out, hit = columns["time"], columns["v(inp)"], columns["v(out)"], columns["v(hit)"]
     line, vbp, x = columns["i(vtline)"], columns["v(xdut.vbp)"], columns["v(xdut.x)"]
     gm_over_id = columns["unit_gm_over_id"]
     if time[-1] < phase_start(128):
@@ -150,7 +163,7 @@ def analyse(columns, vdd):
         for code in range(32):
             fire = 64 * range_index + 2 * code
             read = fire + 1
-            found = firing(time, inp, hit, phase_start(fire), phase_start(read), vdd / 2, rising=True)
+            found = pixel_firing(time, inp, out, hit, phase_start(fire), phase_start(read), vdd / 2)
             firings.append(found[0] if found else None)
             delays.append(found[1] - phase_start(fire) if found else None)
             decisions.append(decision_start(time, x, phase_start(fire), found[1]) - phase_start(fire)

@@ -33,7 +33,7 @@ def fire_phase(level):
 
 
 def analyse(columns, vdd):
-    time, inp, hit = columns["time"], columns["v(inp)"], columns["v(hit)"]
+    time, inp, out, hit = columns["time"], columns["v(inp)"], columns["v(out)"], columns["v(hit)"]
     line, vbp, x = columns["i(vtline)"], columns["v(xdut.vbp)"], columns["v(xdut.x)"]
     last = fire_phase(LEVELS[-1]) + 2
     if time[-1] < phase_start(last):
@@ -42,8 +42,8 @@ def analyse(columns, vdd):
     firings, delays, decisions, late, ok = {}, {}, {}, {}, {}
     for level in LEVELS:
         fire = fire_phase(level)
-        found = channel_post.firing(time, inp, hit, phase_start(fire), phase_start(fire + 1), vdd / 2,
-                                    rising=True)
+        found = channel_post.pixel_firing(time, inp, out, hit, phase_start(fire), phase_start(fire + 1),
+                                          vdd / 2)
         firings[level] = found[0] if found else None
         delays[level] = found[1] - phase_start(fire) if found else None
         decisions[level] = (channel_post.decision_start(time, x, phase_start(fire), found[1]) - phase_start(fire)

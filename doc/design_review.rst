@@ -6,9 +6,10 @@ the plan, worked concrete cases through them and simulated nothing. A second rea
 added cases C1 to C3, a review of the first cut, which reran it and tried one change on a copy,
 added R9 to R12, a review of the finished channel added R13 to R19, and a review of the plan
 beyond the specification added R20 to R24. The table keeps each finding, its severity, what was
-done and the run or test that now covers it. Figures come from the CI run of ``signoff run
-signoff/channel.toml`` (commit f4b706d for R13 to R24), with trim_dac extracted from its layout
-and the other blocks as schematics, unless the last column names another run.
+done and the run or test that now covers it. Figures come from ``signoff run
+signoff/channel.toml``, in the CI run of commit f4b706d for R13 to R20 and in ``make test`` on
+commit dbdf849 for R21, R23 and R24, with trim_dac extracted from its layout and the other blocks
+as schematics, unless the last column names another run.
 
 .. list-table::
    :header-rows: 1
@@ -223,9 +224,16 @@ and the other blocks as schematics, unless the last column names another run.
    * - R21
      - The SIGN sweep cannot be measured with today's ramp.
      - serious
-     - Waits for the bipolar mode. The ramp headroom is already stated against the sweep's own
-       extremes.
-     - none yet.
+     - The SIGN sweep is its own bench, ``sign``, driven by the sequencer's SIGN screen (low
+       range, levels -31 to +31) with its own ramp from 0.80 V to 0.98 V, and its post script
+       expects the threshold to rise with the level. Its ramp headroom is taken against level
+       -31's and level +31's firing levels. The first run showed the levels of SIGN high firing
+       early against those of SIGN low, a step of up to 0.50 LSB across zero at fast_hot, from
+       ITRIM's load leaving X. steer now hangs a MOS capacitor on X in its place (doc/failures.md).
+     - sign at every corner (``make test`` on commit dbdf849, levels read from OUT): 63 of 63
+       levels, ramped DNL 0.07, 0.08 and 0.12 LSB, headroom 41.7, 47.1 and 36.4 mV at tt,
+       slow_cold and fast_hot; rows sign_function, sign_ramp_dnl, sign_ramp_headroom and
+       sign_settle_margin.
    * - R22
      - A unit strip 18.3 um long cannot make a ring inside 55 um.
      - serious
@@ -234,11 +242,17 @@ and the other blocks as schematics, unless the last column names another run.
    * - R23
      - The per-pixel latch of the plan had no reset.
      - serious
-     - Waits for the configuration register.
-     - none yet.
+     - pixel_cfg is a register clocked by the strobe and written when its select and WR are
+       high. RST_N clears it to code 0, SIGN low and MASK high, so every pixel is silent until
+       written. The whole-circuit bench writes a pattern with MASK high before its sweep and
+       checks that HIT stays at rest while the discriminator fires.
+     - seq_reset counts 0 unknown bits over the sequencer and a pixel register after reset;
+       seq_bench checks every pixel masked at code 0 after reset (0 failures), and the planted
+       fault mask_cleared_on_reset fails it; masked_silent is 1 at every corner (commit dbdf849).
    * - R24
      - A SIGN sweep and a second ramp in the whole-circuit bench would take CI to 40 to 55 min.
      - serious
      - The whole-circuit bench keeps its sweep. The recovery row is its own short bench, and
        ``x_gate_held_off`` is aimed at testline, which fails at DC.
-     - CI wall time and each bench's run time in the README: 851 s on 8 cores for the CI run of commit f4b706d.
+     - CI wall time and each bench's run time in the README. The SIGN sweep is its own bench of
+       three runs, about 200 s each.

@@ -248,3 +248,32 @@ def test_a_rising_output_fires_where_a_falling_one_would():
     assert rising == pytest.approx(falling)
     assert falling[0] == pytest.approx(0.9, abs=0.2e-3)
     assert channel_post.firing(time, inp, out, 0, 10e-6, VDD / 2, rising=True) is None
+
+
+def test_a_pixel_whose_hit_never_rises_fails_the_run():
+    # the discriminator fires, but the mask holds HIT at rest through the whole sweep, so no
+    # code fires at the pixel's output and there is no ramp margin to measure
+    columns = waveform(THRESHOLDS, straight)
+    columns["v(hit)"] = np.zeros_like(columns["time"])
+    with pytest.raises(MeasurementError):
+        channel_post.analyse(columns, VDD)
+
+
+def test_a_code_whose_hit_stays_low_is_a_miss():
+    columns = waveform(THRESHOLDS, straight)
+    start = channel_post.phase_start(2 * 7)
+    inside = (columns["time"] >= start) & (columns["time"] < start + 10e-6)
+    columns["v(hit)"][inside] = 0.0
+    results = channel_post.analyse(columns, VDD)
+    assert results["low"]["firings"][7] is None
+    assert count(results) == 62
+
+
+def test_the_level_is_taken_from_out_where_hit_switches_within_a_step():
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    inp = np.array([0.80, 0.82, 0.84, 0.86])
+    out = np.array([VDD, VDD, 0.0, 0.0])
+    # HIT reached VDD by the sample after OUT's, so its own crossing would read 20 mV late
+    hit = np.array([0.0, 0.0, 0.0, VDD])
+    found = channel_post.pixel_firing(time, inp, out, hit, 0, 3e-6, VDD / 2)
+    assert found[0] == pytest.approx(0.83)

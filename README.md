@@ -57,53 +57,67 @@ RANGE->| range_bias  |------->|  trim_dac   |          |
 
 ## Results
 
-The figures below come from the CI run of commit f4b706d (`bash .ci/run` in a fresh clone with an
-empty HOME, 8 cores, 851 s), which runs `signoff run` on signoff/channel.toml and
-signoff/trim_dac.toml. Both end SIGNOFF PASS. In every channel bench trim_dac is its extracted
-layout (capacitance only) and the other four blocks are schematics with estimated wire loads, so
-every channel figure is "schematic blocks, extracted trim_dac" unless the row says otherwise.
-Rows with mismatch take 10 fixed-seed samples at each corner (5 at tt for the whole-circuit row).
-The first block of rows is the specification's, the second the project's own rows held to the
-specification's limits, and the last the stretch rows, which gate nothing.
+The figures below come from `make test` on commit dbdf849, which runs `signoff run` on
+signoff/channel.toml and signoff/trim_dac.toml with 8 jobs. Both end SIGNOFF PASS. In every
+channel bench trim_dac is its extracted layout (capacitance only) and the other four blocks are
+schematics with estimated wire loads, so every channel figure is "schematic blocks, extracted
+trim_dac" unless the row says otherwise. Rows with mismatch take 10 fixed-seed samples at each
+corner (5 at tt for the whole-circuit row). The first block of rows is the specification's, the
+second the project's own rows held to the specification's limits, and the last the stretch rows,
+which gate nothing.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
-| DNL, low range | within 0.5 LSB | 0.40 LSB | slow_cold, sample 6 | transfer |
+| DNL, low range | within 0.5 LSB | 0.40 LSB | tt, sample 6 | transfer |
 | DNL, high range | within 0.5 LSB | 0.32 LSB | tt, sample 6 | transfer |
-| INL, high range, endpoint fit | within 1.0 LSB | 0.64 LSB | slow_cold, sample 6 | transfer |
-| smallest step, low and high range | at least 0 | 0.60 and 0.68 LSB | slow_cold and tt, sample 6 | transfer |
-| threshold shift, low range | at least 20 mV | 22.4 mV | slow_cold, sample 6 | transfer |
-| threshold shift, high range | at least 30 mV | 45.9 mV | slow_cold, sample 10 | transfer |
+| INL, high range, endpoint fit | within 1.0 LSB | 0.58 LSB | slow_cold, sample 6 | transfer |
+| smallest step, low and high range | at least 0 | 0.60 and 0.68 LSB | tt, sample 6 | transfer |
+| threshold shift, low range | at least 20 mV | 22.4 mV | slow_cold, sample 1 | transfer |
+| threshold shift, high range | at least 30 mV | 45.8 mV | slow_cold, sample 1 | transfer |
 | test-line error, low and high range | within 2% FS | 0.80 and 0.59% FS | fast_hot | testline |
 | supply current, high range, code 31 | at most 8 uA | 3.71 uA | tt | supply |
 | whole circuit, codes that work | 64 of 64 | 64 | every corner, and 5 mismatch samples at tt | channel |
 | model's range against the transistors', low and high | within 5% | 1.37 and 0.84% | fast_hot | model |
 | sequencer bench, failed checks | 0 | 0 | RTL in Icarus | seq |
-| sequencer outputs unknown after reset | 0 | 0 | RTL in Icarus | seq_reset |
-| sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | 4.35 and 0.21 ns | routed layout | seq_flow |
+| sequencer and pixel register outputs unknown after reset | 0 | 0 | RTL in Icarus | seq_reset |
+| sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | 3.33 and 0.22 ns | routed layout | seq_flow |
 | sequencer router violations | 0 | 0 | routed layout | seq_flow |
 | array alone, DNL of its output current | within 0.5 LSB | 0.35 LSB | tt, sample 5 | array (trim_dac.toml) |
-| array alone, DRC, LVS and extraction | clean, match | clean, 75 devices match, 4068 um2, 513 fF of wiring | layout | trim_dac.toml |
-| ramped DNL, low and high range | within 0.5 LSB | 0.09 and 0.06 LSB | fast_hot | channel |
+| array alone, DRC, LVS and extraction | clean, match | clean, match, 4068 um2 | layout | trim_dac.toml |
+| ramped DNL, low and high range | within 0.5 LSB | 0.10 and 0.06 LSB | fast_hot and tt | channel |
 | ramped INL, high range | within 1.0 LSB | 0.33 LSB | slow_cold | channel |
 | ramped shift, low and high range | at least 20 and 30 mV | 23.0 and 47.0 mV | slow_cold | channel |
 | VBP settled before the first decision | margin above 0 | 0.95 us | fast_hot | channel |
-| tester ramp's headroom on both sides of each sweep | at least 17.5 mV | 43.4 mV | fast_hot | channel |
+| tester ramp's headroom on both sides of each sweep | at least 17.5 mV | 43.3 mV | fast_hot | channel |
+| masked pixel stays silent while the discriminator fires | 1 | 1 | every corner | channel |
 | model against the transistors at every code, low and high | within 5% of the span | 1.37 and 0.86% | fast_hot | model |
 | model's INL against the transistors', high range | within 0.1 LSB | 0.080 LSB | slow_cold | model |
 | VBP 1 us after a hit, as trim current | within 0.5 LSB | 0.069 LSB | fast_hot | recovery |
+| SIGN mode: DNL over 63 levels, low and high range | within 0.5 LSB | 0.41 and 0.33 LSB | tt, sample 6 | transfer |
+| SIGN mode: INL over 63 levels, high range | within 1.0 LSB | 0.82 LSB | slow_cold, sample 5 | transfer |
+| SIGN mode: smallest step, low and high range | at least 0 | 0.59 and 0.67 LSB | tt, sample 6 | transfer |
+| SIGN mode: shift from level 0 to +31, low and high range | at least 20 and 30 mV | 22.6 and 46.1 mV | slow_cold, samples 9 and 5 | transfer |
+| SIGN screen: levels that work | 63 of 63 | 63 | every corner | sign |
+| SIGN screen: ramped DNL over 63 levels | within 0.5 LSB | 0.12 LSB | fast_hot | sign |
+| SIGN screen: ramp headroom | at least 17.5 mV | 36.4 mV | fast_hot | sign |
+| SIGN screen: VBP settled before the first decision | margin above 0 | 1.0 us | fast_hot | sign |
+| model's SIGN rise against the transistors', low range | within 5% | 0.66% | slow_cold | model |
+| pixel register setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.68 and 0.13 ns | routed layout | pixel_cfg_flow |
+| pixel register router violations | 0 | 0 | routed layout | pixel_cfg_flow |
+| pixel register area, cells with taps and clock tree | printed | 308 um2 | routed layout | pixel_cfg_flow (stretch) |
 | supply current at every corner | at most 8 uA | 3.76 uA | fast_hot | supply (stretch) |
-| input-referred noise, an estimate from .noise of the whole channel | printed | 70.9 uV rms | tt | model (stretch) |
-| tuned over untuned dispersion, 16 x 16 matrix | below 0.2 | 0.076 | fast_hot | model (stretch) |
-| DNL stretch, low and high range | within 0.25 LSB | 0.40 and 0.32 LSB | slow_cold and tt, sample 6 | transfer (stretch, missed, gates nothing) |
+| input-referred noise, an estimate from .noise of the whole channel | printed | 70.7 uV rms | tt | model (stretch) |
+| tuned over untuned dispersion, 16 x 16 matrix, 32 codes and 63 levels | below 0.2 | 0.076 and 0.076 | fast_hot | model (stretch) |
+| DNL stretch, low and high range | within 0.25 LSB | 0.40 and 0.32 LSB | tt, sample 6 | transfer (stretch, missed, gates nothing) |
 
-Four planted faults are caught, each a patch that signoff applies to a copy:
+Five planted faults are caught, each a patch that signoff applies to a copy:
 
 | fault | slip | caught by |
 |---|---|---|
 | x_gate_held_off | steer's X-side gate tied off, so no trim current reaches X | testline_high at every corner: the in-circuit current it is compared with is gone |
-| extra_switch_always_on | range_bias's extra switch left on in both ranges | range_high in all 30 runs, 22.4 to 26.6 mV; the model's own high range moves from 50 to 24.5 mV (a tt design run) |
-| done_one_strobe_early | the sweep ends one phase early, so DONE rises on strobe 128 | seq_bench: 896 failed checks |
+| extra_switch_always_on | range_bias's extra switch left on in both ranges | function at every corner: the high range's line reads half its LSB; the model's own high range moves from 50 to 24.5 mV (a tt design run) |
+| done_one_strobe_early | the default sweep ends one phase early, so DONE rises on strobe 129 | seq_bench: 27 failed checks |
+| mask_cleared_on_reset | pixel_cfg clears MASK on reset instead of setting it | seq_bench: 241002 failed checks |
 | msb_drain_on_bit3 | one MSB unit's drain drawn onto the bit-3 track | LVS of trim_dac.toml |
 
 ![Threshold against code at tt](doc/transfer_tt.png)
@@ -129,7 +143,7 @@ falls with code, as INN - I(k)/gm to first order. OUT rests high and falls on a 
 
 At the trip the bit switches sit in saturation with their gates at ground, so they act as
 cascodes: the unit drains stay near 1.1 V while ITRIM follows X lower down. The drain nets then
-no longer swing with X during a decision, which is why the ramped DNL stays under a tenth of an
+no longer swing with X during a decision, which is why the ramped DNL stays near a tenth of an
 LSB.
 
 steer connects ITRIM to X while TEST and SIGN are low, to disc's diode node Y while TEST is low

@@ -5,7 +5,10 @@ burnish-trim is the per-pixel threshold trim of a hybrid pixel readout chip in S
 of an NMOS-pair discriminator and lowers the discriminator's threshold by 0.78 mV a code in the
 low range or 1.61 mV a code in the high range (tt). In test mode the same current is steered onto
 a line shared by the 16 x 16 matrix, where a production tester forces VDD - 0.6 V and reads it.
-A tester-side sequencer steps the code and the mode on each tester strobe.
+With SIGN high the same current goes into the pair's diode node and raises the threshold by the
+same law, so the five bits give 63 levels from -31 to +31 LSB. Each pixel keeps its code, SIGN
+and a MASK bit in a register of its own (pixel_cfg), and a tester-side sequencer writes those
+registers and steps the range and the test mode on each tester strobe.
 
 The DAC's 31 units and one spare sit in a 4 x 8 array inside a complete ring of dummy units, so
 the LSB unit at the centre sees the same well edges as the MSB units. The array is drawn in
@@ -21,16 +24,52 @@ loads.
 | IREF | reference | 0.30 uA drawn from the pin by the bench reference, sets the LSB |
 | IBIAS | reference | 0.375 uA into the pin, biases the tail, the output stage and the clamp |
 | RANGE | input | low sets the low range (LSB 9.4 nA), high the high range (LSB 18.7 nA) |
-| D4..D0 | input | trim code, active high |
+| D4..D0 | input | trim code, active high, from the pixel register |
 | TEST | input | high steers the DAC current onto TLINE, low into the discriminator |
+| SIGN | input | from the pixel register: low, the threshold falls with code; high, it rises |
 | INP | input | signal input; the channel fires when INP rises above the threshold |
 | INN | input | threshold reference, 0.9 V |
 | TLINE | inout | shared test line, forced by the tester at VDD - 0.6 V |
-| OUT | output | rests high and falls on a hit |
+| OUT | output | rests high and falls on a hit, into the pixel register's mask gate |
 
-The sequencer (rtl/seq.sv) has the ports STB (tester strobe), RST_N (asynchronous reset, active
-low), START, ADDR[7:0] (pixel address), D[4:0], RANGE, TEST[255:0] (one bit for each pixel) and
-DONE.
+The pixel register (rtl/pixel_cfg.sv) sits beside each channel:
+
+| pin | direction | function |
+|---|---|---|
+| STB | input | tester strobe, rising edge |
+| RST_N | input | asynchronous reset, active low |
+| SEL | input | this pixel's one-hot select from the sequencer |
+| WR | input | write enable from the sequencer |
+| DATA[6:0] | input | shared bus: TRIM in bits 4 to 0, SIGN in bit 5, MASK in bit 6 |
+| OUT | input | the channel's OUT |
+| D[4:0], SIGN | output | to the channel |
+| MASK | output | the mask bit |
+| HIT | output | the pixel's hit output, OUT NOR MASK: rests low, rises on a hit, held low while MASK is high |
+
+| register field | DATA bits | after reset |
+|---|---|---|
+| TRIM (D4..D0) | 4 to 0 | 0 |
+| SIGN | 5 | 0 |
+| MASK | 6 | 1 |
+
+A pixel takes DATA at a strobe when SEL and WR are both high. The sequencer (rtl/seq.sv) has the
+inputs STB, RST_N, START, ADDR[7:0] (pixel address), SWEEP_SIGN (sampled with START), WRITE and
+WDATA[6:0] (a run-mode write), and the outputs RANGE, TEST[255:0] (one bit for each pixel), DONE,
+DATA[6:0], WR and SEL[255:0] (one-hot, from the addressed pixel).
+
+## Modes
+
+| mode | set by | what the channel does |
+|---|---|---|
+| normal | SIGN low, TEST low | the DAC current goes into X and the threshold falls by the code |
+| SIGN | SIGN high, TEST low | the DAC current goes into Y and the threshold rises by the code |
+| test | TEST high | the DAC current goes onto TLINE, whatever SIGN is |
+| mask | MASK high | the channel still decides, but HIT stays low |
+| screen | START, with SWEEP_SIGN low or high | the sequencer walks one pixel through a sweep, writing its register at every phase with MASK low |
+| run | WRITE outside a sweep | the sequencer passes one write to the addressed pixel, for example its tuned code |
+
+After reset every pixel is masked at code 0 with SIGN low, so the matrix stays silent until each
+pixel has been written.
 
 ## Operating conditions
 
@@ -44,7 +83,8 @@ DONE.
 | TLINE in test mode | | VDD - 0.6 | | V |
 | tester strobe period | 10 | | | us |
 | settling after a code step, before the threshold is valid | 1.83 | | | us |
-| tester ramp in a fire phase | | 0.78 to 0.96 V at 21.2 mV/us | | |
+| tester ramp in a fire phase, default sweep | | 0.78 to 0.96 V at 21.2 mV/us | | |
+| tester ramp in a fire phase, SIGN sweep | | 0.80 to 0.98 V at 21.2 mV/us | | |
 | INP source resistance in the benches | | 100 | | kOhm |
 
 A code step kicks VBP, and the threshold is valid only once VBP has settled within 0.1 LSB of
@@ -62,20 +102,34 @@ array redrawn, so it waits for the drawing of every block to a pixel.
 
 The threshold starts near INN plus the pair's offset at code 0 and falls with code. With RANGE
 low the code spans about 24 mV, enough to pull in an offset of up to about 3.4 sigma (the pair's
-offset sigma is 3.5 mV), so a matrix is normally tuned in the low range. To tune, we ramp INP
-at each code, note where OUT falls, and keep the code whose firing level lies nearest the
-matrix's common target. The high range doubles the span for pixels that the low range cannot
-reach, at twice the step. For example, a pixel with a 6 mV offset needs about 8 low-range codes
-(6 mV / 0.78 mV) to come back to the untuned mean of code 16, so it lands on code 24.
+offset sigma is 3.5 mV) from one side. With SIGN as well, the low range reaches the same 24 mV
+on both sides of the untrimmed threshold at 0.78 mV a level, so a matrix is normally tuned in the
+low range across zero. To tune, we ramp INP at each level, note where HIT rises, and keep the
+level whose firing level lies nearest the matrix's common target. For example, a pixel with a
++6 mV offset needs about 8 levels down (6 mV / 0.78 mV), code 8 with SIGN low, and one with a
+-6 mV offset code 8 with SIGN high. The high range doubles the span at twice the step.
+
+The two signs inject at different nodes, so their steps differ a little. Without mismatch the
+SIGN-high step is 0.5 to 2% larger than the SIGN-low one. With mismatch the ratio spreads by a
+few percent from pixel to pixel (0.95 to 1.06 over the transfer bench's 30 samples), because the
+Y side passes through the mirror's own mismatch. The step across zero stays within 0.09 LSB of
+the mean step in every sample.
 
 ## Screening a die
 
-The tester resets the sequencer, sets ADDR to the pixel, and pulses START for one strobe. Each
-later strobe enters the next phase: for each range and code a fire phase (TEST low, the tester
-ramps INP and sees OUT fall) and a read phase (TEST high at that pixel alone, the tester reads the
-line in the last quarter of the phase). After 128 phases DONE rises. The line must carry k x LSB
-within 10% for the code to pass (the whole-circuit bench's rule), and it tracks the in-circuit
-current within 2% of full scale. The strobe-by-strobe table is in the README.
+The tester resets the sequencer, sets ADDR to the pixel, and pulses START for one strobe, with
+SWEEP_SIGN low for the default sweep or high for the SIGN sweep. The first strobe enters a load
+phase, in which the sequencer presents the first setting to the pixel, and each later strobe
+enters the next phase: for each setting a fire phase (TEST low, the tester ramps INP and sees HIT
+rise) and a read phase (TEST high at that pixel alone, the tester reads the line in the last
+quarter of the phase). The default sweep walks both ranges, codes 0 to 31, and DONE rises after
+128 phases. The SIGN sweep walks the low range from level -31 to +31, and DONE rises after 126
+phases. The screened pixel is masked again at the end. The line must carry |level| x LSB within
+10% for the level to pass (the whole-circuit benches' rule), and it tracks the in-circuit current
+within 2% of full scale. The strobe-by-strobe tables are in the README.
+
+In run mode the tester writes any pixel's register: it raises WRITE with ADDR and WDATA for one
+strobe, and the pixel takes WDATA at the next strobe.
 
 ## Characteristics
 
@@ -94,6 +148,31 @@ circuits of commit ce89e39, the same as the CI run's, tools/datasheet_plots.py).
 0.08 LSB and INL within 0.45 LSB there, so the mismatch figures in the results are almost all the
 units' own spread. The high range's INL bows by 0.45 LSB because the pair compresses at 0.37 of
 its tail, the same at every corner.
+
+### SIGN mode
+
+| figure (no mismatch) | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| shift from level 0 to +31, low and high range | 24.60, 50.25 mV | 23.83, 48.58 mV | 26.19, 53.39 mV | transfer |
+| SIGN shift over the X-side shift at code 31, low and high range | 1.016, 1.009 | 1.020, 1.011 | 1.014, 1.005 | transfer |
+| DNL over the 63 levels, low and high range | 0.042, 0.067 LSB | 0.051, 0.070 LSB | 0.024, 0.071 LSB | transfer |
+| DNL of the steps -1 to 0 and 0 to +1, low range | -0.014, 0.014 LSB | -0.022, 0.018 LSB | -0.025, 0.015 LSB | transfer |
+| DNL of the steps -1 to 0 and 0 to +1, high range | -0.040, -0.013 LSB | -0.047, -0.006 LSB | -0.042, -0.010 LSB | transfer |
+| INL over the 63 levels, high range | 0.382 LSB | 0.379 LSB | 0.408 LSB | transfer |
+| MSB unit's VSD - VDSAT at rest, SIGN high, code 31, high range, INP at 0.78 V | 0.28 V | 0.28 V | 0.13 V | transfer |
+| line current less the current into Y at code 31, low and high range | 0.33, 0.32% FS | 0.02, 0.05% FS | 0.74, 0.81% FS | testline |
+| levels that work end to end on the SIGN screen, low range | 63 of 63 | 63 of 63 | 63 of 63 | sign |
+| ramped DNL over the 63 levels, low range | 0.07 LSB | 0.08 LSB | 0.12 LSB | sign |
+| ramp headroom, VBP settling margin | 41.7 mV, 1.2 us | 47.1 mV, 1.3 us | 36.4 mV, 1.0 us | sign |
+
+The transfer and testline figures are `signoff sim signoff/channel.toml BENCH --corner
+tt,slow_cold,fast_hot --samples 0` on commit befbc61, and the sign figures come from the waveforms of `signoff run
+signoff/channel.toml` on commit dbdf849, whose circuits are the same, read by the post script of
+commit befbc61 and later, which takes each level from OUT. The two code-0 thresholds
+agree to the microvolt, so the zero crossing is an ordinary step. At fast_hot the units keep the
+least headroom in SIGN mode, because Y sits only 0.3 V below VDD there. A tester that calibrates
+the SIGN mode from the line sees the units at the line's VDD - 0.6 V rather than at Y's level,
+which costs up to 0.8% of full scale at fast_hot.
 
 ## Hits
 
@@ -133,34 +212,42 @@ M1, from the EKV law of two devices on one source:
 It is the tail's own current, n is 1 + gmbs/gm of the pair devices, and the specific current Is
 follows from their gm/Id, which is (1 - exp(-sqrt(IC)))/(sqrt(IC) n UT) at an inversion
 coefficient IC. All three come from one operating point of disc at balance, so no parameter is
-fitted to thresholds. The model bench takes these parameters from block runs at each corner:
+fitted to thresholds. With SIGN high the threshold rises by gain_y times the same law, for the
+code's current measured with ITRIM held at Y's level. gain_y is the threshold's rise per ampere
+into Y times gm, both small-signal figures at balance, so it carries only what the Y path adds
+(the mirror's gain and the pair's loading) and the law keeps the large-signal part in both
+signs. The model bench takes these parameters from block runs at each corner:
 
 | block run | gives |
 |---|---|
 | disc and out_stage with no trim current, threshold by bisection and its operating point | the untrimmed threshold, X at the trip, It, gm and n of the pair |
 | range_bias and trim_dac with ITRIM held at X's trip level | each bit's current alone, both ranges, and the units' output conductance from a 0.1 V step |
+| the same with ITRIM held at Y's level at balance | each bit's current in SIGN mode |
+| disc and out_stage at balance, two transfer-function runs into Y and into INP | gain_y |
 | 200 units from a 32- or 16-unit diode, with the kit's mismatch on | the unit's current sigma in each range |
 | 100 copies of disc's own pair and load as followers on a bench tail, mismatch on | the pair's offset sigma |
-| the whole channel at DC, all 32 codes in both ranges, by bisection to 20 uV | the transistors' own thresholds |
+| the whole channel at DC, all 32 codes in both ranges, and codes 1 to 31 of the low range with SIGN high, by bisection to 20 uV | the transistors' own thresholds |
 | .noise of the whole channel at codes 0 and 31 in both ranges, INP at the threshold to 1 uV | the input-referred noise estimate |
 
-| figure (model bench, CI run of commit f4b706d) | tt | slow_cold | fast_hot |
+| figure (model bench in `signoff run signoff/channel.toml` on commit dbdf849, no mismatch) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | tail current, the model's It | 1.586 uA | 1.569 uA | 1.605 uA |
 | pair gm, gm/Id, n, inversion coefficient | 11.96 uS, 15.1, 1.22, 3.0 | 12.42 uS, 15.8, 1.22, 3.4 | 11.19 uS, 13.9, 1.22, 2.5 |
-| untrimmed threshold, X at the trip | 0.8937 V, 0.759 V | 0.8943 V, 0.521 V | 0.8929 V, 1.025 V |
-| unit current, low and high range | 9.39, 18.77 nA | 9.39, 18.77 nA | 9.39, 18.76 nA |
+| untrimmed threshold, X at the trip, Y at balance | 0.8937 V, 0.759 V, 1.304 V | 0.8943 V, 0.521 V, 0.991 V | 0.8929 V, 1.025 V, 1.646 V |
+| unit current, low and high range, drains at X and at Y | 9.39, 18.77 nA and 9.30, 18.65 nA | 9.39, 18.77 nA and 9.38, 18.77 nA | 9.39, 18.76 nA and 9.25, 18.53 nA |
 | unit current sigma, low and high range | 2.6, 2.0% | 2.6, 1.9% | 2.5, 2.0% |
 | unit output conductance, low and high range | 3.5, 5.1 pS | 2.8, 4.3 pS | 165, 219 pS |
 | pair offset sigma | 3.54 mV | 3.62 mV | 3.51 mV |
+| gain_y | 1.019 | 1.017 | 1.021 |
 | range, transistors and model, low range | 24.21, 24.50 mV | 23.35, 23.61 mV | 25.84, 26.19 mV |
 | range, transistors and model, high range | 49.78, 50.13 mV | 48.03, 48.30 mV | 53.11, 53.56 mV |
-| largest code error, low and high (share of the span) | 1.18, 0.72% | 1.08, 0.63% | 1.37, 0.86% |
+| rise from level 0 to +31, transistors and model, low range | 24.60, 24.72 mV | 23.83, 23.98 mV | 26.19, 26.33 mV |
+| largest code error, low, high and SIGN (share of the span) | 1.18, 0.72, 0.50% | 1.08, 0.63, 0.66% | 1.37, 0.86, 0.52% |
 | INL, high range, transistors and model | 0.446, 0.372 LSB | 0.451, 0.374 LSB | 0.443, 0.369 LSB |
 | INL difference, EKV law and weak-inversion atanh law | 0.075, 0.138 LSB | 0.080, 0.148 LSB | 0.077, 0.120 LSB |
-| noise, codes 0 and 31, low range | 44.2, 70.9 uV rms | 44.5, 66.8 uV rms | 45.3, 69.1 uV rms |
+| noise, codes 0 and 31, low range | 44.2, 70.7 uV rms | 44.5, 66.7 uV rms | 45.3, 69.0 uV rms |
 | noise, codes 0 and 31, high range | 44.2, 55.5 uV rms | 44.5, 59.9 uV rms | 45.3, 58.7 uV rms |
-| tuned over untuned dispersion (low range) | 0.067 | 0.062 | 0.076 |
+| tuned over untuned dispersion, low range, 32 codes and 63 levels | 0.067, 0.068 | 0.062, 0.061 | 0.076, 0.076 |
 
 The largest code error sits at code 31, because code 0 comes from the same operating point in
 the model and in the channel. The model's shift is about 1% long, and its INL falls 0.07 LSB
@@ -173,7 +260,11 @@ and below 1 kHz the noise is drift over the millisecond that a pixel's scan take
 dispersion figure tunes a 16 x 16 matrix with a fixed seed, every pixel to the code whose
 threshold lies nearest the matrix's untuned mean, and divides the tuned threshold sigma by the
 untuned one (all pixels at code 16). The matrix is tuned in the range that leaves the smaller
-spread, which is the low range at every corner.
+spread, which is the low range at every corner. The SIGN figure does the same with the 63
+levels of the low range, the untuned pixels at level 0. Both land near one LSB over the square
+root of 12 of the untuned spread, so the SIGN mode buys range rather than a finer tuned spread:
+the low range's 63 levels reach about 24 mV either side of level 0, where its 32 codes of one
+sign reach about 12 mV either side of code 16.
 
 ## Mismatch record
 
@@ -231,17 +322,36 @@ fs_low_cold the test-side PMOS runs just below threshold at full scale with 44 t
 it, which costs nothing yet but is the first thing to watch if the line is ever forced closer to
 VDD.
 
-## Sequencer layout
+## Logic layout
 
-The sequencer is placed and routed by the kit's stock OpenROAD flow scripts on sky130hd, from
-rtl/seq.sv to a routed layout (`make flow`, or the seq_flow bench of signoff/channel.toml).
-Placement, repair, routing and the final timing load the slow (ss, 100 C, 1.60 V) and the fast
-(ff, -40 C, 1.95 V) Liberty together. We close on a 10 ns strobe with 5% early and late derates,
-which leaves a wide margin at the 10 us in use. The input and output budgets (2 ns, against STB)
-count from the mean clock arrival at the registers once the tree is built, so the flow's own
-repair after CTS is skipped and flow/post_cts.tcl reads the SDC again before it repairs. RST_N is
+The sequencer and the pixel register are each placed and routed by the kit's stock OpenROAD flow
+scripts on sky130hd, from RTL to a routed layout (`make flow`, or the seq_flow and
+pixel_cfg_flow benches of signoff/channel.toml, both through flow/block_flow.sh). Placement,
+repair, routing and the final timing load the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C,
+1.95 V) Liberty together. We close on a 10 ns strobe with 5% early and late derates, which
+leaves a wide margin at the 10 us in use. The input and output budgets (2 ns, against STB) count
+from the mean clock arrival at the registers once the tree is built, so the flow's own repair
+after CTS is skipped and flow/post_cts.tcl reads the SDC again before it repairs. RST_N is
 released while START is low, and the reset state is then also the idle state, so removal is not
 timed. Its release must reach every register within 10 ns.
+
+In pixel_cfg the path from OUT to HIT has no relation to the strobe, so it is held to 1 ns, and
+HIT's path from the MASK flop gets the period less the outputs' 2 ns. The pixel register gets no
+port buffers, so one NOR stands between OUT and HIT in the routed netlist. Its die is 40 x 40 um
+because the kit's power grid needs about 29 um of core each way for one VDD and one VSS strap.
+That floorplan is the flow's alone: the pixel's budget counts the cells.
+
+| figure (`signoff run signoff/channel.toml` on commit dbdf849) | seq | pixel_cfg |
+|---|---|---|
+| setup slack, slow and fast Liberty, 5% derate | 3.33 ns | 0.68 ns (the OUT to HIT bound) |
+| hold slack | 0.22 ns | 0.13 ns |
+| router violations | 0 | 0 |
+| cell area, tap cells and clock tree included | 19596 um2 | 308 um2 |
+
+pixel_cfg's 308 um2 is six reset flops and one set flop (176 um2), seven write multiplexers, a
+NAND and the mask NOR (91 um2), the clock tree (26 um2), tap cells (16 um2) and one repair
+buffer. Synthesis alone gives 265 um2, close to the 260 um2 that the floor plan allows for the
+flops and multiplexers, and the clock tree and taps come on top.
 
 ## Layout of the unit array
 

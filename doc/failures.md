@@ -218,16 +218,28 @@ both ranges, which halves the high range's shift and moves the model's own high-
 
 The first SIGN mode steered ITRIM off X whenever SIGN was high, and nothing took its place. On
 the sign bench's ramp (21.2 mV/us) the firing levels of SIGN high then ran early against those of
-SIGN low, so the step from level 0 to level +1 came out 0.35, 0.18 and 0.50 LSB short at tt,
-slow_cold and fast_hot (ramped DNL 0.345, 0.274 and 0.496 LSB, `signoff sim
-signoff/channel.toml sign --corner CORNER --samples 0`). The DC transfer bench saw nothing, with
-DNL across zero of 0.04 to 0.07 LSB and the two code-0 thresholds equal to the microvolt.
+SIGN low, so the step from level 0 to level +1 came out 0.37, 0.26 and 0.42 LSB short at tt,
+slow_cold and fast_hot, the worst step of the sweep at tt and fast_hot (ramped DNL 0.37, 0.25 and
+0.41 LSB, `signoff sim signoff/channel.toml sign --corner CORNER --samples 0`, levels read from
+OUT). The DC transfer bench saw nothing, with DNL across zero of 0.05 LSB at most and the two
+code-0 thresholds equal to the microvolt.
 
 X lags the ramp by about 20 mV, set by how fast it can slew from rest to the trip, and ITRIM's
 wiring and junctions (about 9 fF) slow it whenever they hang on X. A short ramp of code 0 in
 both signs fired 0.27, 0.22 and 0.40 mV earlier with SIGN high, and 10 fF added on X moved the
 level by 0.43 mV at fast_hot. steer now hangs a 1/1 PMOS capacitor on X through an NMOS switch
 on ENXB whenever the X-side gate is off. The two code-0 levels then differ by 0.02 mV at most,
-and the sign bench gives ramped DNL of 0.19, 0.30 and 0.14 LSB with the zero step no longer the
-worst. The capacitor stands for ITRIM's extracted load, so it must follow the drawings of
-trim_dac and steer.
+and the sign bench gives ramped DNL of 0.07, 0.08 and 0.12 LSB. The capacitor stands for ITRIM's
+extracted load, so it must follow the drawings of trim_dac and steer.
+
+## Levels read from HIT were blurred by the simulator's steps
+
+The first post scripts of the whole-circuit benches took each firing level where the pixel's HIT
+rose through half supply. HIT is a kit gate's output and switches within one time step, and on
+a quiet ramp the steps grow to 50 ns, 1 mV of INP, so the interpolated crossing wandered by a
+few tenths of a millivolt from code to code. The channel bench's ramped DNL rose from 0.05 to
+0.26 LSB at slow_cold and the SIGN sweep's read 0.30 LSB there, with no change in the circuit
+(`make test` on commit dbdf849). The level is now OUT's, whose fall is smooth across the steps,
+and HIT only has to rise in the same fire phase. Rerunning the post scripts on the same waveforms
+gave 0.05, 0.06 and 0.10 LSB (low range) and 0.07, 0.08 and 0.12 LSB (SIGN sweep) at tt,
+slow_cold and fast_hot.
