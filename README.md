@@ -57,8 +57,9 @@ RANGE->| range_bias  |------->|  trim_dac   |          |
 
 ## Results
 
-The figures below come from `make test` on commit dbdf849, which runs `signoff run` on
-signoff/channel.toml and signoff/trim_dac.toml with 8 jobs. Both end SIGNOFF PASS. In every
+The figures below come from the CI run of commit b9bda06 (`bash .ci/run` in a fresh clone with
+an empty HOME, 8 cores), which runs `signoff run` on signoff/channel.toml and
+signoff/trim_dac.toml. Both end SIGNOFF PASS. In every
 channel bench trim_dac is its extracted layout (capacitance only) and the other four blocks are
 schematics with estimated wire loads, so every channel figure is "schematic blocks, extracted
 trim_dac" unless the row says otherwise. Rows with mismatch take 10 fixed-seed samples at each
@@ -115,7 +116,7 @@ Five planted faults are caught, each a patch that signoff applies to a copy:
 | fault | slip | caught by |
 |---|---|---|
 | x_gate_held_off | steer's X-side gate tied off, so no trim current reaches X | testline_high at every corner: the in-circuit current it is compared with is gone |
-| extra_switch_always_on | range_bias's extra switch left on in both ranges | function at every corner: the high range's line reads half its LSB; the model's own high range moves from 50 to 24.5 mV (a tt design run) |
+| extra_switch_always_on | range_bias's extra switch left on in both ranges | function at every corner: 33 codes of 64, the high range's line reading half its LSB; the model's own high range moves from 50 to 24.5 mV (a tt design run) |
 | done_one_strobe_early | the default sweep ends one phase early, so DONE rises on strobe 129 | seq_bench: 27 failed checks |
 | mask_cleared_on_reset | pixel_cfg clears MASK on reset instead of setting it | seq_bench: 241002 failed checks |
 | msb_drain_on_bit3 | one MSB unit's drain drawn onto the bit-3 track | LVS of trim_dac.toml |
@@ -338,23 +339,34 @@ doc/datasheet_threshold.png, doc/datasheet_linearity.png and doc/datasheet_testl
 
 ## Run times
 
-`bash .ci/run` took 851 s on 8 cores in the CI run above: 427 s for the benches of
-channel.toml, 409 s for its three planted faults, and about 10 s for trim_dac.toml. `make
-run-times` (tools/run_times.py) sums each bench's runs from the run folders that signoff leaves.
-Every simulation is one ngspice thread, so a run's time is its CPU time on a free core; the
-sequencer's flow runs OpenROAD on 2 cores.
+`bash .ci/run` took 1239 s on 8 cores in a fresh clone of commit b9bda06 with an empty HOME: 777 s
+for the benches of channel.toml, 445 s for its four planted faults, and about 10 s for
+trim_dac.toml. The same runs went about 1.5 times faster in `make test` an hour earlier on the same
+machine (the whole-circuit bench at tt took 190 s there against 306 s here), so the wall time
+depends on what else the host carries. signoff gives each planted fault an equal share of the
+jobs, two of eight here, so the two circuit faults each rerun their three corners in two waves.
+`make run-times` (tools/run_times.py) sums each bench's runs from the run folders that signoff
+leaves. Every simulation is one ngspice thread, so a run's time is its CPU time on a core of its
+own; the two flows run OpenROAD on 2 cores each.
 
 | bench | runs | CPU time, all runs | longest run |
 |---|---|---|---|
-| channel (whole circuit, 1.3 ms of transient) | 8 | 2586 s | 432 s |
-| transfer | 30 | 732 s | 45 s |
-| testline | 3 | 477 s | 202 s |
-| seq_flow | 1 | 136 s | 136 s |
-| model | 3 | 98 s | 42 s |
-| recovery | 3 | 12 s | 4 s |
-| supply | 3 | 5 s | 2 s |
-| seq, seq_reset | 2 | 1 s | 1 s |
-| fault extra_switch_always_on (transfer) | 30 | 812 s | 46 s |
-| fault x_gate_held_off (testline) | 3 | 455 s | 197 s |
-| fault done_one_strobe_early (seq) | 1 | 1 s | 1 s |
-| trim_dac.toml: array, and its LVS fault | 31 | 25 s | 2 s |
+| channel (whole circuit, 1.3 ms of transient) | 8 | 2389 s | 348 s |
+| transfer (both signs, both ranges) | 30 | 1277 s | 95 s |
+| sign (SIGN screen, 1.3 ms of transient) | 3 | 864 s | 296 s |
+| testline | 3 | 576 s | 236 s |
+| seq_flow | 1 | 198 s | 198 s |
+| model | 3 | 141 s | 69 s |
+| pixel_cfg_flow | 1 | 79 s | 79 s |
+| recovery | 3 | 15 s | 5 s |
+| supply | 3 | 7 s | 3 s |
+| seq, seq_reset | 2 | 3 s | 3 s |
+| fault extra_switch_always_on (channel) | 3 | 682 s | 239 s |
+| fault x_gate_held_off (testline) | 3 | 501 s | 223 s |
+| fault done_one_strobe_early (seq) | 1 | 4 s | 4 s |
+| fault mask_cleared_on_reset (seq) | 1 | 5 s | 5 s |
+| trim_dac.toml: array, and its LVS fault | 31 | 27 s | 2 s |
+
+Earlier tables of this kind counted the link that d_cosim leaves in a run folder, whose time is
+that of the sequencer's image, so they overstated the whole-circuit bench (432 s for its longest
+run in the CI run of commit f4b706d). tools/run_times.py now skips links.
