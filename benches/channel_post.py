@@ -141,6 +141,20 @@ def pixel_firing(time, inp, out, hit, start, stop, half):
     return found
 
 
+def fire_and_read(columns, fire, read, vdd):
+    """(firing level, delay, X's decision start, late line current) of one setting.
+
+    The first three count from `fire`, the start of its fire phase, and are None where the pixel
+    never fired. The line is read late in the read phase that starts at `read`.
+    """
+    time, x = columns["time"], columns["v(xdut.x)"]
+    found = pixel_firing(time, columns["v(inp)"], columns["v(out)"], columns["v(hit)"], fire, read, vdd / 2)
+    late = float(np.interp(read + READ_LATE * STROBE, time, columns["i(vtline)"]))
+    if found is None:
+        return None, None, None, late
+    return found[0], found[1] - fire, decision_start(time, x, fire, found[1]) - fire, late
+
+
 def masked(time, out, hit):
     """(HIT's highest level, OUT's lowest) while the pixel holds its masked pattern."""
     inside = (time >= MASKED[0]) & (time < MASKED[1])
@@ -150,8 +164,7 @@ def masked(time, out, hit):
 
 
 def analyse(columns, vdd):
-    time, inp, out, hit = columns["time"], columns["v(inp)"], columns["v(out)"], columns["v(hit)"]
-    line, vbp, x = columns["i(vtline)"], columns["v(xdut.vbp)"], columns["v(xdut.x)"]
+    time, inp, line, vbp = columns["time"], columns["v(inp)"], columns["i(vtline)"], columns["v(xdut.vbp)"]
     gm_over_id = columns["unit_gm_over_id"]
     if time[-1] < phase_start(128):
         raise linearity.MeasurementError(f"the run stops at {time[-1]:.4g} s, before the last read phase ends")
@@ -163,12 +176,9 @@ def analyse(columns, vdd):
         for code in range(32):
             fire = 64 * range_index + 2 * code
             read = fire + 1
-            found = pixel_firing(time, inp, out, hit, phase_start(fire), phase_start(read), vdd / 2)
-            firings.append(found[0] if found else None)
-            delays.append(found[1] - phase_start(fire) if found else None)
-            decisions.append(decision_start(time, x, phase_start(fire), found[1]) - phase_start(fire)
-                             if found else None)
-            late.append(float(np.interp(phase_start(read) + READ_LATE * STROBE, time, line)))
+            figures = fire_and_read(columns, phase_start(fire), phase_start(read), vdd)
+            for column, value in zip((firings, delays, decisions, late), figures):
+                column.append(value)
             early.append(float(np.interp(phase_start(read) + READ_EARLY, time, line)))
             ok.append(linearity.code_ok(code, firings[-1], firings[-2] if code else None,
                                         late[-1], late[-2] if code else None, unit,

@@ -33,8 +33,7 @@ def fire_phase(level):
 
 
 def analyse(columns, vdd):
-    time, inp, out, hit = columns["time"], columns["v(inp)"], columns["v(out)"], columns["v(hit)"]
-    line, vbp, x = columns["i(vtline)"], columns["v(xdut.vbp)"], columns["v(xdut.x)"]
+    time, inp, vbp = columns["time"], columns["v(inp)"], columns["v(xdut.vbp)"]
     last = fire_phase(LEVELS[-1]) + 2
     if time[-1] < phase_start(last):
         raise linearity.MeasurementError(f"the run stops at {time[-1]:.4g} s, before the last read phase ends")
@@ -42,13 +41,8 @@ def analyse(columns, vdd):
     firings, delays, decisions, late, ok = {}, {}, {}, {}, {}
     for level in LEVELS:
         fire = fire_phase(level)
-        found = channel_post.pixel_firing(time, inp, out, hit, phase_start(fire), phase_start(fire + 1),
-                                          vdd / 2)
-        firings[level] = found[0] if found else None
-        delays[level] = found[1] - phase_start(fire) if found else None
-        decisions[level] = (channel_post.decision_start(time, x, phase_start(fire), found[1]) - phase_start(fire)
-                            if found else None)
-        late[level] = float(np.interp(phase_start(fire + 1) + channel_post.READ_LATE * STROBE, time, line))
+        (firings[level], delays[level], decisions[level],
+         late[level]) = channel_post.fire_and_read(columns, phase_start(fire), phase_start(fire + 1), vdd)
         first = level == LEVELS[0]
         ok[level] = linearity.code_ok(level, firings[level], None if first else firings[level - 1], late[level],
                                       None if first else late[level - 1], UNIT, MIN_MOVE, DIRECTION,
