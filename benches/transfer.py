@@ -1,5 +1,8 @@
 """Threshold against code in both ranges and both signs, each threshold by bisection at DC."""
 
+import os
+from pathlib import Path
+
 from measure import linearity
 from measure.fixture import DcChannel, RANGES, msb_unit, report, unit_current
 
@@ -21,10 +24,9 @@ def signed_levels(falling, rising):
 
 
 def main():
-    channel = DcChannel(saves=TAIL + HEADROOM)
+    msb = msb_unit(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    channel = DcChannel(saves=TAIL + HEADROOM + (MSB_DRAIN, f"{msb}[vdsat]"))
     spice = channel.spice
-    msb = msb_unit(channel.cells)
-    channel.load(saves=TAIL + HEADROOM + (MSB_DRAIN, f"{msb}[vdsat]"))
 
     def headroom(range_name, code):
         # VDS - VDSAT of M2 and of a tail unit with INP at this code's threshold
