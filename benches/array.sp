@@ -12,10 +12,11 @@ vd1 d1 0 0
 vd0 d0 0 0
 xdut vdd 0 vbp d4 d3 d2 d1 d0 itrim trim_dac
 
-* DAC unit with its junction areas. It is repeated by instance, because copies made with m
-* share one mismatch draw.
+* DAC unit, two 0.42/9 halves in series through mid, with their junction areas. It is
+* repeated by instance, because copies made with m share one mismatch draw.
 .subckt unit d g s
-xm d g s s sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xa mid g s s sky130_fd_pr__pfet_01v8 L=9 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xb d g mid s sky130_fd_pr__pfet_01v8 L=9 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 .ends
 
 * bench diode: 16 units, and 16 more joined through rjoin in the low range

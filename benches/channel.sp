@@ -28,7 +28,7 @@ rinp inp_src inp 100k
 .control
 set num_threads=1
 tran 20n 1325u 0 50n
-let unit_gm_over_id = abs(@m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[gm] / @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[id])
+let unit_gm_over_id = (i(vgm_drain_low) - i(vgm_drain_high)) / (1e-3 * (i(vgm_drain_low) + i(vgm_drain_high)))
 set wr_singlescale
 set wr_vecnames
 wrdata channel.dat v(inp) v(out) v(hit) i(vtline) v(xdut.vbp) v(xdut.x) unit_gm_over_id v(others)

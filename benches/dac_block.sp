@@ -12,6 +12,7 @@ vd0 d0 0 0
 vitrim itrim 0 dc {vdd-0.5} pulse({vdd-0.5} {vdd-0.5} 0 1n 1n 1 2)
 
 xbias vdd 0 iref range vbp range_bias
+ivbp 0 vbp dc 0 ac 1
 
 * trip-level replica: disc for VBN, out_stage with X tied to OUT
 ibias vdd ibias 0.375u
@@ -55,6 +56,7 @@ let bit3 = 0
 let bit2 = 0
 let bit1 = 0
 let bit0 = 0
+let vbp_load = 0
 
 * the corner's supply and X's trip level
 op
@@ -62,6 +64,11 @@ let supply = v(vdd)
 let test_level = supply - 0.6
 let circuit_level = v(trip)
 echo "trip_v = $&circuit_level"
+
+* VBP's load at 10 MHz, where the diode's conductance is small beside the gates
+ac lin 1 10meg 10meg
+let vbp_load = 1e12 * imag(1 / v(vbp)) / (2 * pi * 10e6)
+echo "vbp_load_pf = $&vbp_load"
 echo "supply $&supply V, test line at $&test_level V"
 
 foreach units 16 32

@@ -11,6 +11,7 @@ from measure import linearity
 from measure.fixture import IBIAS, INN, IREF, DcChannel, report, threshold_search
 from measure.ngspice import SpiceError
 from model import channel as model
+from tools.gen_trim_dac import PLAN, read_plan
 
 UNIT_SAMPLES = 200
 PAIR_SAMPLES = 100
@@ -55,7 +56,9 @@ xdac vdd 0 vbp d4 d3 d2 d1 d0 itrim trim_dac
 .save vitrim#branch
 """
 
-UNIT_DEVICE = re.compile(r"^XMUNIT_MAIN1\s.*?\s(sky130_fd_pr__\w+)\s+L=([\d.]+)\s+W=([\d.]+)", re.M | re.I)
+# the A half of range_bias's first diode unit; the B half has the same device and shape
+# range_bias is drawn, so its extracted netlist names no unit: the size comes from the plan
+UNIT_DEVICE = "sky130_fd_pr__pfet_01v8"
 
 
 class Runs:
@@ -185,21 +188,18 @@ class Runs:
 
     # many units in one deck, each its own mismatch draw
     def unit_sigma(self, drain):
-        found = UNIT_DEVICE.search(self.cells)
-        if not found:
-            raise linearity.MeasurementError("no range_bias unit in the netlist to copy")
-        device, length, width = found.groups()
-        width = float(width)
-        shape = (f"{device} L={length} W={width} nf=1 ad={0.29 * width:.4g} as={0.29 * width:.4g} "
+        width, length = (float(size) for size in read_plan(PLAN)[0]["unit"])
+        shape = (f"{UNIT_DEVICE} L={length:g} W={width} nf=1 ad={0.29 * width:.4g} as={0.29 * width:.4g} "
                  f"pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g} nrd={0.29 / width:.4g} "
                  f"nrs={0.29 / width:.4g} sa=0 sb=0 sd=0")
         sigma = {}
         for range_name, diode_units in (("low", 32), ("high", 16)):
             lines = [f"vdd vdd 0 {self.vdd}", f"iref vbp 0 {IREF}", f"vdrain drain 0 {drain}"]
-            lines += [f"xd{unit} vbp vbp vdd vdd {shape}" for unit in range(diode_units)]
+            for unit in range(diode_units):
+                lines += folded_unit(f"xd{unit}", "vbp", "vbp", shape)
             for unit in range(UNIT_SAMPLES):
                 lines.append(f"vu{unit} drain d{unit} 0")
-                lines.append(f"xu{unit} d{unit} vbp vdd vdd {shape}")
+                lines += folded_unit(f"xu{unit}", f"d{unit}", "vbp", shape)
             currents = self.mismatch_op(f"{UNIT_SAMPLES} units, {range_name} range", lines,
                                         [f"vu{unit}#branch" for unit in range(UNIT_SAMPLES)])
             sigma[range_name] = float(np.std(currents) / abs(np.mean(currents)))
@@ -237,6 +237,12 @@ class Runs:
         if len(found) != len(names):
             raise linearity.MeasurementError(f"disc lacks one of {names}")
         return found
+
+
+def folded_unit(name, drain, gate, shape):
+    """One DAC unit as its two halves in series: A from VDD to the unit's own middle node, B on to the drain."""
+    middle = f"{name}_mid"
+    return [f"{name}_a {middle} {gate} vdd vdd {shape}", f"{name}_b {drain} {gate} {middle} vdd {shape}"]
 
 
 def y_gain(x_per_inp, x_per_iy, gm):

@@ -70,5 +70,4 @@ xhit out mask 0 0 vdd vdd hit sky130_fd_sc_hd__nor2_1
 xhitload hit 0 0 vdd vdd hitb sky130_fd_sc_hd__inv_1
 
 .save inp out hit vtline#branch xdut.vbp xdut.x others
-* a range_bias diode unit: the DAC unit's device at the DAC unit's current
-.save @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[id]
+.include $ROOT/benches/unit_gm.inc

@@ -56,17 +56,16 @@ rtline tline_force tline 1k
 
 xdut vdd 0 iref ibias range d4 d3 d2 d1 d0 test sign inp inn tline out channel
 xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
+.include $ROOT/benches/unit_gm.inc
 
 .control
 set num_threads=1
-save inp out xdut.x xdut.vbp xdut.xout.trip
+save inp out xdut.x xdut.vbp xdut.xout.trip vgm_drain_low#branch vgm_drain_high#branch
 save @m.xdut.xsteer.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsteer.xm4.msky130_fd_pr__pfet_01v8[id]
-* a range_bias diode unit: the DAC unit's device at the DAC unit's current
-save @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[id]
 tran 10n 89.5u 0 20n
 * positive for current from ITRIM into X, which the post script checks against k LSB
 let into_x = (@m.xdut.xsteer.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xsteer.xm4.msky130_fd_pr__pfet_01v8[id])
-let unit_gm_over_id = abs(@m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[gm] / @m.xdut.xbias.xmunit_main1.msky130_fd_pr__pfet_01v8[id])
+let unit_gm_over_id = (i(vgm_drain_low) - i(vgm_drain_high)) / (1e-3 * (i(vgm_drain_low) + i(vgm_drain_high)))
 set wr_singlescale
 set wr_vecnames
 wrdata recovery.dat v(inp) v(out) v(xdut.x) v(xdut.vbp) v(xdut.xout.trip) into_x unit_gm_over_id

@@ -10,7 +10,6 @@ TAIL = tuple(f"@m.xdut.xdisc.xmt{unit}.msky130_fd_pr__nfet_01v8[id]" for unit in
 PAIR = "@m.xdut.xdisc.xm2.msky130_fd_pr__nfet_01v8"
 TAIL_UNIT = "@m.xdut.xdisc.xmt1.msky130_fd_pr__nfet_01v8"
 HEADROOM = tuple(f"{device}[{value}]" for device in (PAIR, TAIL_UNIT) for value in ("vds", "vdsat"))
-MSB_DRAIN = "v(xdut.xdac.drain4)"
 
 # the lowest level from which the tester ramps INP, in either sweep
 RAMP_START = 0.78
@@ -25,7 +24,7 @@ def signed_levels(falling, rising):
 
 def main():
     msb = msb_unit(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    channel = DcChannel(saves=TAIL + HEADROOM + (MSB_DRAIN, f"{msb}[vdsat]"))
+    channel = DcChannel(saves=TAIL + HEADROOM + (f"{msb}[vds]", f"{msb}[vdsat]"))
     spice = channel.spice
 
     def headroom(range_name, code):
@@ -36,9 +35,11 @@ def main():
                 margin = spice.value(f"{device}[vds]") - spice.value(f"{device}[vdsat]")
                 report(f"{name}_headroom_{range_name}_{code}_v", margin)
 
+    # The unit's B half is the one that leaves saturation, so we take its own VDS. VDD - DRAIN4
+    # also counts the drop across A, about 40 mV at the low-range LSB.
     def msb_headroom():
         spice.op()
-        return channel.vdd - spice.value(MSB_DRAIN) - abs(spice.value(f"{msb}[vdsat]"))
+        return abs(spice.value(f"{msb}[vds]")) - abs(spice.value(f"{msb}[vdsat]"))
 
     for range_name in RANGES:
         falling = channel.sweep(range_name, lambda code: headroom(range_name, code))

@@ -1,8 +1,11 @@
 * unit source mismatch, 200 units at the low-range LSB current
-.param iref=0.3u wu=0.42 lu=18
+.param iref=0.3u wu=0.42 lu=9
 
+* DAC unit: two wu/lu halves in series through mid, gates joined, both bodies on s
 .subckt unit d g s
-xm d g s s sky130_fd_pr__pfet_01v8 L={lu} W={wu} nf=1 ad={0.29*wu} as={0.29*wu} pd={2*(wu+0.29)} ps={2*(wu+0.29)}
+xa mid g s s sky130_fd_pr__pfet_01v8 L={lu} W={wu} nf=1 ad={0.29*wu} as={0.29*wu} pd={2*(wu+0.29)} ps={2*(wu+0.29)}
++ nrd={0.29/wu} nrs={0.29/wu} sa=0 sb=0 sd=0
+xb d g mid s sky130_fd_pr__pfet_01v8 L={lu} W={wu} nf=1 ad={0.29*wu} as={0.29*wu} pd={2*(wu+0.29)} ps={2*(wu+0.29)}
 + nrd={0.29/wu} nrs={0.29/wu} sa=0 sb=0 sd=0
 .ends
 

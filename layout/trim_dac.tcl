@@ -1,9 +1,10 @@
-# trim_dac: unit array in its dummy ring, bit slices on its left
+# trim_dac: two rows of folded units between dummy rows, bit slices on the left
 
 units microns
 snap internal
 drc off
 load trim_dac
+source [file join [file dirname [info script]] folded_units.tcl]
 
 # Plan and device sizes
 set plan {}
@@ -22,179 +23,131 @@ foreach line [split [read $plan_file] \n] {
     }
 }
 close $plan_file
-set rows [llength $plan]
+if {[llength $plan] != 4} {
+    error "the plan needs a dummy row, two unit rows and a dummy row"
+}
 set columns [string length [lindex $plan 0]]
 
-# Units stand with L vertical. Rows 1 and 2 turn their drains down and rows 3 and 4 up,
-# into three track channels that are keyed by the row above them.
-set drain_side {1 -1 2 -1 3 1 4 1}
-set channels {1 {4 3} 2 {0 1 2 3 4} 3 {3 4}}
-set pitch_x 1.8
-set track_pitch 1.6
-set vdd_gap 0.6
+# Unit row A faces down onto the drain channel and row B faces up. The bit switches sit in
+# one row across the channel's centre, under the LSB, so that every bit's drain net is
+# about as long a unit: the low bits drop straight onto their switches and the others run
+# out to both ends of the array on tracks of their own, one group a unit row.
+set lower_tracks {4 3 2 1}
+set upper_tracks {2 3 4}
+set switch_order {4 2 0 1 3}
+set track_pitch 0.45
+set track_margin 1.35
+set switch_y [expr {$track_margin + $track_pitch * ([llength $lower_tracks] - 1) + 0.55}]
+set row_a_y [expr {$switch_y + 1.0 + $track_pitch * ([llength $upper_tracks] - 1) + $track_margin}]
+set row_b_y 0
+set dummy_gap [expr {2 * ($bridge_gap + $bridge_height) + 0.27}]
+set dummy_top_y [expr {$row_a_y + $unit_l + $dummy_gap + $dummy_l}]
+set dummy_bottom_y [expr {$row_b_y - $unit_l - $dummy_gap - $dummy_l}]
 
-# Unit ends from centre
-set half [expr {$unit_l / 2.0 + 0.29}]
-set pad_in [expr {$unit_l / 2.0 + 0.03}]
-set pad_out [expr {$unit_l / 2.0 + 0.26}]
-
-# Columns, left to right
-set ring_x1 -1.6
-set ring_x2 [expr {($columns - 1) * $pitch_x + 1.3}]
-set vbp_x [expr {($columns - 1) * $pitch_x + 0.225}]
-array set bus_width {3 0.3 4 1.2}
-array set bus_x [list 3 -2.4 4 [expr {$ring_x2 + 1.0 + $bus_width(4) / 2}]]
-set switch_x -4.0
-set itrim_x [expr {$switch_x - 1.1}]
-set rail_x [expr {$itrim_x - 1.1}]
-set invp_x [expr {$rail_x - 1.7}]
-set invn_x [expr {$invp_x - 1.6}]
-set ptap_x [expr {$invn_x - 1.0}]
-set output_x [expr {($invp_x + $invn_x) / 2}]
-
-# Row centres, bottom at zero
-set y 0
-for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
-    set row_y($row) $y
-    set gap $vdd_gap
-    if {[dict exists $channels [expr {$row - 1}]]} {
-        set gap [expr {$track_pitch * [llength [dict get $channels [expr {$row - 1}]]]}]
+proc track_y {facing bit} {
+    global lower_tracks upper_tracks track_pitch track_margin switch_y
+    if {$facing > 0} {
+        return [expr {$switch_y + 1.0 + $track_pitch * [lsearch $upper_tracks $bit]}]
     }
-    set y [expr {$y + 2 * $half + $gap}]
+    return [expr {$track_margin + $track_pitch * [lsearch $lower_tracks $bit]}]
 }
 
-proc track_y {channel bit} {
-    global channels row_y half track_pitch
-    set index [lsearch [dict get $channels $channel] $bit]
-    return [expr {$row_y($channel) - $half - $track_pitch * ($index + 0.5)}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Centred minimum via. Its metals are widened in x because the rules ask for more
-# enclosure on one axis than Magic's contact carries.
-proc via {layer x y} {
-    set sizes {
-        via1 {0.26 metal1 0.32 0.26 metal2 0.32 0.26}
-        via2 {0.28 metal2 0.37 0.28 metal3 0.37 0.33}
-        via3 {0.32 metal3 0.38 0.32 metal4 0.33 0.33}
+# VDD strap over a row's contacts, with a cut on every contact listed
+proc vdd_strap {x1 x2 y points} {
+    rect metal1 $x1 [expr {$y - 0.175}] $x2 [expr {$y + 0.175}]
+    foreach x $points {
+        via mcon $x $y
     }
-    lassign [dict get $sizes $layer] size lower lower_x lower_y upper upper_x upper_y
-    rect $lower [expr {$x - $lower_x / 2}] [expr {$y - $lower_y / 2}] [expr {$x + $lower_x / 2}] [expr {$y + $lower_y / 2}]
-    rect $upper [expr {$x - $upper_x / 2}] [expr {$y - $upper_y / 2}] [expr {$x + $upper_x / 2}] [expr {$y + $upper_y / 2}]
-    rect $layer [expr {$x - $size / 2}] [expr {$y - $size / 2}] [expr {$x + $size / 2}] [expr {$y + $size / 2}]
 }
 
-# Kit device centred at x y
-proc device {name type x y width length} {
-    box values 0 0 0 0
-    magic::gencell sky130::$type $name w $width l $length nf 1 guard 0
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [expr {$x - ($x2 - $x1) / 2}] [expr {$y - ($y2 - $y1) / 2}]
-    select clear
-}
-
-# Unit turned with L up, channel centre at x y. Its one short gate contact sits on the
-# right at mid-length, which puts the channel 0.52 um from the cell's left edge.
-proc unit {name x y} {
-    global unit_w unit_l
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $unit_w l $unit_l nf 1 guard 0 \
-        topc 1 botc 0 polycov 20 viagate 10
-    select cell $name
-    rotate 90
-    lassign [box values] x1 y1 x2 y2
-    move to [expr {$x - 0.52}] [expr {$y - ($y2 - $y1) / 2}]
-    select clear
-}
-
-# Tap strip, one contact row
-proc tap {kind x1 y1 x2 y2} {
-    rect ${kind}sd $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set middle [expr {($y1 + $y2) / 2}]
-        set cut [list [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]]
-        rect locali [expr {$x1 + 0.12}] [expr {$middle - 0.085}] [expr {$x2 - 0.12}] [expr {$middle + 0.085}]
-    } else {
-        set middle [expr {($x1 + $x2) / 2}]
-        set cut [list [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]]
-        rect locali [expr {$middle - 0.085}] [expr {$y1 + 0.12}] [expr {$middle + 0.085}] [expr {$y2 - 0.12}]
+# Dummy rows
+set ring_x1 -1.3
+set right_edge [expr {($columns - 1) * $unit_pitch + $stripe_pitch + 0.42 + $poly_head}]
+set ring_x2 [expr {$right_edge + 0.4}]
+foreach {row y facing} [list 0 $dummy_top_y -1 3 $dummy_bottom_y 1] {
+    if {[string trim [lindex $plan $row] -] ne ""} {
+        error "row $row of the plan must hold dummies only"
     }
-    rect ${kind}sc {*}$cut
-    rect viali {*}$cut
+    lassign [folded_row 0 $y $facing $columns $dummy_l] contacts gate
+    set points {}
+    foreach unit $contacts {
+        lassign $unit left right contact_level
+        lappend points $left $right
+    }
+    vdd_strap $ring_x1 [expr {$ring_x2 + 0.6}] $contact_level $points
+
+    # strip on VDD
+    lassign $gate gate_x low high
+    set middle [expr {($low + $high) / 2}]
+    via mcon $gate_x $middle
+    rect metal1 [expr {$gate_x - 0.115}] [tcl::mathfunc::min $middle $contact_level] [expr {$gate_x + 0.115}] [tcl::mathfunc::max $middle $contact_level]
 }
 
-proc label_port {name index layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
-
-# Unit array
+# Unit rows. Row A has its source stripe on the left, row B on the right, so that the
+# drain risers of the two rows never share a column.
 array set count {0 0 1 0 2 0 3 0 4 0}
 set dummies 0
-for {set row 0} {$row < $rows} {incr row} {
+foreach {row y facing} [list 1 $row_a_y 1 2 $row_b_y -1] {
     set pattern [lindex $plan $row]
-    set y $row_y($row)
-    set first_active {}
+    lassign [folded_row 0 $y $facing $columns $unit_l] contacts gate
+    set points {}
     for {set column 0} {$column < $columns} {incr column} {
         set cell [string index $pattern $column]
-        set x [expr {$column * $pitch_x}]
+        lassign [lindex $contacts $column] left right contact_level
+        if {$facing > 0} {
+            set source $left
+            set drain $right
+        } else {
+            set source $right
+            set drain $left
+        }
+        lappend points $source
         if {$cell eq "." || $cell eq "S"} {
             if {$cell eq "."} {
                 incr dummies
-                set name MDUMMY$dummies
-            } else {
-                set name MSPARE
             }
-            unit $name $x $y
-
-            # every terminal on VDD
-            rect metal1 [expr {$x - 0.21}] [expr {$y - $pad_out}] [expr {$x + 0.66}] [expr {$y + $pad_out}]
+            lappend points $drain
             continue
+        }
+        if {![string is digit $cell] || $cell > 4} {
+            error "row $row holds $cell"
         }
         set bit $cell
         incr count($bit)
-        unit MUNIT${bit}_$count($bit) $x $y
-        if {$first_active eq ""} {
-            set first_active $x
+
+        # drain down the li leg, then metal1 to its bit track
+        set leg_end [expr {$contact_level - $facing * 0.825}]
+        set cut_y [expr {$contact_level - $facing * 0.66}]
+        rect li [expr {$drain - 0.085}] [tcl::mathfunc::min $contact_level $leg_end] [expr {$drain + 0.085}] [tcl::mathfunc::max $contact_level $leg_end]
+        via mcon $drain $cut_y
+        if {$bit < 2 && $facing > 0} {
+            # straight down onto the switch
+            set switch_source($bit) $drain
+            set riser_end [expr {$switch_y + 0.21}]
+        } else {
+            set riser_end [track_y $facing $bit]
+            via via1t $drain $riser_end
+            lappend track_x($facing,$bit) [expr {$drain - 0.16}] [expr {$drain + 0.16}]
         }
-
-        # gate to VBP strap
-        via via1 [expr {$x + 0.53}] $y
-
-        # drain to its bit track
-        set side [dict get $drain_side $row]
-        set channel [expr {$side < 0 ? $row : $row - 1}]
-        set track [track_y $channel $bit]
-        set pad [expr {$y + $side * $pad_in}]
-        rect metal1 [expr {$x - 0.07}] [tcl::mathfunc::min $pad $track] [expr {$x + 0.07}] [tcl::mathfunc::max $pad $track]
-        via via1 $x $track
-        lappend track_x($channel,$bit) [expr {$x - 0.13}] [expr {$x + 0.13}]
+        rect metal1 [expr {$drain - 0.07}] [tcl::mathfunc::min $cut_y $riser_end] [expr {$drain + 0.07}] [tcl::mathfunc::max $cut_y $riser_end]
+        if {$bit == 2 && $facing > 0 && ![info exists switch_source(2)]} {
+            # the inner bit-2 riser goes on down onto its switch
+            set switch_source(2) $drain
+            rect metal1 [expr {$drain - 0.07}] [expr {$switch_y + 0.21}] [expr {$drain + 0.07}] $riser_end
+        }
     }
+    vdd_strap $ring_x1 [expr {$ring_x2 + 0.6}] $contact_level $points
 
-    if {$first_active eq ""} {
-        continue
-    }
-
-    # source strap on VDD
-    set source [expr {-[dict get $drain_side $row]}]
-    rect metal1 $ring_x1 [expr {$y + $source * $pad_in}] $ring_x2 [expr {$y + $source * $pad_out}]
-
-    # VBP strap to riser
-    rect metal2 [expr {$first_active + 0.4}] [expr {$y - 0.15}] [expr {$vbp_x + 0.16}] [expr {$y + 0.15}]
-    rect metal3 [expr {$vbp_x - 0.25}] [expr {$y - 0.25}] [expr {$vbp_x + 0.25}] [expr {$y + 0.25}]
-    via via2 $vbp_x $y
-    via via3 $vbp_x $y
-    lappend vbp_rows $y
+    # strip on the VBP riser
+    lassign $gate gate_x low high
+    set middle [expr {($low + $high) / 2}]
+    via mcon $gate_x $middle
+    rect metal1 [expr {$gate_x - 0.115}] [expr {$middle - 0.5}] [expr {$gate_x + 0.115}] [expr {$middle + 0.5}]
+    via via1 $gate_x $middle
+    lappend vbp_rows $middle
 }
-if {$dummies != 28} {
-    error "the plan gives $dummies dummies"
+if {$dummies != 4} {
+    error "the plan gives $dummies end dummies"
 }
 foreach bit {0 1 2 3 4} {
     if {$count($bit) != 1 << $bit} {
@@ -202,135 +155,156 @@ foreach bit {0 1 2 3 4} {
     }
 }
 
-# VDD between facing sources
-for {set row 0} {$row < $rows - 1} {incr row} {
-    if {![dict exists $channels $row]} {
-        set next [expr {$row + 1}]
-        rect metal1 $ring_x1 [expr {$row_y($next) + $pad_in}] $ring_x2 [expr {$row_y($row) - $pad_in}]
-    }
-}
-
 # VBP riser
-rect metal4 [expr {$vbp_x - 0.16}] [expr {[tcl::mathfunc::min {*}$vbp_rows] - 0.16}] [expr {$vbp_x + 0.16}] [expr {[tcl::mathfunc::max {*}$vbp_rows] + 0.16}]
-set vbp_label [expr {([lindex $vbp_rows 0] + [lindex $vbp_rows 1]) / 2}]
-label_port VBP 3 metal4 $vbp_x $vbp_label $vbp_x $vbp_label
+set vbp_x $gate_x
+rect metal2 [expr {$vbp_x - 0.16}] [expr {[lindex $vbp_rows 1] - 0.13}] [expr {$vbp_x + 0.16}] [expr {[lindex $vbp_rows 0] + 0.13}]
+label_port VBP 3 metal2 [expr {$vbp_x - 0.16}] [lindex $vbp_rows 1] [expr {$vbp_x + 0.16}] [lindex $vbp_rows 0]
 
-# Drain tracks and VDD shields
-dict for {channel bits} $channels {
-    foreach bit $bits {
-        set y [track_y $channel $bit]
-        set ends $track_x($channel,$bit)
-        if {$channel == 2} {
-            lappend ends [expr {$switch_x + 0.265}]
-        }
-        if {[info exists bus_x($bit)]} {
-            via via2 $bus_x($bit) $y
-            lappend ends [expr {$bus_x($bit) - 0.14}] [expr {$bus_x($bit) + 0.14}]
-        }
-        rect metal2 [tcl::mathfunc::min {*}$ends] [expr {$y - 0.07}] [tcl::mathfunc::max {*}$ends] [expr {$y + 0.07}]
-    }
-    for {set index 1} {$index < [llength $bits]} {incr index} {
-        set y [expr {$row_y($channel) - $half - $track_pitch * $index}]
-        rect metal2 [expr {$ring_x1 + 0.17}] [expr {$y - 0.1}] [expr {$ring_x2 + 0.43}] [expr {$y + 0.1}]
-        via via1 [expr {$ring_x1 + 0.3}] $y
-        via via1 [expr {$ring_x2 + 0.3}] $y
-        via via2 $vbp_x $y
-    }
-
-    # VDD under VBP riser
-    set top [expr {$row_y($channel) - $half}]
-    set bottom [expr {$top - $track_pitch * [llength $bits]}]
-    rect metal3 [expr {$vbp_x - 0.3}] [expr {$bottom + 0.3}] [expr {$vbp_x + 0.3}] [expr {$top - 0.3}]
-}
-
-# Bit 3 and 4 buses
-foreach bit {4 3} {
-    set half_width [expr {$bus_width($bit) / 2}]
-    rect metal3 [expr {$bus_x($bit) - $half_width}] [expr {[track_y 3 $bit] - 0.17}] [expr {$bus_x($bit) + $half_width}] [expr {[track_y 1 $bit] + 0.17}]
-}
-
-# Bit 4's bus is widened under a VDD plate on metal4, because its own wiring gives it well
-# under twice bit 3's capacitance and drain capacitance out of proportion to the bit weights
-# spaces the ramped thresholds unevenly. The width was set with the channel testbench at tt.
-rect metal4 [expr {$ring_x2 + 0.1}] [expr {[track_y 3 4] - 0.5}] [expr {$bus_x(4) + $bus_width(4) / 2 + 0.3}] [expr {[track_y 1 4] + 0.5}]
-foreach row {2 3} {
-    set x [expr {$ring_x2 + 0.3}]
-    set y $row_y($row)
-    via via1 $x $y
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    via via2 $x $y
-    via via3 $x $y
-}
-
-# N-tap ring round the array
-set ring_y1 [expr {$row_y([expr {$rows - 1}]) - $half - 1.2}]
-set ring_y2 [expr {$row_y(0) + $half + 0.6}]
-set left_x [expr {$bus_x(3) - 0.6}]
-tap n $left_x $ring_y1 [expr {$ring_x2 + 0.6}] [expr {$ring_y1 + 0.6}]
-tap n $left_x $ring_y2 [expr {$ring_x2 + 0.6}] [expr {$ring_y2 + 0.6}]
+# N-tap ring
+set ring_y1 [expr {$dummy_bottom_y - $diff_near - 0.9}]
+set ring_y2 [expr {$dummy_top_y + $diff_near + 0.3}]
+tap n $ring_x1 $ring_y1 [expr {$ring_x2 + 0.6}] [expr {$ring_y1 + 0.6}]
+tap n $ring_x1 $ring_y2 [expr {$ring_x2 + 0.6}] [expr {$ring_y2 + 0.6}]
 tap n $ring_x1 [expr {$ring_y1 + 0.6}] [expr {$ring_x1 + 0.6}] $ring_y2
 tap n $ring_x2 [expr {$ring_y1 + 0.6}] [expr {$ring_x2 + 0.6}] $ring_y2
 label_port VDD 1 metal1 $ring_x1 $ring_y2 [expr {$ring_x1 + 0.6}] [expr {$ring_y2 + 0.6}]
 
-# Bit slices level with the centre channel
-foreach bit [dict get $channels 2] {
-    set y [track_y 2 $bit]
+# Switch row. An outer switch takes the free column between the risers 1.25 unit pitches
+# out from its neighbour on the left, and on the right the riser of its own bit's B-row
+# unit 1.5 pitches out.
+set centre [lsearch $switch_order 0]
+for {set index [expr {$centre - 1}]} {$index >= 0} {incr index -1} {
+    set bit [lindex $switch_order $index]
+    if {![info exists switch_source($bit)]} {
+        set switch_source($bit) [expr {$switch_source([lindex $switch_order [expr {$index + 1}]]) - 1.25 * $unit_pitch}]
+    }
+}
+for {set index [expr {$centre + 1}]} {$index < [llength $switch_order]} {incr index} {
+    set bit [lindex $switch_order $index]
+    if {![info exists switch_source($bit)]} {
+        set switch_source($bit) [expr {$switch_source([lindex $switch_order [expr {$index - 1}]]) + 1.5 * $unit_pitch}]
+    }
+}
+
+set line_pitch 1.6
+set line_y0 [expr {$switch_y + 1.2}]
+foreach bit $switch_order {
+    set source $switch_source($bit)
+    set x [expr {$source - 0.6}]
+    set y $switch_y
+    # without its lower gate contact the device's outline reaches 0.19 um less below the channel
+    device MSWITCH$bit sky130_fd_pr__pfet_01v8 $x [expr {$y + 0.095}] $switch_w $switch_l topc 1 botc 0
+    lappend switch_drains [expr {$x - 0.425}]
+
+    # Source pad, joined by the risers and the jogs from both tracks. They land beyond the
+    # device's own gate contact, which reaches 0.37 um to either side.
+    rect metal1 [expr {$x + 0.28}] [expr {$y - 0.21}] [expr {$x + 0.67}] [expr {$y + 0.21}]
+    foreach facing {1 -1} {
+        if {[info exists track_x($facing,$bit)]} {
+            set track [track_y $facing $bit]
+            via via1t $source $track
+            lappend track_x($facing,$bit) [expr {$source - 0.16}] [expr {$source + 0.16}]
+            rect metal1 [expr {$source - 0.07}] [tcl::mathfunc::min $y $track] [expr {$source + 0.07}] [tcl::mathfunc::max $y $track]
+        }
+    }
+    box values $source $y $source $y
+    label DRAIN$bit c metal1
+
+    # drain onto the ITRIM strap
+    rect metal1 [expr {$x - 0.57}] [expr {$y - 0.21}] [expr {$x - 0.28}] [expr {$y + 0.21}]
+    via via1t [expr {$x - 0.425}] $y
+
+    # gate up to its D<bit>B line
+    set line [expr {$line_y0 + $line_pitch * [lsearch $switch_order $bit]}]
+    set line_y($bit) $line
+    set switch_x($bit) $x
+    rect metal1 [expr {$x - 0.16}] [expr {$y + 0.40}] [expr {$x + 0.16}] [expr {$y + 0.66}]
+    via via1 $x [expr {$y + 0.53}]
+    via via2 $x [expr {$y + 0.53}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y + 0.53}] [expr {$x + 0.15}] $line
+}
+
+# Drain tracks
+dict for {facing bits} [list 1 $upper_tracks -1 $lower_tracks] {
+    foreach bit $bits {
+        if {![info exists track_x($facing,$bit)]} {
+            continue
+        }
+        set y [track_y $facing $bit]
+        rect metal2 [tcl::mathfunc::min {*}$track_x($facing,$bit)] [expr {$y - 0.13}] [tcl::mathfunc::max {*}$track_x($facing,$bit)] [expr {$y + 0.13}]
+    }
+}
+
+# Bit 4's tracks run under VDD plates on metal3, because their units sit at the ends of the
+# rows on the shortest share of track. The plates keep clear of the gate lines' drops.
+proc vdd_plate {x1 x2 y} {
+    global ring_x1 ring_x2
+    rect metal3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    foreach x [list [expr {$ring_x1 + 0.3}] [expr {$ring_x2 + 0.3}]] {
+        if {$x > $x1 && $x < $x2} {
+            via via1 $x $y
+            via via2 $x $y
+        }
+    }
+}
+set upper [track_y 1 4]
+vdd_plate $ring_x1 [expr {$switch_x(2) - 0.6}] $upper
+vdd_plate [expr {$switch_x(3) + 0.45}] [expr {$ring_x2 + 0.6}] $upper
+vdd_plate $ring_x1 [expr {$ring_x2 + 0.6}] [track_y -1 4]
+
+# ITRIM strap along the switch row, out to the left edge on metal3
+set strap_x1 [expr {[tcl::mathfunc::min {*}$switch_drains] - 0.5}]
+rect metal2 $strap_x1 [expr {$switch_y - 0.07}] [expr {[tcl::mathfunc::max {*}$switch_drains] + 0.16}] [expr {$switch_y + 0.07}]
+via via2 [expr {$strap_x1 + 0.2}] $switch_y
+
+# Inverters on the left, one level a D<bit>B line
+set invp_x [expr {$ring_x1 - 1.1}]
+set invn_x [expr {$invp_x - 1.6}]
+set ptap_x [expr {$invn_x - 1.0}]
+set output_x [expr {($invp_x + $invn_x) / 2}]
+foreach bit $switch_order {
+    set y [expr {$line_y($bit) - 0.53}]
     lappend slice_rows $y
-    device MSWITCH$bit sky130_fd_pr__pfet_01v8 $switch_x $y $switch_w $switch_l
     device MINVP$bit sky130_fd_pr__pfet_01v8 $invp_x $y $inverter_w $inverter_l
     device MINVN$bit sky130_fd_pr__nfet_01v8 $invn_x $y $inverter_w $inverter_l
 
-    # track onto the switch source
-    rect metal1 [expr {$switch_x + 0.28}] [expr {$y - 0.21}] [expr {$switch_x + 0.57}] [expr {$y + 0.21}]
-    via via1 [expr {$switch_x + 0.425}] $y
-    box values [expr {$switch_x + 0.9}] $y [expr {$switch_x + 0.9}] $y
-    label DRAIN$bit c metal2
-
-    # switch drain to ITRIM
-    rect metal1 [expr {$switch_x - 0.57}] [expr {$y - 0.21}] [expr {$switch_x - 0.28}] [expr {$y + 0.21}]
-    via via1 [expr {$switch_x - 0.425}] $y
-    rect metal2 [expr {$itrim_x - 0.5}] [expr {$y - 0.15}] [expr {$switch_x - 0.265}] [expr {$y + 0.15}]
-    via via2 [expr {$itrim_x - 0.2}] $y
-
-    # inverter supplies and output
-    rect metal1 [expr {$invp_x + 0.105}] [expr {$y - 0.21}] [expr {$rail_x - 0.3}] [expr {$y + 0.21}]
+    # supplies and output
+    rect metal1 [expr {$invp_x + 0.105}] [expr {$y - 0.21}] [expr {$ring_x1 + 0.3}] [expr {$y + 0.21}]
     rect metal1 [expr {$ptap_x - 0.3}] [expr {$y - 0.21}] [expr {$invn_x - 0.105}] [expr {$y + 0.21}]
     rect metal1 [expr {$invn_x + 0.105}] [expr {$y - 0.21}] [expr {$invp_x - 0.105}] [expr {$y + 0.21}]
 
-    # D<bit>B to switch gate
-    rect metal1 [expr {$switch_x - 0.16}] [expr {$y + 0.40}] [expr {$switch_x + 0.16}] [expr {$y + 0.66}]
-    via via1 $switch_x [expr {$y + 0.53}]
+    # D<bit>B out on metal3 to its switch
     via via1 $output_x $y
-    rect metal2 [expr {$output_x - 0.13}] [expr {$y + 0.40}] [expr {$switch_x + 0.16}] [expr {$y + 0.66}]
     rect metal2 [expr {$output_x - 0.13}] [expr {$y - 0.16}] [expr {$output_x + 0.13}] [expr {$y + 0.66}]
+    via via2 $output_x $line_y($bit)
+    rect metal3 [expr {$output_x - 0.185}] [expr {$line_y($bit) - 0.15}] [expr {$switch_x($bit) + 0.15}] [expr {$line_y($bit) + 0.15}]
 
     # D<bit> on joined gates
     rect metal1 $invn_x [expr {$y - 0.60}] $invp_x [expr {$y - 0.415}]
     rect metal1 $invn_x [expr {$y + 0.415}] $invp_x [expr {$y + 0.60}]
     label_port D$bit [expr {8 - $bit}] metal1 $output_x [expr {$y - 0.51}] $output_x [expr {$y - 0.51}]
 }
-set lowest [tcl::mathfunc::min {*}$slice_rows]
-set highest [tcl::mathfunc::max {*}$slice_rows]
-set slice_y1 [expr {$lowest - 1.8}]
-set slice_y2 [expr {$highest + 1.2}]
+set slice_y1 [expr {[tcl::mathfunc::min {*}$slice_rows] - 1.8}]
+set slice_y2 [expr {[tcl::mathfunc::max {*}$slice_rows] + 1.2}]
 
-rect metal3 [expr {$itrim_x - 0.4}] [expr {$lowest - 0.17}] $itrim_x [expr {$highest + 0.17}]
-label_port ITRIM 9 metal3 [expr {$itrim_x - 0.4}] $highest $itrim_x $highest
+set itrim_x1 [expr {$ptap_x - 0.6}]
+rect metal3 $itrim_x1 [expr {$switch_y - 0.15}] [expr {$strap_x1 + 0.385}] [expr {$switch_y + 0.15}]
+label_port ITRIM 9 metal3 $itrim_x1 [expr {$switch_y - 0.15}] [expr {$itrim_x1 + 0.3}] [expr {$switch_y + 0.15}]
 
-# N-taps round the slices
-tap n [expr {$rail_x - 0.6}] $slice_y1 $ring_x1 [expr {$slice_y1 + 0.6}]
-tap n [expr {$rail_x - 0.6}] $slice_y2 $ring_x1 [expr {$slice_y2 + 0.6}]
-tap n [expr {$rail_x - 0.6}] [expr {$slice_y1 + 0.6}] $rail_x $slice_y2
-
-# Shared n-well
-rect nwell [expr {$left_x - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$ring_x2 + 1.0}] [expr {$ring_y2 + 1.0}]
-rect nwell [expr {$invp_x - 0.8}] [expr {$slice_y1 - 0.4}] $left_x [expr {$slice_y2 + 1.0}]
+# Inverters' n-well joins the array's, whose ring is their tap
+rect nwell [expr {$ring_x1 - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$ring_x2 + 1.0}] [expr {$ring_y2 + 1.0}]
+rect nwell [expr {$invp_x - 0.8}] [expr {$slice_y1 - 0.4}] $ring_x1 [expr {$slice_y2 + 1.0}]
 
 # P-tap for the inverter nfets
 tap p [expr {$ptap_x - 0.6}] [expr {$slice_y1 + 0.6}] $ptap_x $slice_y2
 label_port VSS 2 metal1 [expr {$ptap_x - 0.6}] [expr {$slice_y1 + 0.6}] $ptap_x [expr {$slice_y1 + 1.2}]
 
+# Outline
 select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "trim_dac outline: %.2f x %.2f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+
 file mkdir build/layout
 gds write build/layout/trim_dac.gds
+lef write build/layout/trim_dac.lef
 quit -noprompt

@@ -39,9 +39,9 @@ xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
 def msb_unit(cells):
     """Operating-point probe of one MSB unit of trim_dac in the channel, from the netlist's text.
 
-    The unit is a PMOS whose gate is VBP and whose drain or source is bit 4's drain net. The
-    extracted netlist renumbers its devices and may swap drain and source, so it is found by
-    its nets.
+    The unit is two PMOS halves in series on VBP, and the probe is of its B half, the one whose
+    drain or source is bit 4's drain net. The extracted netlist renumbers its devices and may
+    swap drain and source, so it is found by its nets.
     """
     body = re.search(r"^\.subckt trim_dac .*?^\.ends", cells, re.M | re.S | re.I)
     if not body:

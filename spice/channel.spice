@@ -7,8 +7,10 @@ xsteer VDD VSS ITRIM X Y TLINE TEST SIGN steer
 xdisc VDD VSS INP INN IBIAS X Y VBN disc
 xout VDD VSS X VBN OUT out_stage
 
-* estimated wire loads of the blocks still drawn only as schematics; trim_dac's own
-* wiring on VBP and ITRIM comes with its extracted netlist
+* Estimated wire loads of the blocks still drawn only as schematics. The drawn blocks
+* bring their own wiring, so VBP carries only the link from range_bias's port to
+* trim_dac's riser, the two blocks side by side (about 10 um of metal2).
+cvbp VBP VSS 1f
 cx X VSS 5f
 cy Y VSS 5f
 ctline TLINE VSS 20f

@@ -26,6 +26,13 @@ def test_the_msb_unit_is_found_with_drain_and_source_either_way():
     assert fixture.msb_unit(schematic) == "@m.xdut.xdac.xmunit4_1.msky130_fd_pr__pfet_01v8"
 
 
+def test_the_msb_unit_is_the_half_on_drain4_of_a_folded_unit():
+    schematic = ".subckt trim_dac VDD VSS VBP D4 D3 D2 D1 D0 ITRIM\n" \
+                "XMUNIT4_1_A MID4_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 L=9 W=0.42\n" \
+                "XMUNIT4_1_B DRAIN4 VBP MID4_1 VDD sky130_fd_pr__pfet_01v8 L=9 W=0.42\n.ends\n"
+    assert fixture.msb_unit(schematic) == "@m.xdut.xdac.xmunit4_1_b.msky130_fd_pr__pfet_01v8"
+
+
 @pytest.mark.parametrize("netlist", [
     "",
     EXTRACTED.replace("drain4", "drain5"),

@@ -1,10 +1,12 @@
 import math
 
+import numpy as np
 import pytest
 
 from measure import linearity
 from benches import model_bench
 from benches.model_bench import Runs, balance_point, disc_probes, y_gain
+from tools import gen_trim_dac
 
 DISC = """\
 .subckt disc VDD VSS INP INN IBIAS X VBN
@@ -39,9 +41,36 @@ def test_a_disc_without_its_pair_fails():
         runs_with("").disc_devices(("XM1",))
 
 
-def test_the_unit_is_read_from_range_bias():
-    line = "XMUNIT_MAIN1 DRAIN_MAIN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1"
-    assert model_bench.UNIT_DEVICE.search(line).groups() == ("sky130_fd_pr__pfet_01v8", "18", "0.42")
+def plan_unit():
+    width, length = gen_trim_dac.read_plan(gen_trim_dac.PLAN)[0]["unit"]
+    return f"L={float(length):g}", f"W={float(width):g}"
+
+
+def unit_decks(cells):
+    runs = runs_with(cells)
+    runs.vdd = 1.8
+    decks = []
+
+    def mismatch_op(title, lines, probes):
+        decks.append(lines)
+        return np.linspace(9e-9, 10e-9, len(probes))
+
+    runs.mismatch_op = mismatch_op
+    return runs.unit_sigma(1.2), decks
+
+
+def test_every_unit_of_the_sigma_run_is_a_folded_pair_of_the_plan_size():
+    sigma, decks = unit_decks("")
+    assert set(sigma) == {"low", "high"}
+    for lines, diode_units in zip(decks, (32, 16)):
+        devices = [line.split() for line in lines if line.startswith("x")]
+        assert len(devices) == 2 * (diode_units + model_bench.UNIT_SAMPLES)
+        assert all(fields[5:8] == ["sky130_fd_pr__pfet_01v8", *plan_unit()] for fields in devices)
+        nets = {fields[0]: fields[1:5] for fields in devices}
+        assert nets["xd0_a"] == ["xd0_mid", "vbp", "vdd", "vdd"]
+        assert nets["xd0_b"] == ["vbp", "vbp", "xd0_mid", "vdd"]
+        assert nets["xu7_a"] == ["xu7_mid", "vbp", "vdd", "vdd"]
+        assert nets["xu7_b"] == ["d7", "vbp", "xu7_mid", "vdd"]
 
 
 def probe(device, figure):

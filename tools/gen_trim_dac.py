@@ -8,9 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 PLAN = ROOT / "layout" / "trim_dac.plan"
 OUTPUT = ROOT / "xschem" / "trim_dac.sch"
 
-PITCH_X = 240
+PITCH_X = 320
 PITCH_Y = 160
-SWITCH_X = 2800
+SWITCH_X = 6400
 
 FET_ATTRIBUTES = (
     "nf=1 mult=1\n"
@@ -51,8 +51,8 @@ def read_plan(path):
             grid.append(words[0])
         else:
             raise PlanError(f"{path}:{number}: neither a size nor a grid row")
-    if {"unit", "switch", "inverter"} - sizes.keys():
-        raise PlanError(f"{path}: unit, switch and inverter sizes are all needed")
+    if {"unit", "dummy", "switch", "inverter"} - sizes.keys():
+        raise PlanError(f"{path}: unit, dummy, switch and inverter sizes are all needed")
     if not grid or len({len(row) for row in grid}) != 1:
         raise PlanError(f"{path}: grid rows must all be the same length")
     return sizes, grid
@@ -83,6 +83,12 @@ class Sheet:
         self.label(x - 20, y, gate, False)
         self.label(x + 20, y - 30, source, True)
         self.label(x + 20, y, body, True)
+
+    def folded_unit(self, name, x, y, width, length, drain, gate):
+        """Two devices in series, source half first, joined at an inner node of their own."""
+        middle = f"{name[1:]}_MID"
+        self.pfet(f"{name}_A", x, y, width, length, middle, gate, "VDD", "VDD")
+        self.pfet(f"{name}_B", x + PITCH_X // 2, y, width, length, drain, gate, middle, "VDD")
 
     def nfet(self, name, x, y, width, length, drain, gate, source, body):
         self.lines.append(
@@ -115,31 +121,34 @@ def generate(plan, output):
         sheet.port(kind, index, -700, -400 + 30 * index, net)
 
     # Unit array
-    sheet.text(-300, -200, "Unit array, drawn as placed: 4 x 8 active units inside a full ring of 28 dummies", 0.3)
-    sheet.text(-300, -160, f"unit W={unit_w} L={unit_l}, sized for about 3% current sigma at 9.4 nA (benches/unit_mismatch.sp)")
-    sheet.text(-300, -130, "dummies and the spare are the unit device with every terminal on VDD")
+    dummy_w, dummy_l = sizes["dummy"]
+    sheet.text(-300, -200, "Unit array, drawn as placed: two rows of 16 folded units between dummy rows", 0.3)
+    sheet.text(-300, -160, f"unit: two {unit_w}/{unit_l} in series, about 3% current sigma at 9.4 nA (benches/unit_mismatch.sp)")
+    sheet.text(-300, -130, "end dummies and the spare share their row's VBP strip, with every diffusion on VDD")
     counts = {bit: 0 for bit in range(5)}
-    dummies = 0
-    spares = 0
+    kinds = {"-": 0, ".": 0, "S": 0}
     for row, pattern in enumerate(grid):
         y = row * PITCH_Y
-        sheet.text(-300, y - 10, f"row {row}: " + " ".join("D" if cell == "." else cell for cell in pattern))
+        sheet.text(-300, y - 10, f"row {row}: {pattern}")
         for column, cell in enumerate(pattern):
             x = column * PITCH_X
-            if cell == ".":
-                dummies += 1
-                sheet.pfet(f"MDUMMY{dummies}", x, y, unit_w, unit_l, "VDD", "VDD", "VDD", "VDD")
-            elif cell == "S":
-                spares += 1
-                sheet.pfet("MSPARE", x, y, unit_w, unit_l, "VDD", "VDD", "VDD", "VDD")
+            if cell in "-.S":
+                kinds[cell] += 1
+                if cell == "-":
+                    name, width, length, gate = f"MDUMMY{kinds[cell]}", dummy_w, dummy_l, "VDD"
+                elif cell == ".":
+                    name, width, length, gate = f"MEND{kinds[cell]}", unit_w, unit_l, "VBP"
+                else:
+                    name, width, length, gate = "MSPARE", unit_w, unit_l, "VBP"
+                sheet.folded_unit(name, x, y, width, length, "VDD", gate)
             elif cell in "01234":
                 bit = int(cell)
                 counts[bit] += 1
-                sheet.pfet(f"MUNIT{bit}_{counts[bit]}", x, y, unit_w, unit_l, f"DRAIN{bit}", "VBP", "VDD", "VDD")
+                sheet.folded_unit(f"MUNIT{bit}_{counts[bit]}", x, y, unit_w, unit_l, f"DRAIN{bit}", "VBP")
             else:
                 raise PlanError(f"{plan}: row {row} holds {cell!r}")
-    if counts != {bit: 2**bit for bit in range(5)} or dummies != 28 or spares != 1:
-        raise PlanError(f"{plan}: units {counts}, {dummies} dummies and {spares} spares")
+    if counts != {bit: 2**bit for bit in range(5)} or kinds["S"] != 1:
+        raise PlanError(f"{plan}: units {counts} and {kinds['S']} spares")
 
     # Bit switches and inverters
     sheet.text(SWITCH_X - 100, -200, "Bit switches and local inverters", 0.3)
