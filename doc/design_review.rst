@@ -5,11 +5,14 @@ The plan was reviewed before any circuit was drawn. The reviewers had only the s
 the plan, worked concrete cases through them and simulated nothing. A second reading of the plan
 added cases C1 to C3, a review of the first cut, which reran it and tried one change on a copy,
 added R9 to R12, a review of the finished channel added R13 to R19, and a review of the plan
-beyond the specification added R20 to R24. The table keeps each finding, its severity, what was
+beyond the specification added R20 to R24, and a review of the repaired channel and of the
+drawing plan added R25 to R31. The table keeps each finding, its severity, what was
 done and the run or test that now covers it. Figures come from ``signoff run
 signoff/channel.toml``, in the CI run of commit f4b706d for R13 to R20 and in ``make test`` on
 commit dbdf849 for R21, R23 and R24, with trim_dac extracted from its layout and the other blocks
-as schematics, unless the last column names another run.
+as schematics, and for R18, R19, R22 and R25 to R31 from ``signoff run`` of channel.toml,
+trim_dac.toml and range_bias.toml on commit d17817b, with trim_dac and range_bias extracted,
+unless the last column names another run.
 
 .. list-table::
    :header-rows: 1
@@ -205,14 +208,19 @@ as schematics, unless the last column names another run.
    * - R18
      - Bit 2's drain net carried 1.09 fF a unit against 1.5 to 1.7 fF for the others.
      - minor
-     - Waits for the next drawing of the array. With the bit switches now cascoding at the lower
-       trip, the drain nets no longer follow X during a decision.
-     - ramped DNL in the CI run: at most 0.09 LSB (low) and 0.06 LSB (high), against 0.23 and 0.13 LSB before.
+     - The bit switches sit in a row under the LSB, every bit is centred on them, and bit 4's
+       tracks run under VDD plates. The first folded drawing, with the switches at the array's
+       edge, gave 3.02 fF a unit for bit 0 against 0.60 fF for bit 4 (doc/failures.md).
+     - ``make drain-caps`` on the extracted array: 0.74, 0.86, 1.00, 0.89 and 0.67 fF a unit for
+       bits 0 to 4, within 20% of their mean of 0.83 fF. Closed.
    * - R19
      - The drawn array (4068 um2) is larger than a whole 55 um pixel.
      - serious
-     - Waits for the drawing of every block to a pixel.
-     - none yet.
+     - The array is redrawn with folded units in two rows of 16 (R22, R27), and range_bias is
+       drawn in the same unit.
+     - trim_dac 1109 um2 (32.1 x 34.5 um, goal 1200 um2) and range_bias 571 um2 (26.7 x 21.4 um,
+       goal 600 um2), the area goals of trim_dac.toml and range_bias.toml. The other three
+       blocks and the floor plan are still to be drawn.
    * - R20
      - The planned second-ramp run could not fail, and another path for the trim current during
        a hit keeps the falling-edge defect.
@@ -237,8 +245,10 @@ as schematics, unless the last column names another run.
    * - R22
      - A unit strip 18.3 um long cannot make a ring inside 55 um.
      - serious
-     - Waits for the drawing to a pixel.
-     - none yet.
+     - Each unit is two 0.42/9 devices in series, folded side by side (R27). End dummies share
+       their row's VBP strip, and the dummy rows above and below carry their own short strip on
+       VDD. VBP's load rose by 3% (1.52 to 1.57 pF at tt, ``dac_block``).
+     - trim_dac is 34.5 um high in its LEF abstract.
    * - R23
      - The per-pixel latch of the plan had no reset.
      - serious
@@ -256,3 +266,48 @@ as schematics, unless the last column names another run.
        ``x_gate_held_off`` is aimed at testline, which fails at DC.
      - CI wall time and each bench's run time in the README. The SIGN sweep is its own bench of
        three runs, about 200 s each.
+   * - R25
+     - A 20 mV, 110 kHz ripple on VDD moved the ramped firing levels by +-0.25 mV at slow_cold
+       (ramped DNL 0.09 to 0.47 LSB), although VBP follows VDD.
+     - serious
+     - Open. A ripple bench at three corners comes with the drawing of disc, out_stage and steer.
+     - none yet.
+   * - R26
+     - With IREF 20% low the low range is 19.0 mV at tt, under the specification's 20 mV.
+     - minor
+     - Open. The datasheet is to give IREF's tolerance from the slow_cold range.
+     - none yet.
+   * - R27
+     - Two 0.42/9 devices folded along one stripe shorten nothing.
+     - serious
+     - The two halves stand side by side as two stripes under one 9 um strip, joined at their
+       far ends by a diffusion bridge, so a unit row is 9.9 um high.
+     - trim_dac 34.5 um and range_bias 21.4 um high in their LEF abstracts, DRC and LVS clean in
+       trim_dac.toml and range_bias.toml. Closed.
+   * - R28
+     - The area budgets could not be met.
+     - serious
+     - trim_dac 1200 and range_bias 600 um2 are area goals of their configurations. disc,
+       out_stage, steer and the floor plan follow.
+     - trim_dac 1109 um2 and range_bias 571 um2 (``signoff run``, ``area_um2``); open for the
+       other blocks.
+   * - R29
+     - A folded unit is a different device from one 0.42/18.
+     - serious
+     - The folded pair is the unit everywhere: the plan file, the generated trim_dac schematic,
+       range_bias's schematic and layout, the array, dac_block, unit_mismatch, bias and model
+       benches, and the gm/Id replicas of the whole-circuit decks.
+     - bias_full_scale 0.580, 0.582 and 0.580 uA at tt, slow_cold and fast_hot (range_bias.toml,
+       range_bias extracted); the folded unit's sigma 2.55 and 2.76% in two draws (``make
+       unit-mismatch``). Closed.
+   * - R30
+     - steer's planned row measured the DAC's output conductance.
+     - serious
+     - Open. steer's bench is to be fed by trim_dac's schematic when steer is drawn.
+     - none yet.
+   * - R31
+     - An extracted block cannot show its placement.
+     - serious
+     - Open for disc. For trim_dac the common-centroid order and the dummies are stated in
+       layout/trim_dac.plan and shown in the datasheet.
+     - reading layout/trim_dac.tcl, its plan and the picture.

@@ -649,5 +649,5 @@ C {sky130_fd_pr/res_generic_m1.sym} 6200 400 0 0 {name=R1 W=0.14 L=0.5 model=res
 C {lab_pin.sym} 6200 370 0 1 {name=l297 lab=IREF}
 C {lab_pin.sym} 6200 430 0 1 {name=l298 lab=VBP}
 T {metal-1 strap closing the diode from IREF to the gate line} 6310 390 0 0 0.2 0.2 {}
-T {VBP has no decoupling capacitor. The unit gates already give about 2.3 pF, and the code is static. A capacitor big enough to matter would not fit in the pixel.} 6100 520 0 0 0.2 0.2 {}
-T {An MSB edge dips VBP by about 21 mV and ITRIM settles to 1% in 1.6 us (dac_block.sp).} 6100 550 0 0 0.2 0.2 {}
+T {VBP has no decoupling capacitor. The unit gates and their wiring already give about 1.6 pF, and the code is static. A capacitor big enough to matter would not fit in the pixel.} 6100 520 0 0 0.2 0.2 {}
+T {An MSB edge dips VBP by about 14 mV and ITRIM settles to 1% in 2.0 us (dac_block.sp).} 6100 550 0 0 0.2 0.2 {}

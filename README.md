@@ -13,10 +13,13 @@ SIGN and a MASK bit in a small register (rtl/pixel_cfg.sv), which the tester-sid
 writes, and MASK holds the pixel's hit output at rest until the pixel has been tuned.
 
 What sets the design apart is the unit array of the DAC. Its 31 unit sources and one spare sit in
-a 4 x 8 array inside a complete ring of 28 dummy units, so the LSB unit at the centre sees the same
-well surroundings as the MSB units at the edges. The unit (0.42/18 um) is sized for about 3%
-current sigma at the low-range LSB of 9.4 nA. The array is drawn in Magic (layout/trim_dac.tcl),
-and every bench of the channel simulates its extracted netlist.
+two rows of 16 between dummy rows, each row ended by dummy units, so the LSB unit at the centre
+sees the same surroundings as the MSB units at the row ends. Each unit is two 0.42/9 um devices
+in series, folded side by side under the row's shared gate strip, and is sized for about 3%
+current sigma at the low-range LSB of 9.4 nA. The bit switches sit in a row under the LSB, with
+every bit centred on them, so each bit's drain wiring grows with its weight. trim_dac and the
+range bias are drawn in Magic (layout/), each inside its share of a 55 um pixel, and every bench
+of the channel simulates their extracted netlists.
 
 The datasheet, with pins, conditions of use, the curves and the detailed records (mismatch,
 crossings, the model's parameters, the layout), is [doc/datasheet.md](doc/datasheet.md).
@@ -28,8 +31,8 @@ crossings, the model's parameters, the layout), is [doc/datasheet.md](doc/datash
               |                                        |
        +------v------+  VBP   +-------------+          |
 RANGE->| range_bias  |------->|  trim_dac   |          |
-       +-------------+        | 31 units in |          |
-                    D4..D0 -->| dummy ring  |          |
+       +-------------+        | 31 folded   |          |
+                    D4..D0 -->| units       |          |
                               +------+------+          |
                                      | ITRIM           |
                               +------v------+          |
@@ -46,7 +49,7 @@ RANGE->| range_bias  |------->|  trim_dac   |          |
 
 | block | source | ports | current |
 |---|---|---|---|
-| range_bias | xschem/range_bias.sch | VDD VSS IREF RANGE VBP | 0.30 uA reference |
+| range_bias | xschem/range_bias.sch, layout/range_bias.tcl | VDD VSS IREF RANGE VBP | 0.30 uA reference |
 | trim_dac | xschem/trim_dac.sch (written by tools/gen_trim_dac.py), layout/trim_dac.tcl | VDD VSS VBP D4 D3 D2 D1 D0 ITRIM | 0.58 uA full scale, high range |
 | disc | xschem/disc.sch | VDD VSS INP INN IBIAS X Y VBN | 1.6 uA tail, 0.375 uA diode |
 | out_stage | xschem/out_stage.sch | VDD VSS X VBN OUT | 1.2 uA, and 0.15 uA in the clamp's replica |
@@ -57,69 +60,71 @@ RANGE->| range_bias  |------->|  trim_dac   |          |
 
 ## Results
 
-The figures below come from the CI run of commit b9bda06 (`bash .ci/run` in a fresh clone with
-an empty HOME, 8 cores), which runs `signoff run` on signoff/channel.toml and
-signoff/trim_dac.toml. Both end SIGNOFF PASS. In every
-channel bench trim_dac is its extracted layout (capacitance only) and the other four blocks are
-schematics with estimated wire loads, so every channel figure is "schematic blocks, extracted
-trim_dac" unless the row says otherwise. Rows with mismatch take 10 fixed-seed samples at each
-corner (5 at tt for the whole-circuit row). The first block of rows is the specification's, the
-second the project's own rows held to the specification's limits, and the last the stretch rows,
-which gate nothing.
+The figures below come from `signoff run` of signoff/channel.toml, signoff/trim_dac.toml and
+signoff/range_bias.toml on commit d17817b (8 cores). channel.toml and range_bias.toml end SIGNOFF
+PASS. trim_dac.toml ends SIGNOFF OPEN: its array_dnl row misses at one mismatch sample and stands
+in signoff/pending. In every channel bench trim_dac and range_bias are their extracted layouts
+(capacitance only) and the other three blocks are schematics with estimated wire loads, so every
+channel figure is "schematic disc, out_stage and steer, extracted trim_dac and range_bias" unless
+the row says otherwise. Rows with mismatch take 10 fixed-seed samples at each corner (5 at tt for
+the whole-circuit row). The first block of rows is the specification's, the second the project's
+own rows held to the specification's limits, and the last the stretch rows, which gate nothing.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
-| DNL, low range | within 0.5 LSB | 0.40 LSB | tt, sample 6 | transfer |
-| DNL, high range | within 0.5 LSB | 0.32 LSB | tt, sample 6 | transfer |
-| INL, high range, endpoint fit | within 1.0 LSB | 0.58 LSB | slow_cold, sample 6 | transfer |
-| smallest step, low and high range | at least 0 | 0.60 and 0.68 LSB | tt, sample 6 | transfer |
-| threshold shift, low range | at least 20 mV | 22.4 mV | slow_cold, sample 1 | transfer |
-| threshold shift, high range | at least 30 mV | 45.8 mV | slow_cold, sample 1 | transfer |
-| test-line error, low and high range | within 2% FS | 0.80 and 0.59% FS | fast_hot | testline |
+| DNL, low range | within 0.5 LSB | 0.29 LSB | slow_cold, sample 10 | transfer |
+| DNL, high range | within 0.5 LSB | 0.24 LSB | tt, sample 10 | transfer |
+| INL, high range, endpoint fit | within 1.0 LSB | 0.56 LSB | slow_cold, sample 10 | transfer |
+| smallest step, low and high range | at least 0 | 0.71 and 0.76 LSB | slow_cold and tt, sample 10 | transfer |
+| threshold shift, low range | at least 20 mV | 22.1 mV | slow_cold, sample 4 | transfer |
+| threshold shift, high range | at least 30 mV | 45.4 mV | slow_cold, sample 4 | transfer |
+| test-line error, low and high range | within 2% FS | 0.36 and 0.26% FS | fast_hot | testline |
 | supply current, high range, code 31 | at most 8 uA | 3.71 uA | tt | supply |
 | whole circuit, codes that work | 64 of 64 | 64 | every corner, and 5 mismatch samples at tt | channel |
-| model's range against the transistors', low and high | within 5% | 1.37 and 0.84% | fast_hot | model |
+| model's range against the transistors', low and high | within 5% | 1.34 and 0.83% | fast_hot | model |
 | sequencer bench, failed checks | 0 | 0 | RTL in Icarus | seq |
 | sequencer and pixel register outputs unknown after reset | 0 | 0 | RTL in Icarus | seq_reset |
 | sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | 3.33 and 0.22 ns | routed layout | seq_flow |
 | sequencer router violations | 0 | 0 | routed layout | seq_flow |
-| array alone, DNL of its output current | within 0.5 LSB | 0.35 LSB | tt, sample 5 | array (trim_dac.toml) |
-| array alone, DRC, LVS and extraction | clean, match | clean, match, 4068 um2 | layout | trim_dac.toml |
-| ramped DNL, low and high range | within 0.5 LSB | 0.10 and 0.06 LSB | fast_hot and tt | channel |
+| array alone, DNL of its output current | within 0.5 LSB | 0.56 LSB, missed (signoff/pending) | slow_cold, sample 2 | array (trim_dac.toml) |
+| array alone, DRC, LVS, extraction and LEF | clean, match | clean, match, 1114 um2 (goal 1200 um2) | layout | trim_dac.toml |
+| range bias alone, 31 units' current in the high range | 0.34 to 0.60 uA | 0.582 uA | slow_cold | bias (range_bias.toml) |
+| range bias alone, DRC, LVS, extraction and LEF | clean, match | clean, match, 571 um2 (goal 600 um2) | layout | range_bias.toml |
+| ramped DNL, low and high range | within 0.5 LSB | 0.09 and 0.06 LSB | fast_hot and tt | channel |
 | ramped INL, high range | within 1.0 LSB | 0.33 LSB | slow_cold | channel |
 | ramped shift, low and high range | at least 20 and 30 mV | 23.0 and 47.0 mV | slow_cold | channel |
-| VBP settled before the first decision | margin above 0 | 0.95 us | fast_hot | channel |
+| VBP settled before the first decision | margin above 0 | 0.90 us | fast_hot | channel |
 | tester ramp's headroom on both sides of each sweep | at least 17.5 mV | 43.3 mV | fast_hot | channel |
 | masked pixel stays silent while the discriminator fires | 1 | 1 | every corner | channel |
-| model against the transistors at every code, low and high | within 5% of the span | 1.37 and 0.86% | fast_hot | model |
-| model's INL against the transistors', high range | within 0.1 LSB | 0.080 LSB | slow_cold | model |
-| VBP 1 us after a hit, as trim current | within 0.5 LSB | 0.069 LSB | fast_hot | recovery |
-| SIGN mode: DNL over 63 levels, low and high range | within 0.5 LSB | 0.41 and 0.33 LSB | tt, sample 6 | transfer |
-| SIGN mode: INL over 63 levels, high range | within 1.0 LSB | 0.82 LSB | slow_cold, sample 5 | transfer |
-| SIGN mode: smallest step, low and high range | at least 0 | 0.59 and 0.67 LSB | tt, sample 6 | transfer |
-| SIGN mode: shift from level 0 to +31, low and high range | at least 20 and 30 mV | 22.6 and 46.1 mV | slow_cold, samples 9 and 5 | transfer |
+| model against the transistors at every code, low and high | within 5% of the span | 1.34 and 0.85% | fast_hot | model |
+| model's INL against the transistors', high range | within 0.1 LSB | 0.083 LSB | slow_cold | model |
+| VBP 1 us after a hit, as trim current | within 0.5 LSB | 0.032 LSB | fast_hot | recovery |
+| SIGN mode: DNL over 63 levels, low and high range | within 0.5 LSB | 0.28 and 0.25 LSB | slow_cold, sample 10 | transfer |
+| SIGN mode: INL over 63 levels, high range | within 1.0 LSB | 0.89 LSB | slow_cold, sample 4 | transfer |
+| SIGN mode: smallest step, low and high range | at least 0 | 0.72 and 0.75 LSB | slow_cold, sample 10 | transfer |
+| SIGN mode: shift from level 0 to +31, low and high range | at least 20 and 30 mV | 23.5 and 48.0 mV | slow_cold, samples 3 and 4 | transfer |
 | SIGN screen: levels that work | 63 of 63 | 63 | every corner | sign |
-| SIGN screen: ramped DNL over 63 levels | within 0.5 LSB | 0.12 LSB | fast_hot | sign |
-| SIGN screen: ramp headroom | at least 17.5 mV | 36.4 mV | fast_hot | sign |
-| SIGN screen: VBP settled before the first decision | margin above 0 | 1.0 us | fast_hot | sign |
-| model's SIGN rise against the transistors', low range | within 5% | 0.66% | slow_cold | model |
+| SIGN screen: ramped DNL over 63 levels | within 0.5 LSB | 0.11 LSB | fast_hot | sign |
+| SIGN screen: ramp headroom | at least 17.5 mV | 36.2 mV | fast_hot | sign |
+| SIGN screen: VBP settled before the first decision | margin above 0 | 1.2 us | fast_hot | sign |
+| model's SIGN rise against the transistors', low range | within 5% | 0.48% | fast_hot | model |
 | pixel register setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.68 and 0.13 ns | routed layout | pixel_cfg_flow |
 | pixel register router violations | 0 | 0 | routed layout | pixel_cfg_flow |
 | pixel register area, cells with taps and clock tree | printed | 308 um2 | routed layout | pixel_cfg_flow (stretch) |
 | supply current at every corner | at most 8 uA | 3.76 uA | fast_hot | supply (stretch) |
-| input-referred noise, an estimate from .noise of the whole channel | printed | 70.7 uV rms | tt | model (stretch) |
+| input-referred noise, an estimate from .noise of the whole channel | printed | 70.3 uV rms | tt | model (stretch) |
 | tuned over untuned dispersion, 16 x 16 matrix, 32 codes and 63 levels | below 0.2 | 0.076 and 0.076 | fast_hot | model (stretch) |
-| DNL stretch, low and high range | within 0.25 LSB | 0.40 and 0.32 LSB | tt, sample 6 | transfer (stretch, missed, gates nothing) |
+| DNL stretch, low and high range | within 0.25 LSB | 0.29 and 0.24 LSB | slow_cold and tt, sample 10 | transfer (stretch, low range missed, gates nothing) |
 
 Five planted faults are caught, each a patch that signoff applies to a copy:
 
 | fault | slip | caught by |
 |---|---|---|
 | x_gate_held_off | steer's X-side gate tied off, so no trim current reaches X | testline_high at every corner: the in-circuit current it is compared with is gone |
-| extra_switch_always_on | range_bias's extra switch left on in both ranges | function at every corner: 33 codes of 64, the high range's line reading half its LSB; the model's own high range moves from 50 to 24.5 mV (a tt design run) |
+| extra_drains_on_main | range_bias's extra group drawn onto the main group's drain net, in layout and schematic alike | bias_full_scale of range_bias.toml at every corner: 0.29 uA against at least 0.34 uA, the extra units conducting in the high range too |
 | done_one_strobe_early | the default sweep ends one phase early, so DONE rises on strobe 129 | seq_bench: 27 failed checks |
 | mask_cleared_on_reset | pixel_cfg clears MASK on reset instead of setting it | seq_bench: 241002 failed checks |
-| msb_drain_on_bit3 | one MSB unit's drain drawn onto the bit-3 track | LVS of trim_dac.toml |
+| msb_drain_on_bit3 | one MSB unit's drain riser drawn onto the bit-3 track | LVS of trim_dac.toml |
 
 ![Threshold against code at tt](doc/transfer_tt.png)
 

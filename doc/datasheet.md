@@ -10,11 +10,13 @@ same law, so the five bits give 63 levels from -31 to +31 LSB. Each pixel keeps 
 and a MASK bit in a register of its own (pixel_cfg), and a tester-side sequencer writes those
 registers and steps the range and the test mode on each tester strobe.
 
-The DAC's 31 units and one spare sit in a 4 x 8 array inside a complete ring of dummy units, so
-the LSB unit at the centre sees the same well edges as the MSB units. The array is drawn in
-Magic, and every figure below with "extracted" in its source was simulated with the array's
-extracted layout (capacitance only). The other four blocks are schematics with estimated wire
-loads.
+The DAC's 31 units and one spare sit in two rows of 16 folded units between dummy rows, each row
+ended by dummy units, so the LSB unit at the centre sees the same surroundings as the MSB units.
+The array and the range bias are drawn in Magic (see Layout). Figures from the CI run of commit
+ce89e39, named as such below, were simulated with the earlier standing-unit array extracted and
+range_bias as a schematic. The layout section's figures come from the folded drawing, with both
+blocks extracted (capacitance only). disc, out_stage and steer are schematics with estimated wire
+loads throughout.
 
 ## Pins
 
@@ -269,19 +271,23 @@ sign reach about 12 mV either side of code 16.
 ## Mismatch record
 
 `make mismatch` ran the transfer bench at tt over 100 fixed-seed samples, outside CI, with the
-extracted array and the circuits of the CI run (commit ce89e39). The limits are 0.5 LSB for DNL
-and 1.0 LSB for INL.
+folded array and range_bias extracted (commit d17817b, `signoff sim signoff/channel.toml transfer
+--corner tt --samples 100`, summarized by measure/mismatch.py). The limits are 0.5 LSB for DNL and
+1.0 LSB for INL. The standing-unit array's run (commit ce89e39) is given beside it.
 
-| figure | worst | worst sample | mean | sigma | samples above 0.25 LSB | samples above 0.5 LSB |
-|---|---|---|---|---|---|---|
-| DNL, low range | 0.417 LSB | 63 | 0.146 LSB | 0.068 LSB | 7 | 0 |
-| DNL, high range | 0.337 LSB | 63 | 0.137 LSB | 0.048 LSB | 3 | 0 |
-| INL, high range | 0.640 LSB | 55 | 0.486 LSB | 0.048 LSB | 100 | 37 |
+| figure | worst | worst sample | mean | sigma | samples above 0.25 LSB | samples above 0.5 LSB | standing units: worst, mean, sigma |
+|---|---|---|---|---|---|---|---|
+| DNL, low range | 0.546 LSB | 37 | 0.153 LSB | 0.078 LSB | 11 | 1 | 0.417, 0.146, 0.068 LSB |
+| DNL, high range | 0.455 LSB | 37 | 0.145 LSB | 0.059 LSB | 5 | 0 | 0.337, 0.137, 0.048 LSB |
+| INL, high range | 0.692 LSB | 37 | 0.499 LSB | 0.050 LSB | 100 | 47 | 0.640, 0.486, 0.048 LSB |
 
-Every sample meets the specification's limits. The INL is mostly systematic (0.45 LSB without
-mismatch, from the pair's compression at 0.37 of the tail), so every sample lies above 0.25 LSB.
-The stretch limit of 0.25 LSB on DNL is missed by 7 samples in the low range and 3 in the high
-range.
+One sample of 100 misses the specification's DNL limit in the low range (0.546 LSB), and its SIGN
+sweep misses too (0.555 LSB). The folded units spread the worst code's DNL about 15% more than
+the standing units, within what 100 samples can tell apart, so about one pixel in a hundred is to
+be expected above 0.5 LSB at either unit size. The same run puts the SIGN mode's INL over 63
+levels above 1.0 LSB in 8 samples (worst 1.61 LSB, sample 91), a row that the CI's 10 samples a
+corner meet at 0.89 LSB. The INL is mostly systematic (0.45 LSB without mismatch, from the pair's
+compression at 0.37 of the tail), so every sample lies above 0.25 LSB.
 
 ## Crossings
 
@@ -353,16 +359,93 @@ NAND and the mask NOR (91 um2), the clock tree (26 um2), tap cells (16 um2) and 
 buffer. Synthesis alone gives 265 um2, close to the 260 um2 that the floor plan allows for the
 flops and multiplexers, and the clock tree and taps come on top.
 
-## Layout of the unit array
+## Layout
+
+trim_dac and range_bias are drawn in Magic (layout/trim_dac.tcl and layout/range_bias.tcl, with
+the folded rows they share in layout/folded_units.tcl), and every channel bench simulates their
+extracted netlists (capacitance only). disc, out_stage and steer are still schematics with
+estimated wire loads. Each drawn block has its own configuration with DRC, LVS, extraction, its
+LEF abstract, its locked row and an area goal (signoff/trim_dac.toml, signoff/range_bias.toml).
+The pictures are drawn from the GDS by `make layout-png` (tools/render_layout.py).
+
+| block | outline (W x H) | area | goal | gate area, share of the outline |
+|---|---|---|---|---|
+| trim_dac | 32.1 x 34.5 um | 1109 um2 | 1200 um2 | 334 um2, 30% (units 242 um2) |
+| range_bias | 26.7 x 21.4 um | 571 um2 | 600 um2 | 273 um2, 48% |
+
+Both outlines are printed by their layout scripts, and signoff's `area_um2` figures (1114 and
+571 um2) are measured on the same cells.
+
+### The folded unit
+
+A DAC unit is two 0.42/9 um devices in series, drawn side by side as two diffusion stripes under
+one poly strip and joined at their far ends by a diffusion bridge. Its current sigma at the low
+range's LSB is 2.55 and 2.76% in two mismatch draws of 200 units (`make unit-mismatch`), against
+2.6 and 2.9% for the 0.42/18 unit it replaced. The kit gives the folded pair a slightly higher
+threshold than one 0.42/18, so the diode units of range_bias and every bench that stands in for
+a unit use the same folded pair. A row of units shares one poly strip at a 0.69 um stripe pitch,
+with its gate contacts in a poly head at the right end.
+
+### trim_dac
 
 ![trim_dac layout](trim_dac_layout.png)
 
-The array is 31 x 130 um (4068 um2). The units stand vertically in six rows of ten, the outer
-rows and columns being dummies, with the LSB at the centre and the MSB's 16 units spread over
-both halves. One n-well with a tap ring holds the whole array, and each unit's gate has a short
-contact to a VBP strap across its row. Each drain drops onto a short track of its own between VDD
-shields, and the bit switches and inverters sit beside the array. The drain nets of bits 0 to 4
-carry 1.7, 3.0, 4.4, 13.6 and 24.7 fF, and no two drain nets couple by more than 0.9 fF.
-signoff/trim_dac.toml judges the array alone: DRC, LVS against the schematic (the dummies stay in
-the schematic with every terminal tied), extraction and its own DNL row. The picture is drawn
-from the GDS by `make layout-png` (tools/render_layout.py).
+Two rows of 16 units face each other across a drain channel. Each row ends in a dummy unit on its
+own VBP strip, and dummy rows with their own 2 um poly strip on VDD lie above and below, so the
+outer ends of the unit rows see the same neighbours as the inner ends. The dummy rows are short
+because a full 9 um strip would take the array past its area goal, and nothing under them
+conducts. One n-well with a tap ring holds the array.
+
+The five bit switches sit in one row across the middle of the channel, under the LSB, and every
+bit is centred on that row: bits 0 and 1 and the spare innermost, bit 2 next to them, then bit 3,
+and bit 4 at the row ends. Each bit is thereby point-symmetric about the array's centre. Bits 0
+and 1 drop straight onto their switches. The other bits run on tracks of their own, one set for
+each unit row, and bit 4's tracks run under VDD plates on metal3, because its units have the
+shortest share of track. The inverters sit on the left, and each drives its switch's gate
+through a line on metal3.
+
+| bit | units | drain net (fF) | a unit (fF) |
+|---|---|---|---|
+| 0 | 1 | 0.74 | 0.74 |
+| 1 | 2 | 1.72 | 0.86 |
+| 2 | 4 | 4.00 | 1.00 |
+| 3 | 8 | 7.12 | 0.89 |
+| 4 | 16 | 10.72 | 0.67 |
+
+The table is the wiring capacitance of each drain net in the extracted netlist (`make
+drain-caps`, tools/drain_caps.py), every capacitor on the net counted. Every unit adds the same
+drain junction on top. A unit's share lies within 20% of the mean of 0.83 fF for every bit.
+
+VBP carries the gates of both blocks, the end dummies and the spare included. The table gives its
+load at 10 MHz and the time ITRIM takes to settle within 1% after an MSB edge (`dac_block`, both
+blocks extracted, `signoff sim signoff/channel.toml dac_block --corner CORNER --samples 0`), and
+the whole-circuit bench's settle time of VBP within 0.1 LSB after the MSB step (`channel`, from
+`signoff run signoff/channel.toml` on the tree of this drawing). The standing-unit drawing's
+figures come from the same decks on commit c4a5aba.
+
+| corner | VBP load, standing / folded | ITRIM settle, standing / folded | VBP settle in the channel, standing / folded |
+|---|---|---|---|
+| tt | 1.52 / 1.57 pF | 1.70 / 1.95 us | 1.775 / 1.775 us |
+| slow_cold | 1.66 / 1.65 pF | 1.77 / 2.00 us | 1.825 / 1.775 us |
+| fast_hot | 1.60 / 1.55 pF | 1.71 / 1.99 us | 1.775 / 1.825 us |
+
+The end dummies add about 12% of gate to VBP, which the folded array's shorter wiring nearly
+offsets. The MSB edge kicks VBP by 13 to 14 mV against 19 to 22 mV before, but ITRIM recovers
+about 0.25 us more slowly. VBP's own settling, which sets the threshold, is unchanged at 1.825 us
+at worst (fast_hot), so the settling time in the operating conditions stands, and the first
+threshold of a sweep is crossed 0.9 us after VBP has settled there.
+
+### range_bias
+
+![range_bias layout](range_bias_layout.png)
+
+The 32 diode units are two rows of 16 folded units, the main group above and the extra group
+below, each row with an end dummy unit at both ends on its VBP strip. The drains of each row join
+on a bar beside its contact row, and the channel between the rows carries one VDD sheet with an
+n-tap along its middle, which lies within 11 um of every diffusion. The two range switches stand
+right of the gate heads, each beside its own row, with the metal-1 strap R1 from IREF to VBP
+across the channel.
+
+bias_full_scale, the current of 31 folded units mirrored from the extracted range_bias in the
+high range with their drains at VDD - 0.6 V, is 0.580, 0.582 and 0.580 uA at tt, slow_cold and
+fast_hot (limits 0.34 to 0.60 uA, `signoff run signoff/range_bias.toml`).

@@ -243,3 +243,53 @@ few tenths of a millivolt from code to code. The channel bench's ramped DNL rose
 and HIT only has to rise in the same fire phase. Rerunning the post scripts on the same waveforms
 gave 0.05, 0.06 and 0.10 LSB (low range) and 0.07, 0.08 and 0.12 LSB (SIGN sweep) at tt,
 slow_cold and fast_hot.
+
+## A switch column at the array's edge gave the LSB five times the drain capacitance of the MSB
+
+The first drawing of the folded array kept the bit switches in a column on the left, with the
+bits interleaved along the rows and the LSB unit at the centre. Each bit's drain track then ran
+from the switch column to its farthest unit, so bit 0's single unit carried a 13 um track and
+bit 4's sixteen units shared one about twice as long. From the extracted netlist (`make
+drain-caps`) the drain nets carried 3.02, 1.98, 1.34, 0.95 and 0.60 fF a unit for bits 0 to 4,
+against 1.1 to 1.7 fF in the standing-unit drawing. Charge on an off bit's drain is dumped into X
+when the bit turns on, so a spread out of proportion to the weights spaces the ramped thresholds
+unevenly (R18).
+
+The switches now sit in one row across the middle of the drain channel, under the LSB. Every bit
+is centred on that row, the low bits innermost and bit 4 at the row ends, so each bit's track
+grows with its weight. Bits 0 and 1 drop straight onto their switches, and bit 4's tracks run
+under VDD plates on metal3 because its units still have the shortest share of track. The drain
+nets now carry 0.74, 0.86, 1.00, 0.89 and 0.67 fF a unit, within 20% of their mean of 0.83 fF.
+
+## The unit's gm/Id had no device left to probe once range_bias was drawn
+
+The whole-circuit and recovery decks turned VBP's movement into LSB with the gm/Id of
+range_bias's first diode unit, read by its instance name. The extracted netlist of the drawn
+block names its devices X0, X1 and so on, so those vectors vanished. The decks now include
+benches/unit_gm.inc: two folded units outside the circuit, their gates 1 mV either side of VBP
+through a voltage-controlled source and their drains at VDD - 0.6 V, whose currents give gm/Id
+without loading VBP. At tt the channel bench's VBP settle time is 1.775 us, as before
+(`signoff sim signoff/channel.toml channel --corner tt --samples 0`).
+
+## The redrawn array's own DNL row misses at one mismatch sample
+
+With the folded array drawn as it now stands, trim_dac.toml's array_dnl reads 0.55, 0.56 and
+0.52 LSB at tt, slow_cold and fast_hot in sample 2, against at most 0.5 LSB, while the other 27
+runs stay below 0.24 LSB (`signoff run signoff/trim_dac.toml`). Without mismatch the array's DNL
+is 0.008 LSB. The bit currents of the ten samples at tt give a unit sigma of 2.5 to 3.3% across
+the bits, the same as `make unit-mismatch` (2.55 and 2.76%), and sample 2 draws bit 4 1.7% low
+and bit 3 2.5% high, so the MSB carry falls 0.55 LSB short. The first folded drawing, which only
+differed in placement, read at most 0.25 LSB, and the standing-unit drawing 0.35 LSB: each drawing
+numbers its devices differently, so the same seeds land on other devices. The row is open in
+signoff/pending. A unit large enough to make such a draw rare (about 1.6 times the gate area for
+a quarter less sigma) does not fit the area goals of trim_dac and range_bias.
+
+## Folded units slowed every DC bench by gmin stepping
+
+The folded unit's inner node carries no current when its bit is off, and neither does an end
+dummy's. An operating point started from 0 V then failed Newton's iteration in more than half the
+ops of the transfer bench and fell back to dynamic gmin stepping (838 of 1532 ops, against 129
+before), so transfer at tt took 173 s against 30 s for the standing-unit array. A `.nodeset` of
+every inner node at VDD removed most of the gmin stepping but doubled the time, and neither
+`itl1` nor `rshunt` helped, so the benches stay as they are and CI takes longer (README, run
+times).
