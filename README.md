@@ -344,33 +344,35 @@ doc/datasheet_threshold.png, doc/datasheet_linearity.png and doc/datasheet_testl
 
 ## Run times
 
-`bash .ci/run` took 1239 s on 8 cores in a fresh clone of commit b9bda06 with an empty HOME: 777 s
-for the benches of channel.toml, 445 s for its four planted faults, and about 10 s for
-trim_dac.toml. The same runs went about 1.5 times faster in `make test` an hour earlier on the same
-machine (the whole-circuit bench at tt took 190 s there against 306 s here), so the wall time
-depends on what else the host carries. signoff gives each planted fault an equal share of the
-jobs, two of eight here, so the two circuit faults each rerun their three corners in two waves.
+`bash .ci/run` took 1976 s on 8 cores in a fresh clone of commit 02d7562 with an empty HOME, over
+the 20-minute goal: 1449 s for the benches of channel.toml, 488 s for its three planted faults,
+and a few seconds each for trim_dac.toml and range_bias.toml. It ended SIGNOFF PASS for
+channel.toml and range_bias.toml and SIGNOFF OPEN for trim_dac.toml (array_dnl, in
+signoff/pending). The DC benches (transfer, testline, model) take about three times as long as
+with the standing-unit array, because the folded units' inner nodes send ngspice's operating
+points into gmin stepping (doc/failures.md). signoff gives each planted fault an equal share of
+the jobs, so x_gate_held_off reruns testline's three corners on two or three cores.
 `make run-times` (tools/run_times.py) sums each bench's runs from the run folders that signoff
 leaves. Every simulation is one ngspice thread, so a run's time is its CPU time on a core of its
 own; the two flows run OpenROAD on 2 cores each.
 
 | bench | runs | CPU time, all runs | longest run |
 |---|---|---|---|
-| channel (whole circuit, 1.3 ms of transient) | 8 | 2389 s | 348 s |
-| transfer (both signs, both ranges) | 30 | 1277 s | 95 s |
-| sign (SIGN screen, 1.3 ms of transient) | 3 | 864 s | 296 s |
-| testline | 3 | 576 s | 236 s |
-| seq_flow | 1 | 198 s | 198 s |
-| model | 3 | 141 s | 69 s |
-| pixel_cfg_flow | 1 | 79 s | 79 s |
-| recovery | 3 | 15 s | 5 s |
-| supply | 3 | 7 s | 3 s |
-| seq, seq_reset | 2 | 3 s | 3 s |
-| fault extra_switch_always_on (channel) | 3 | 682 s | 239 s |
-| fault x_gate_held_off (testline) | 3 | 501 s | 223 s |
-| fault done_one_strobe_early (seq) | 1 | 4 s | 4 s |
-| fault mask_cleared_on_reset (seq) | 1 | 5 s | 5 s |
-| trim_dac.toml: array, and its LVS fault | 31 | 27 s | 2 s |
+| transfer (both signs, both ranges) | 30 | 3974 s | 223 s |
+| channel (whole circuit, 1.3 ms of transient) | 8 | 3351 s | 487 s |
+| sign (SIGN screen, 1.3 ms of transient) | 3 | 1184 s | 410 s |
+| testline | 3 | 1124 s | 485 s |
+| model | 3 | 426 s | 209 s |
+| seq_flow | 1 | 207 s | 207 s |
+| pixel_cfg_flow | 1 | 68 s | 68 s |
+| recovery | 3 | 39 s | 13 s |
+| supply | 3 | 12 s | 4 s |
+| seq, seq_reset | 2 | 5 s | 5 s |
+| fault x_gate_held_off (testline) | 3 | 897 s | 412 s |
+| fault done_one_strobe_early (seq) | 1 | 3 s | 3 s |
+| fault mask_cleared_on_reset (seq) | 1 | 6 s | 6 s |
+| trim_dac.toml: array, and its LVS fault | 31 | 98 s | 6 s |
+| range_bias.toml: bias, and its fault extra_drains_on_main | 6 | 4 s | 1 s |
 
 Earlier tables of this kind counted the link that d_cosim leaves in a run folder, whose time is
 that of the sequencer's image, so they overstated the whole-circuit bench (432 s for its longest
