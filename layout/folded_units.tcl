@@ -133,3 +133,13 @@ proc folded_row {x y facing units length} {
     rect li [expr {$gate_x - 0.085}] [expr {$low - 0.08}] [expr {$gate_x + 0.085}] [expr {$high + 0.08}]
     return [list $contacts [list $gate_x $low $high]]
 }
+
+# Outline printed, then the GDS and the LEF abstract into build/layout
+proc write_cell {name} {
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts [format "%s outline: %.2f x %.2f um, %.0f um2" $name [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+    file mkdir build/layout
+    gds write build/layout/$name.gds
+    lef write build/layout/$name.lef
+}

@@ -121,12 +121,5 @@ rect metal1 [expr {$switch_x - 0.23}] [expr {$range_y - 0.115}] [expr {$switch_x
 label_port RANGE 4 metal1 [expr {$switch_x - 0.23}] [expr {$range_y - 0.115}] [expr {$switch_x + 0.23}] [expr {$range_y + 0.115}]
 label_port VBP 5 metal2 [expr {$vbp_x - 0.16}] [expr {$vbp_y(extra) - 0.13}] [expr {$vbp_x + 0.16}] [expr {$vbp_y(main) + 0.13}]
 
-# Outline
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "range_bias outline: %.2f x %.2f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
-
-file mkdir build/layout
-gds write build/layout/range_bias.gds
-lef write build/layout/range_bias.lef
+write_cell range_bias
 quit -noprompt

@@ -299,12 +299,5 @@ rect nwell [expr {$invp_x - 0.8}] [expr {$slice_y1 - 0.4}] $ring_x1 [expr {$slic
 tap p [expr {$ptap_x - 0.6}] [expr {$slice_y1 + 0.6}] $ptap_x $slice_y2
 label_port VSS 2 metal1 [expr {$ptap_x - 0.6}] [expr {$slice_y1 + 0.6}] $ptap_x [expr {$slice_y1 + 1.2}]
 
-# Outline
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "trim_dac outline: %.2f x %.2f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
-
-file mkdir build/layout
-gds write build/layout/trim_dac.gds
-lef write build/layout/trim_dac.lef
+write_cell trim_dac
 quit -noprompt
