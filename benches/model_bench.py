@@ -56,7 +56,6 @@ xdac vdd 0 vbp d4 d3 d2 d1 d0 itrim trim_dac
 .save vitrim#branch
 """
 
-# the A half of range_bias's first diode unit; the B half has the same device and shape
 # range_bias is drawn, so its extracted netlist names no unit: the size comes from the plan
 UNIT_DEVICE = "sky130_fd_pr__pfet_01v8"
 
