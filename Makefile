@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists thresholds plots model seq-cosim unit-mismatch test pytest signoff pending run-times clean
+.PHONY: all netlists thresholds plots model seq-cosim unit-mismatch test pytest signoff signoff-long signoff-short pending run-times clean
 
 all: netlists layout seq build/offgates.inc
 
@@ -39,7 +39,7 @@ thresholds: all
 # threshold against code, as doc/transfer_tt.png
 plots: thresholds
 	$(PYTHON) -m tools.plot build/signoff/channel.sim.transfer/spec/transfer/tt/command.log \
-		doc/transfer_tt.png "transfer bench, tt, trim_dac extracted, no mismatch"
+		doc/transfer_tt.png "transfer bench, tt, every block extracted, no mismatch"
 
 # the model's block runs and figures at typical
 model: all
@@ -58,8 +58,20 @@ unit-mismatch:
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# channel.toml takes most of the time, so the blocks' own configurations run beside it on two
+# cores, one after another, and each group's output is printed whole when it ends
+LONG_CONFIG := signoff/channel.toml
+SHORT_CONFIGS := $(filter-out $(LONG_CONFIG),$(CONFIGS))
+
 signoff: all
-	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(JOBS); done
+	@$(MAKE) --no-print-directory -j2 --output-sync=target signoff-long signoff-short
+
+signoff-long:
+	@echo "== signoff run $(LONG_CONFIG)"
+	@signoff run $(LONG_CONFIG) -j $(JOBS)
+
+signoff-short:
+	@set -e; for config in $(SHORT_CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j 2; done
 
 pending:
 	@echo "== signoff/pending"

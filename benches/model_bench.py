@@ -7,8 +7,8 @@ import sys
 
 import numpy as np
 
-from measure import linearity
-from measure.fixture import IBIAS, INN, IREF, DcChannel, report, threshold_search
+from measure import linearity, netlist
+from measure.fixture import IBIAS, INN, IREF, DcChannel, report
 from measure.ngspice import SpiceError
 from model import channel as model
 from tools.gen_trim_dac import PLAN, read_plan
@@ -20,6 +20,7 @@ MATRIX_SEED = 1
 NOISE_CODES = (0, model.CODES - 1)
 SIGN_RANGE = "low"
 PAIR_FIGURES = ("id", "gm", "gmbs")
+PAIR_SIDES = ("m1", "m2")
 
 # A scan takes about a millisecond a pixel on the tester, so noise below 1 kHz is drift
 # of the operating point rather than noise on a decision.
@@ -97,7 +98,7 @@ class Runs:
             self.channel.forget_plots()
             self.channel.set_code(range_name, code, sign=True)
             self.channel.set_test(False)
-            levels.append(threshold_search(self.channel.fires, levels[-1], 1))
+            levels.append(self.channel.threshold(levels[-1], 1))
         return levels
 
     def noise(self, range_name, code, inp):
@@ -132,14 +133,14 @@ class Runs:
 
     # disc and out_stage at balance: the untrimmed threshold and the pair's operating point
     def balance(self):
-        probes = disc_probes(self.disc_lines())
-        names = [probe for group in probes.values() for probe in group]
+        probes = disc_probes(self.cells)
+        names = probes["tail"] + [name for side in PAIR_SIDES for group in probes[side].values() for name in group]
         self.load("disc and out_stage at balance", DISC_BENCH.format(vdd=self.vdd, inn=INN, ibias=IBIAS)
                   + ".save v(out) v(x) " + " ".join(names) + "\n")
 
         # the deck keeps the channel's names for INP's source and OUT, so the channel's own
         # firing test serves on it
-        level = threshold_search(self.channel.fires)
+        level = self.channel.threshold()
         self.set("vinp", level)
         self.spice.op()
         values = {"v(x)": self.value("v(x)")}
@@ -208,7 +209,7 @@ class Runs:
     def offset_sigma(self):
         """Spread of the offset over many copies of disc's own pair and load, on a bench tail."""
         lines = [f"vdd vdd 0 {self.vdd}", f"vinp inp 0 {INN}", ".subckt pair VDD VSS INP INN X COMMON"]
-        lines += self.disc_devices(("XM1", "XM2", "XM3", "XM4"))
+        lines += [device.line for device in pair_and_load(self.cells)]
         lines.append(".ends pair")
         for pair in range(PAIR_SAMPLES):
             lines.append(f"itail{pair} c{pair} 0 {self.tail}")
@@ -222,21 +223,6 @@ class Runs:
         self.load(title, "\n".join(lines + [".save " + " ".join(probes)]) + "\n", mismatch=True)
         self.spice.op()
         return np.array([self.value(probe) for probe in probes])
-
-    def disc_lines(self):
-        """Every line of disc, with continuations joined."""
-        body = re.search(r"^\.subckt disc .*?^\.ends", self.cells, re.M | re.S | re.I)
-        if not body:
-            raise linearity.MeasurementError("no disc in the netlist")
-        return [line for line in re.sub(r"\n\+", " ", body.group(0)).splitlines() if line.split()]
-
-    def disc_devices(self, names):
-        """The named device lines of disc, as the netlist holds them."""
-        found = [line for line in self.disc_lines() if line.split()[0].upper() in names]
-        if len(found) != len(names):
-            raise linearity.MeasurementError(f"disc lacks one of {names}")
-        return found
-
 
 def folded_unit(name, drain, gate, shape):
     """One DAC unit as its two halves in series: A from VDD to the unit's own middle node, B on to the drain."""
@@ -255,23 +241,31 @@ def y_gain(x_per_inp, x_per_iy, gm):
     return gm * -x_per_iy / x_per_inp
 
 
-def disc_probes(lines):
-    """Operating-point probes of the pair (id, gm, gmbs of M1 and M2) and of every tail unit (id)."""
-    def probe(line, figure):
-        name, model_name = line.split()[0], line.split()[5]
-        return f"@m.xdisc.{name.lower()}.m{model_name.lower()}[{figure}]"
+def pair_sides(cells):
+    """disc's pair by side, M1 on INP and M2 on INN, each as the fingers that the netlist holds."""
+    return {"m1": netlist.find(cells, "disc", "INP", ("Y", "COMMON"), "nfet"),
+            "m2": netlist.find(cells, "disc", "INN", ("X", "COMMON"), "nfet")}
 
-    pair = [line for line in lines if line.split()[0].upper() in ("XM1", "XM2")]
-    if len(pair) != 2:
-        raise linearity.MeasurementError("disc lacks M1 or M2")
-    tail = [line for line in lines if re.fullmatch(r"XMT\d+", line.split()[0], re.I)]
-    probes = {figure: [probe(line, figure) for line in pair] for figure in PAIR_FIGURES}
-    probes["tail"] = [probe(line, "id") for line in tail]
+
+def pair_and_load(cells):
+    """The device lines of disc's pair and mirror load, every finger."""
+    mirror = netlist.find(cells, "disc", "Y", ("Y", "VDD"), "pfet") + netlist.find(cells, "disc", "Y", ("X", "VDD"), "pfet")
+    return [device for side in pair_sides(cells).values() for device in side] + mirror
+
+
+def disc_probes(cells):
+    """Operating-point probes of each side's fingers (id, gm, gmbs) and of every tail unit (id)."""
+    probes = {side: {figure: [device.probe("xdisc", figure) for device in devices] for figure in PAIR_FIGURES}
+              for side, devices in pair_sides(cells).items()}
+    probes["tail"] = [device.probe("xdisc", "id") for device in netlist.find(cells, "disc", "VBN", ("COMMON", "VSS"), "nfet")]
     return probes
 
 
 def balance_point(values, probes):
-    """The tail's current, the pair devices' mean gm and slope factor n = 1 + gmbs / gm, and X at balance."""
+    """The tail's current, the pair sides' mean gm and slope factor n = 1 + gmbs / gm, and X at balance.
+
+    A side's figure is the sum over its fingers.
+    """
     def read(name):
         value = values.get(name)
         if value is None or not math.isfinite(value):
@@ -281,14 +275,15 @@ def balance_point(values, probes):
     if not probes.get("tail"):
         raise linearity.MeasurementError("disc has no tail device to take the tail current from")
     tail = sum(read(name) for name in probes["tail"])
-    pair = {figure: [read(name) for name in probes[figure]] for figure in PAIR_FIGURES}
-    gm = float(np.mean(pair["gm"]))
-    if not (tail > 0 and gm > 0 and all(value >= 0 for value in pair["gmbs"])):
+    sides = {figure: [sum(read(name) for name in probes[side][figure]) for side in PAIR_SIDES]
+             for figure in PAIR_FIGURES}
+    gm = float(np.mean(sides["gm"]))
+    if not (tail > 0 and gm > 0 and all(value >= 0 for value in sides["gmbs"])):
         raise linearity.MeasurementError(f"tail current {tail:.4g} A or gm {gm:.4g} S is not positive")
     # the tail must carry what the pair's two sides carry, or the wrong devices were read
-    if not abs(sum(pair["id"]) - tail) < 0.01 * tail:
-        raise linearity.MeasurementError(f"the pair carries {sum(pair['id']):.4g} A against a tail of {tail:.4g} A")
-    return {"tail": tail, "gm": gm, "n": 1 + float(np.mean(pair["gmbs"])) / gm, "x": read("v(x)")}
+    if not abs(sum(sides["id"]) - tail) < 0.01 * tail:
+        raise linearity.MeasurementError(f"the pair carries {sum(sides['id']):.4g} A against a tail of {tail:.4g} A")
+    return {"tail": tail, "gm": gm, "n": 1 + float(np.mean(sides["gmbs"])) / gm, "x": read("v(x)")}
 
 
 def main():

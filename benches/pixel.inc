@@ -31,7 +31,8 @@ aseq_out [q_d4 q_d3 q_d2 q_d1 q_d0 q_sign q_mask q_range q_test q_others q_done]
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2n fall_delay=2n
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
 
-* register and sequencer pins to the channel, through driver resistance and wire
+* register and sequencer pins to the channel through driver resistance; the channel holds
+* the wires of the D lines, SIGN and TEST inside the pixel
 rd4 pin_d4 d4 1k
 rd3 pin_d3 d3 1k
 rd2 pin_d2 d2 1k
@@ -43,15 +44,8 @@ rrange pin_range range 1k
 rtest pin_test test 1k
 rothers pin_others others 1k
 rdone pin_done done 1k
-cd4 d4 0 20f
-cd3 d3 0 20f
-cd2 d2 0 20f
-cd1 d1 0 20f
-cd0 d0 0 20f
-csign sign 0 20f
 cmask mask 0 20f
 crange range 0 20f
-ctest test 0 20f
 cothers others 0 20f
 cdone done 0 20f
 

@@ -17,7 +17,7 @@ vrange pin_range 0 {vdd}
 vtest pin_test 0 0
 vsign pin_sign 0 0
 
-* driver resistance and wire
+* driver resistance, and RANGE's wire; the channel holds the D lines', TEST's and SIGN's
 rd4 pin_d4 d4 1k
 rd3 pin_d3 d3 1k
 rd2 pin_d2 d2 1k
@@ -26,14 +26,7 @@ rd0 pin_d0 d0 1k
 rrange pin_range range 1k
 rtest pin_test test 1k
 rsign pin_sign sign 1k
-cd4 d4 0 20f
-cd3 d3 0 20f
-cd2 d2 0 20f
-cd1 d1 0 20f
-cd0 d0 0 20f
 crange range 0 20f
-ctest test 0 20f
-csign sign 0 20f
 
 * Each code gets 6 us for VBP to settle from the code step, a 1 us hit, and then a ramp of
 * 2 mV/us up through the threshold and back down. The X node's time constant is about 1 us,
@@ -61,10 +54,10 @@ xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save inp out xdut.x xdut.vbp xdut.xout.trip vgm_drain_low#branch vgm_drain_high#branch
-save @m.xdut.xsteer.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsteer.xm4.msky130_fd_pr__pfet_01v8[id]
+save v.xdut.vinto_x#branch
 tran 10n 89.5u 0 20n
 * positive for current from ITRIM into X, which the post script checks against k LSB
-let into_x = (@m.xdut.xsteer.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xsteer.xm4.msky130_fd_pr__pfet_01v8[id])
+let into_x = i(v.xdut.vinto_x)
 let unit_gm_over_id = (i(vgm_drain_low) - i(vgm_drain_high)) / (1e-3 * (i(vgm_drain_low) + i(vgm_drain_high)))
 set wr_singlescale
 set wr_vecnames

@@ -1,38 +1,58 @@
 """Test-line current against the in-circuit trim current, every code in both ranges."""
 
+import os
+from pathlib import Path
+
+from measure import netlist
 from measure.fixture import DcChannel, RANGES, report
 from tools.offgates import offgates
 
-X_GATE = ("@m.xdut.xsteer.xm3.msky130_fd_pr__nfet_01v8[id]",
-          "@m.xdut.xsteer.xm4.msky130_fd_pr__pfet_01v8[id]")
-Y_GATE = ("@m.xdut.xsteer.xm7.msky130_fd_pr__pfet_01v8[id]",)
 MSB_DRAIN = "v(xdut.xdac.drain4)"
-TEST_GATE = "@m.xdut.xsteer.xm6.msky130_fd_pr__pfet_01v8"
+INTO_X = "v.xdut.vinto_x#branch"
+INTO_Y = "v.xdut.vinto_y#branch"
+IDLE_PIXELS = 255
+
+
+def idle_line_current(channel, count):
+    """Line current of `count` idle pixels' off gates alone, the line forced as for the channel.
+
+    Each gate lies between the forced line and its pixel's held ITRIM, two ideal sources, so
+    its current adds to the channel's own and changes nothing in the channel. We simulate the
+    gates apart from it: 510 devices in the channel's deck made each threshold search five
+    times slower.
+    """
+    channel.spice.load(f"* {count} idle pixels on the line\n" + channel.header + f"vdd vdd 0 {channel.vdd}\n"
+                       + offgates(count) + f"vtline tline 0 {channel.vdd - 0.6}\n.save vtline#branch\n")
+    channel.spice.op()
+    return channel.spice.value("vtline#branch")
 
 
 def main():
-    channel = DcChannel(extra=offgates(255), saves=X_GATE + Y_GATE + ("v(xdut.itrim)", "v(xdut.x)", MSB_DRAIN, TEST_GATE + "[vgs]", TEST_GATE + "[vth]"))
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    test_gate = netlist.between(cells, "steer", ("ITRIM", "TLINE"), "pfet")[0].probe("xdut.xsteer")
+    saves = (INTO_X, INTO_Y, "v(xdut.itrim)", "v(xdut.x)", MSB_DRAIN, test_gate + "[vgs]", test_gate + "[vth]")
+    channel = DcChannel(saves=saves)
     vdd = channel.vdd
     spice = channel.spice
 
-    def into(gate):
-        return sum(spice.value(name) for name in gate)
+    # the idle pixels' gates alone, then the channel again
+    idle = {count: idle_line_current(channel, count) for count in (IDLE_PIXELS, 1)}
+    channel.load(saves=saves)
 
     for range_name in RANGES:
         in_circuit, on_line, unit_vsd = {}, {}, {}
 
         def measure(code):
-            spice.op()
-            in_circuit[code] = into(X_GATE)
+            in_circuit[code] = channel.at_threshold(INTO_X)
             if code == 31:
-                unit_vsd["circuit"] = vdd - spice.value(MSB_DRAIN)
+                unit_vsd["circuit"] = vdd - channel.at_threshold(MSB_DRAIN)
             channel.set_test(True)
-            on_line[code] = channel.line_current()
+            on_line[code] = channel.line_current() + idle[IDLE_PIXELS]
             if code == 31:
                 unit_vsd["test"] = vdd - spice.value(MSB_DRAIN)
                 report(f"itrim_minus_tline_{range_name}_mv",
                        (spice.value("v(xdut.itrim)") - (vdd - 0.6)) * 1e3)
-                overdrive = abs(spice.value(TEST_GATE + "[vgs]")) - abs(spice.value(TEST_GATE + "[vth]"))
+                overdrive = abs(spice.value(test_gate + "[vgs]")) - abs(spice.value(test_gate + "[vth]"))
                 report(f"test_gate_overdrive_{range_name}_v", overdrive)
             channel.set_test(False)
 
@@ -47,21 +67,19 @@ def main():
 
         # SIGN high at code 31: the current into Y at its threshold against the same line reading
         channel.set_code(range_name, 31, sign=True)
-        channel.set("vinp", channel.threshold())
-        spice.op()
-        report(f"err_sign_31_{range_name}_pct", abs(on_line[31] - into(Y_GATE)) / full_scale * 100)
+        channel.threshold()
+        into_y = channel.at_threshold(INTO_Y)
+        report(f"err_sign_31_{range_name}_pct", abs(on_line[31] - into_y) / full_scale * 100)
 
-    # off-gate leakage on the line: code 0, TEST low, with 255 loads and then with 1
-    for loads in (255, 1):
-        if loads != 255:
-            channel.load(extra=offgates(loads))
-        channel.set_code("low", 0)
-        channel.set_test(False)
-        channel.set("vinp", 0.8)
-        report(f"line_leak_{loads}_pa", channel.line_current() * 1e12)
-        if loads == 255:
-            report("x_rest_v", spice.value("v(xdut.x)"))
+    # the line at rest: code 0, TEST low, X at rest
+    channel.set_code("low", 0)
+    channel.set_test(False)
+    channel.set("vinp", 0.8)
+    own_leak = channel.line_current()
+    report("x_rest_v", spice.value("v(xdut.x)"))
 
+    for count in (IDLE_PIXELS, 1):
+        report(f"line_leak_{count}_pa", (own_leak + idle[count]) * 1e12)
 
 if __name__ == "__main__":
     main()

@@ -1,15 +1,10 @@
-"""Threshold against code in both ranges and both signs, each threshold by bisection at DC."""
+"""Threshold against code in both ranges and both signs, each threshold from DC sweeps of INP."""
 
 import os
 from pathlib import Path
 
-from measure import linearity
+from measure import linearity, netlist
 from measure.fixture import DcChannel, RANGES, msb_unit, report, unit_current
-
-TAIL = tuple(f"@m.xdut.xdisc.xmt{unit}.msky130_fd_pr__nfet_01v8[id]" for unit in range(1, 23))
-PAIR = "@m.xdut.xdisc.xm2.msky130_fd_pr__nfet_01v8"
-TAIL_UNIT = "@m.xdut.xdisc.xmt1.msky130_fd_pr__nfet_01v8"
-HEADROOM = tuple(f"{device}[{value}]" for device in (PAIR, TAIL_UNIT) for value in ("vds", "vdsat"))
 
 # the lowest level from which the tester ramps INP, in either sweep
 RAMP_START = 0.78
@@ -23,16 +18,22 @@ def signed_levels(falling, rising):
 
 
 def main():
-    msb = msb_unit(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    channel = DcChannel(saves=TAIL + HEADROOM + (f"{msb}[vds]", f"{msb}[vdsat]"))
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    msb = msb_unit(cells)
+    # M2 and the tail, by their nets: the tail is every unit from COMMON to VSS on VBN
+    pair = netlist.find(cells, "disc", "INN", ("X", "COMMON"), "nfet")[0].probe("xdut.xdisc")
+    tail_units = [device.probe("xdut.xdisc") for device in netlist.find(cells, "disc", "VBN", ("COMMON", "VSS"), "nfet")]
+    tail = [f"{unit}[id]" for unit in tail_units]
+    tail_unit = tail_units[0]
+    headroom_probes = tuple(f"{device}[{value}]" for device in (pair, tail_unit) for value in ("vds", "vdsat"))
+    channel = DcChannel(saves=tuple(tail) + headroom_probes + (f"{msb}[vds]", f"{msb}[vdsat]"))
     spice = channel.spice
 
     def headroom(range_name, code):
         # VDS - VDSAT of M2 and of a tail unit with INP at this code's threshold
         if code in (0, 31):
-            spice.op()
-            for name, device in (("m2", PAIR), ("tail", TAIL_UNIT)):
-                margin = spice.value(f"{device}[vds]") - spice.value(f"{device}[vdsat]")
+            for name, device in (("m2", pair), ("tail", tail_unit)):
+                margin = channel.at_threshold(f"{device}[vds]") - channel.at_threshold(f"{device}[vdsat]")
                 report(f"{name}_headroom_{range_name}_{code}_v", margin)
 
     # The unit's B half is the one that leaves saturation, so we take its own VDS. VDD - DRAIN4
@@ -80,9 +81,9 @@ def main():
     full_scale = channel.line_current()
     report("full_scale_high_ua", full_scale * 1e6)
     report("full_scale_lsb", full_scale / unit_current("high"))
-    tail = sum(spice.value(name) for name in TAIL)
-    report("tail_ua", tail * 1e6)
-    report("full_scale_over_tail", full_scale / tail)
+    tail_current = sum(spice.value(name) for name in tail)
+    report("tail_ua", tail_current * 1e6)
+    report("full_scale_over_tail", full_scale / tail_current)
 
 
 if __name__ == "__main__":

@@ -39,6 +39,9 @@ unless the last column names another run.
      - A fine DC sweep per code would take 2.5 to 5 min a run and 35 to 65 min of CI.
      - serious
      - Thresholds by bisection to 20 uV inside one ngspice session (``measure/linearity.py``).
+       With the folded units each operating point from scratch grew costly, so the search now
+       runs a coarse DC sweep of INP over a narrow bracket and a fine one at 20 uV across the
+       crossing, each point starting from the last (``measure/fixture.py``).
      - CI wall time and the longest bench's time are in the README's results.
    * - R3
      - X at trip sits near VDD - 1 V with pfet_01v8, squeezing M2 and the tail at slow_cold.

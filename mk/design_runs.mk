@@ -6,6 +6,8 @@ DESIGN_JOBS ?= 3
 MISMATCH_SAMPLES ?= 100
 CROSSING_CORNERS := ff_low_hot,ss_high_cold,sf_low_hot,fs_low_cold
 CROSSING_BENCHES := disc_block dac_block testline channel
+# disc_block reads its devices' operating points by name, which only the schematics keep
+SCHEMATIC_BENCHES := disc_block
 
 .PHONY: mismatch crossings $(CROSSING_BENCHES:%=crossings-%)
 
@@ -23,4 +25,5 @@ crossings:
 
 # one bench at the four corners, each corner its own run, DESIGN_JOBS at a time
 $(CROSSING_BENCHES:%=crossings-%): crossings-%:
-	signoff sim $(CHANNEL) $* --corner $(CROSSING_CORNERS) --samples 0 -j $(DESIGN_JOBS) --out build/crossings_$*
+	signoff sim $(CHANNEL) $* --corner $(CROSSING_CORNERS) --samples 0 -j $(DESIGN_JOBS) --out build/crossings_$* \
+		$(if $(filter $*,$(SCHEMATIC_BENCHES)),--schematic)

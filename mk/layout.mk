@@ -1,31 +1,33 @@
-# Magic layouts of the unit array and the range bias, and their pictures
+# Magic layouts of the drawn blocks, and their pictures
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: layout layout-png drain-caps
+.PHONY: layout layout-png drain-caps floorplan
 
-layout: build/layout/trim_dac.gds build/layout/range_bias.gds
+DRAWN := trim_dac range_bias disc out_stage steer
+DRAWN_GDS := $(DRAWN:%=build/layout/%.gds)
 
-# Magic exits 0 after a script error, so each rule judges by the GDS and the LEF
-# abstract that its run leaves.
-build/layout/trim_dac.gds: layout/trim_dac.tcl layout/trim_dac.plan layout/folded_units.tcl
+layout: $(DRAWN_GDS)
+
+# Magic exits 0 after a script error, so each run is judged by the GDS and the LEF
+# abstract that it leaves.
+build/layout/%.gds: layout/%.tcl layout/folded_units.tcl layout/trim_dac.plan
 	@mkdir -p $(@D)
-	@rm -f $@ build/layout/trim_dac.lef
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/trim_dac.tcl < /dev/null > build/layout/trim_dac.log 2>&1
-	@test -s $@ && test -s build/layout/trim_dac.lef || (cat build/layout/trim_dac.log; rm -f $@; false)
+	@rm -f $@ build/layout/$*.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ && test -s build/layout/$*.lef || (cat build/layout/$*.log; rm -f $@; false)
 
-build/layout/range_bias.gds: layout/range_bias.tcl layout/folded_units.tcl layout/trim_dac.plan
-	@mkdir -p $(@D)
-	@rm -f $@ build/layout/range_bias.lef
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/range_bias.tcl < /dev/null > build/layout/range_bias.log 2>&1
-	@test -s $@ && test -s build/layout/range_bias.lef || (cat build/layout/range_bias.log; rm -f $@; false)
-
-layout-png: build/layout/trim_dac.gds build/layout/range_bias.gds
-	$(PYTHON_EXE) tools/render_layout.py build/layout/trim_dac.gds doc/trim_dac_layout.png
-	$(PYTHON_EXE) tools/render_layout.py build/layout/range_bias.gds doc/range_bias_layout.png
+layout-png: $(DRAWN_GDS)
+	@for cell in $(DRAWN); do $(PYTHON_EXE) tools/render_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # wiring capacitance of each bit's drain net, a unit, from the extracted array
 drain-caps: build/layout/trim_dac.gds
 	signoff extract signoff/trim_dac.toml trim_dac
 	$(PYTHON) -m tools.drain_caps build/extracted/trim_dac.spice
+
+# the blocks' outlines and pixel_cfg's cell area placed in one pixel, as doc/floorplan.png;
+# pixel_cfg's area comes from `make flow-pixel-cfg`
+floorplan: $(DRAWN_GDS)
+	@test -s build/flow/pixel_cfg/orfs/logs/sky130hd/pixel_cfg/base/6_report.json || $(MAKE) flow-pixel-cfg
+	$(PYTHON) -m tools.floorplan doc/floorplan.png

@@ -43,18 +43,48 @@ def test_no_msb_unit_fails(netlist):
         fixture.msb_unit(netlist)
 
 
+def edge_scan(edge, calls):
+    """A bench stand-in: OUT falls from 1.8 V to 0 V over 40 uV of INP centred on `edge`."""
+    def scan(low, high, step):
+        calls.append((low, high, step))
+        count = int(round((high - low) / step)) + 1
+        levels = [low + k * step for k in range(count)]
+        return levels, [min(1.8, max(0.0, 0.9 - (level - edge) * 0.9 / 20e-6)) for level in levels]
+    return scan
+
+
 def test_the_narrow_bracket_reaches_in_the_code_direction():
-    # 6 mV above the previous level lies inside the upward bracket and outside the downward
-    # one, whose search falls back on the wide bracket and so takes more operating points
-    calls = {1: 0, -1: 0}
-    for direction in calls:
-        def fires(level, direction=direction):
-            calls[direction] += 1
-            return level > 0.906
-        assert fixture.threshold_search(fires, 0.9, direction) == pytest.approx(0.906, abs=20e-6)
-    assert calls[1] < calls[-1]
+    # 3 mV above the previous level lies inside the upward bracket and outside the downward
+    # one, whose search falls back on the wide bracket and so sweeps more points
+    points = {}
+    for direction in (1, -1):
+        calls = []
+        found = fixture.threshold_scan(edge_scan(0.903, calls), 0.9, 0.9, direction)
+        assert found == pytest.approx(0.903, abs=2e-6)
+        points[direction] = sum(round((high - low) / step) + 1 for low, high, step in calls)
+    assert points[1] < points[-1]
     with pytest.raises(MeasurementError):
-        fixture.threshold_search(lambda level: level > 0.906, 0.9, direction=0)
+        fixture.threshold_scan(edge_scan(0.906, []), 0.9, 0.9, direction=0)
+
+
+def test_the_search_ends_on_a_fine_sweep():
+    calls = []
+    fixture.threshold_scan(edge_scan(0.8713, calls), 0.9, 0.875)
+    assert calls[-1][2] == pytest.approx(fixture.FINE_STEP)
+    assert calls[-1][0] < 0.8713 < calls[-1][1]
+
+
+def test_no_edge_in_reach_fails():
+    with pytest.raises(MeasurementError):
+        fixture.threshold_scan(edge_scan(1.5, []), 0.9)
+
+
+def test_the_falling_edge_is_interpolated():
+    assert fixture.falling_edge([0.0, 1.0, 2.0], [1.8, 1.2, 0.0], 0.9) == pytest.approx(1.25)
+    assert fixture.falling_edge([0.0, 1.0], [0.5, 0.0], 0.9) is None
+    assert fixture.falling_edge([0.0, 1.0], [1.8, 1.7], 0.9) is None
+    with pytest.raises(MeasurementError):
+        fixture.falling_edge([0.0], [1.8], 0.9)
 
 
 def test_signed_levels_run_from_minus_to_plus():

@@ -3,21 +3,37 @@ import math
 import numpy as np
 import pytest
 
-from measure import linearity
+from measure import fixture, linearity
 from benches import model_bench
-from benches.model_bench import Runs, balance_point, disc_probes, y_gain
+from benches.model_bench import Runs, balance_point, disc_probes, pair_and_load, y_gain
 from tools import gen_trim_dac
 
 DISC = """\
-.subckt disc VDD VSS INP INN IBIAS X VBN
-XM3 MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=12.5
-XM4 X MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2
+.subckt disc VDD VSS INP INN IBIAS X Y VBN
+XM3 Y Y VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=12.5
+XM4 X Y VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2
 + w=12.5
-XM1 MIRROR INP COMMON VSS sky130_fd_pr__nfet_01v8 l=4 w=2
+XM1 Y INP COMMON VSS sky130_fd_pr__nfet_01v8 l=4 w=2
 XM2 X INN COMMON VSS sky130_fd_pr__nfet_01v8 l=4 w=2
 XMT1 COMMON VBN VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=1
 XMT2 COMMON VBN VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=1
 XMB1 IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=1
+XMDT1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=1
+.ends
+"""
+
+# the same disc as an extracted netlist holds it: renumbered, the pair in two fingers a side,
+# one finger with drain and source swapped
+EXTRACTED = """\
+.subckt disc VDD VSS INP INN IBIAS X Y VBN
+X0 COMMON INN X VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=4
+X1 X INN COMMON VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=4
+X2 Y INP COMMON VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=4
+X3 Y INP COMMON VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=4
+X4 VDD Y Y VDD sky130_fd_pr__pfet_01v8_lvt ad=1.8 pd=13 as=1.8 ps=13 w=12.5 l=2
+X5 X Y VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=1.8 pd=13 as=1.8 ps=13 w=12.5 l=2
+X6 COMMON VBN VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=4
+C0 X VSS 2.7f
 .ends
 """
 
@@ -28,17 +44,21 @@ def runs_with(cells):
     return runs
 
 
-def test_pair_devices_are_copied_from_disc_with_continuations_joined():
-    found = runs_with(DISC).disc_devices(("XM1", "XM2", "XM3", "XM4"))
-    assert [line.split()[0] for line in found] == ["XM3", "XM4", "XM1", "XM2"]
-    assert found[1].endswith("w=12.5")
+def test_pair_and_load_are_copied_from_disc_with_continuations_joined():
+    found = pair_and_load(DISC)
+    assert [line.line.split()[0] for line in found] == ["XM1", "XM2", "XM3", "XM4"]
+    assert found[3].line.endswith("w=12.5")
+
+
+def test_pair_and_load_are_found_by_their_nets_in_an_extracted_disc():
+    assert [device.name for device in pair_and_load(EXTRACTED)] == ["x2", "x3", "x0", "x1", "x4", "x5"]
 
 
 def test_a_disc_without_its_pair_fails():
     with pytest.raises(linearity.MeasurementError):
-        runs_with(DISC.replace("XM2 ", "XM9 ")).disc_devices(("XM1", "XM2", "XM3", "XM4"))
+        pair_and_load(DISC.replace("XM2 X INN", "XM2 X INP"))
     with pytest.raises(linearity.MeasurementError):
-        runs_with("").disc_devices(("XM1",))
+        pair_and_load("")
 
 
 def plan_unit():
@@ -88,13 +108,25 @@ def balance_values(**changes):
 
 
 def test_probes_cover_the_pair_and_every_tail_unit_but_not_the_bias():
-    probes = disc_probes(runs_with(DISC).disc_lines())
+    probes = disc_probes(DISC)
     assert probes["tail"] == [probe("xmt1", "id"), probe("xmt2", "id")]
-    assert probes["gm"] == [probe("xm1", "gm"), probe("xm2", "gm")]
+    assert probes["m1"]["gm"] == [probe("xm1", "gm")] and probes["m2"]["gm"] == [probe("xm2", "gm")]
+
+
+def test_a_side_sums_its_fingers():
+    probes = disc_probes(EXTRACTED)
+    values = {"v(x)": 1.3, probe("x6", "id"): 1.58e-6}
+    for side, names in (("m1", ("x2", "x3")), ("m2", ("x0", "x1"))):
+        assert probes[side]["id"] == [probe(name, "id") for name in names]
+        for name in names:
+            values.update({probe(name, "id"): 0.395e-6, probe(name, "gm"): 5.75e-6, probe(name, "gmbs"): 1.25e-6})
+    point = balance_point(values, probes)
+    assert point["gm"] == pytest.approx(11.5e-6)
+    assert point["n"] == pytest.approx(1 + 2.5 / 11.5)
 
 
 def test_balance_point_of_a_known_operating_point():
-    point = balance_point(balance_values(), disc_probes(runs_with(DISC).disc_lines()))
+    point = balance_point(balance_values(), disc_probes(DISC))
     assert point["tail"] == pytest.approx(1.58e-6)
     assert point["gm"] == pytest.approx(11.5e-6)
     assert point["n"] == pytest.approx(1 + 2.5 / 11.5)
@@ -113,15 +145,14 @@ def test_balance_point_of_a_known_operating_point():
 def test_an_operating_point_without_the_tail_or_the_pair_fails(changes):
     values = {name: value for name, value in balance_values(**changes).items() if value is not None}
     with pytest.raises(linearity.MeasurementError):
-        balance_point(values, disc_probes(runs_with(DISC).disc_lines()))
+        balance_point(values, disc_probes(DISC))
 
 
 def test_a_disc_without_a_tail_fails():
-    lines = runs_with(DISC.replace("XMT", "XMQ")).disc_lines()
     with pytest.raises(linearity.MeasurementError):
-        balance_point(balance_values(), disc_probes(lines))
+        disc_probes(DISC.replace("COMMON VBN VSS", "COMMON VBN IBIAS"))
     with pytest.raises(linearity.MeasurementError):
-        disc_probes(runs_with(DISC.replace("XM2 ", "XM9 ")).disc_lines())
+        balance_point(balance_values(), {**disc_probes(DISC), "tail": []})
 
 
 # ---- SIGN high
@@ -173,9 +204,17 @@ class FakeChannel:
     def forget_plots(self):
         self.forgotten += 1
 
-    def fires(self, inp):
+    def edge(self):
         sign = 1 if self.sources["vsign"] > self.vdd / 2 else -1
-        return inp >= 0.9 + sign * 0.8e-3 * self.code
+        return 0.9 + sign * 0.8e-3 * self.code
+
+    def scan(self, low, high, step):
+        count = int(round((high - low) / step)) + 1
+        levels = [low + k * step for k in range(count)]
+        return levels, [0.0 if level >= self.edge() else self.vdd for level in levels]
+
+    def threshold(self, previous=None, direction=-1):
+        return fixture.threshold_scan(self.scan, self.vdd / 2, previous, direction)
 
 
 def fake_runs():

@@ -271,3 +271,104 @@ C {sky130_fd_pr/res_generic_m1.sym} 700 380 0 0 {name=R1 W=0.5 L=0.5 model=res_g
 C {lab_pin.sym} 700 350 0 1 {name=l117 lab=IBIAS}
 C {lab_pin.sym} 700 410 0 1 {name=l118 lab=VBN}
 T {metal tie closes the diode and keeps IBIAS and VBN as separate ports} 760 370 0 0 0.2 0.2 {}
+T {dummies of the drawn block, here so that LVS sees them} -300 500 0 0 0.3 0.3 {}
+T {The layout draws M1 and M2 as two 1 um fingers each (ABBA) and M3 and M4 as four 3.125 um fingers each (ABBA in two rows); LVS merges them} 700 500 0 0 0.2 0.2 {}
+T {pair end dummies: one 1 by 4 um finger of the pair each, on their own poly, every terminal on VSS} -300 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 620 0 0 {name=MDP1 L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 590 0 1 {name=l201 lab=VSS}
+C {lab_pin.sym} -220 620 0 0 {name=l202 lab=VSS}
+C {lab_pin.sym} -180 650 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} -180 620 0 1 {name=l204 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -60 620 0 0 {name=MDP2 L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -40 590 0 1 {name=l205 lab=VSS}
+C {lab_pin.sym} -80 620 0 0 {name=l206 lab=VSS}
+C {lab_pin.sym} -40 650 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} -40 620 0 1 {name=l208 lab=VSS}
+T {load end dummies, two in each of its rows: the load's lvt device at L = 2 but 1 um wide, not 3.125, to fit the area budget; every terminal on VDD} 200 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 620 0 0 {name=MDM1 L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 650 0 1 {name=l209 lab=VDD}
+C {lab_pin.sym} 280 620 0 0 {name=l210 lab=VDD}
+C {lab_pin.sym} 320 590 0 1 {name=l211 lab=VDD}
+C {lab_pin.sym} 320 620 0 1 {name=l212 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 620 0 0 {name=MDM2 L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 460 650 0 1 {name=l213 lab=VDD}
+C {lab_pin.sym} 420 620 0 0 {name=l214 lab=VDD}
+C {lab_pin.sym} 460 590 0 1 {name=l215 lab=VDD}
+C {lab_pin.sym} 460 620 0 1 {name=l216 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 620 0 0 {name=MDM3 L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 600 650 0 1 {name=l217 lab=VDD}
+C {lab_pin.sym} 560 620 0 0 {name=l218 lab=VDD}
+C {lab_pin.sym} 600 590 0 1 {name=l219 lab=VDD}
+C {lab_pin.sym} 600 620 0 1 {name=l220 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 620 0 0 {name=MDM4 L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 650 0 1 {name=l221 lab=VDD}
+C {lab_pin.sym} 700 620 0 0 {name=l222 lab=VDD}
+C {lab_pin.sym} 740 590 0 1 {name=l223 lab=VDD}
+C {lab_pin.sym} 740 620 0 1 {name=l224 lab=VDD}
+T {tail and diode end dummies: the unit, on the VBN strip with every diffusion on VSS} -300 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 800 0 0 {name=MDT1 L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 770 0 1 {name=l225 lab=VSS}
+C {lab_pin.sym} -220 800 0 0 {name=l226 lab=VBN}
+C {lab_pin.sym} -180 830 0 1 {name=l227 lab=VSS}
+C {lab_pin.sym} -180 800 0 1 {name=l228 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -60 800 0 0 {name=MDT2 L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -40 770 0 1 {name=l229 lab=VSS}
+C {lab_pin.sym} -80 800 0 0 {name=l230 lab=VBN}
+C {lab_pin.sym} -40 830 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} -40 800 0 1 {name=l232 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 80 800 0 0 {name=MDT3 L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 770 0 1 {name=l233 lab=VSS}
+C {lab_pin.sym} 60 800 0 0 {name=l234 lab=VBN}
+C {lab_pin.sym} 100 830 0 1 {name=l235 lab=VSS}
+C {lab_pin.sym} 100 800 0 1 {name=l236 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 220 800 0 0 {name=MDT4 L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 770 0 1 {name=l237 lab=VSS}
+C {lab_pin.sym} 200 800 0 0 {name=l238 lab=VBN}
+C {lab_pin.sym} 240 830 0 1 {name=l239 lab=VSS}
+C {lab_pin.sym} 240 800 0 1 {name=l240 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 360 800 0 0 {name=MDB1 L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 770 0 1 {name=l241 lab=VSS}
+C {lab_pin.sym} 340 800 0 0 {name=l242 lab=VBN}
+C {lab_pin.sym} 380 830 0 1 {name=l243 lab=VSS}
+C {lab_pin.sym} 380 800 0 1 {name=l244 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MDB2 L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 770 0 1 {name=l245 lab=VSS}
+C {lab_pin.sym} 480 800 0 0 {name=l246 lab=VBN}
+C {lab_pin.sym} 520 830 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 520 800 0 1 {name=l248 lab=VSS}

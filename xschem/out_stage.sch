@@ -9,7 +9,7 @@ C {iopin.sym} -600 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=X}
 C {ipin.sym} -600 -310 0 0 {name=p4 lab=VBN}
 C {opin.sym} -600 -280 0 0 {name=p5 lab=OUT}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=M1 L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=M1 L=2.3 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -18,6 +18,7 @@ C {lab_pin.sym} -220 -300 0 0 {name=l2 lab=X}
 C {lab_pin.sym} -180 -330 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} -180 -300 0 1 {name=l4 lab=VDD}
 T {regular Vt: trips 0.95 to 1.10 V below VDD, which leaves the clamp room under the DAC's limit} -100 -340 0 0 0.2 0.2 {}
+T {drawn as four 5 um fingers, which trip 12 mV higher at L = 2, so L = 2.3} -100 -310 0 0 0.2 0.2 {}
 T {load, 16 diode units} -300 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -60 0 0 {name=ML1 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -148,8 +149,25 @@ C {lab_pin.sym} 760 60 0 0 {name=l66 lab=VBN}
 C {lab_pin.sym} 800 90 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 800 60 0 1 {name=l68 lab=VSS}
 T {3.2 x the diode, 1.2 uA} 940 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 60 0 0 {name=MD1 L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 30 0 1 {name=l300 lab=VSS}
+C {lab_pin.sym} 900 60 0 0 {name=l301 lab=VBN}
+C {lab_pin.sym} 940 90 0 1 {name=l302 lab=VSS}
+C {lab_pin.sym} 940 60 0 1 {name=l303 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 60 0 0 {name=MD2 L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 30 0 1 {name=l304 lab=VSS}
+C {lab_pin.sym} 1040 60 0 0 {name=l305 lab=VBN}
+C {lab_pin.sym} 1080 90 0 1 {name=l306 lab=VSS}
+C {lab_pin.sym} 1080 60 0 1 {name=l307 lab=VSS}
+T {end dummies of the unit row, on the VBN strip with every diffusion on VSS} 920 120 0 0 0.2 0.2 {}
 T {Clamp. TRIP follows the trip level, and MC holds X below VDD - 0.46 V during a hit, so the DAC units stay saturated} -300 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 300 0 0 {name=MR1 L=1 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -200 300 0 0 {name=MR1 L=0.8 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -157,16 +175,8 @@ C {lab_pin.sym} -180 270 0 1 {name=l200 lab=VDD}
 C {lab_pin.sym} -220 300 0 0 {name=l201 lab=TRIP}
 C {lab_pin.sym} -180 330 0 1 {name=l202 lab=TRIP}
 C {lab_pin.sym} -180 300 0 1 {name=l203 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -60 300 0 0 {name=MR2 L=1 W=20 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -40 270 0 1 {name=l204 lab=VDD}
-C {lab_pin.sym} -80 300 0 0 {name=l205 lab=TRIP}
-C {lab_pin.sym} -40 330 0 1 {name=l206 lab=TRIP}
-C {lab_pin.sym} -40 300 0 1 {name=l207 lab=VDD}
-T {regular Vt at 1/32 of M1's density: TRIP 0.21 to 0.23 V above the trip} 420 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 460 0 0 {name=MG L=2 W=14 nf=1 mult=1
+T {regular Vt, four 5/0.8 fingers at 150 nA: TRIP 0.19 to 0.21 V above the trip} 420 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 460 0 0 {name=MG L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -174,7 +184,8 @@ C {lab_pin.sym} -180 430 0 1 {name=l208 lab=TRIP}
 C {lab_pin.sym} -220 460 0 0 {name=l209 lab=CLAMP_GATE}
 C {lab_pin.sym} -180 490 0 1 {name=l210 lab=CLAMP_GATE}
 C {lab_pin.sym} -180 460 0 1 {name=l211 lab=TRIP}
-T {body on its source, so CLAMP_GATE keeps 0.2 V at slow_cold} 420 420 0 0 0.2 0.2 {}
+T {body on its source, so CLAMP_GATE keeps 0.15 V at slow_cold, twice MB's saturation voltage} 420 420 0 0 0.2 0.2 {}
+T {4/2: with MC at 10/2, X's top during a hit stays 0.46 V or more below VDD at fast_hot} 420 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 620 0 0 {name=MB1 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -192,7 +203,7 @@ C {lab_pin.sym} -80 620 0 0 {name=l217 lab=VBN}
 C {lab_pin.sym} -40 650 0 1 {name=l218 lab=VSS}
 C {lab_pin.sym} -40 620 0 1 {name=l219 lab=VSS}
 T {replica load, 75 nA units} 420 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 780 0 0 {name=MC L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 780 0 0 {name=MC L=2 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -200,13 +211,14 @@ C {lab_pin.sym} -180 750 0 1 {name=l220 lab=X}
 C {lab_pin.sym} -220 780 0 0 {name=l221 lab=CLAMP_GATE}
 C {lab_pin.sym} -180 810 0 1 {name=l222 lab=VSS}
 C {lab_pin.sym} -180 780 0 1 {name=l223 lab=VDD}
-T {body on VDD: a few pA at the trip, 2.2 uA with X 0.5 V above it} 420 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 940 0 0 {name=MCAP L=4 W=8 nf=1 mult=1
+T {two 5/2 fingers, body on VDD: 2 to 24 pA at the trip, 2.2 uA with X 0.46 V above it} 420 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 940 0 0 {name=MCAP L=3.2 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 910 0 1 {name=l224 lab=VDD}
 C {lab_pin.sym} -220 940 0 0 {name=l225 lab=CLAMP_GATE}
 C {lab_pin.sym} -180 970 0 1 {name=l226 lab=VDD}
 C {lab_pin.sym} -180 940 0 1 {name=l227 lab=VDD}
 T {holds CLAMP_GATE against X's edges} 420 900 0 0 0.2 0.2 {}
+T {regular Vt, inverted with VSG of 1 V or more at every corner, so it shares M1's diffusion} 420 930 0 0 0.2 0.2 {}

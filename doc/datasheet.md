@@ -222,13 +222,13 @@ signs. The model bench takes these parameters from block runs at each corner:
 
 | block run | gives |
 |---|---|
-| disc and out_stage with no trim current, threshold by bisection and its operating point | the untrimmed threshold, X at the trip, It, gm and n of the pair |
+| disc and out_stage with no trim current, threshold from DC sweeps and its operating point | the untrimmed threshold, X at the trip, It, gm and n of the pair |
 | range_bias and trim_dac with ITRIM held at X's trip level | each bit's current alone, both ranges, and the units' output conductance from a 0.1 V step |
 | the same with ITRIM held at Y's level at balance | each bit's current in SIGN mode |
 | disc and out_stage at balance, two transfer-function runs into Y and into INP | gain_y |
 | 200 units from a 32- or 16-unit diode, with the kit's mismatch on | the unit's current sigma in each range |
 | 100 copies of disc's own pair and load as followers on a bench tail, mismatch on | the pair's offset sigma |
-| the whole channel at DC, all 32 codes in both ranges, and codes 1 to 31 of the low range with SIGN high, by bisection to 20 uV | the transistors' own thresholds |
+| the whole channel at DC, all 32 codes in both ranges, and codes 1 to 31 of the low range with SIGN high, from DC sweeps of INP to 20 uV | the transistors' own thresholds |
 | .noise of the whole channel at codes 0 and 31 in both ranges, INP at the threshold to 1 uV | the input-referred noise estimate |
 
 | figure (model bench in `signoff run signoff/channel.toml` on commit dbdf849, no mismatch) | tt | slow_cold | fast_hot |
@@ -361,20 +361,54 @@ flops and multiplexers, and the clock tree and taps come on top.
 
 ## Layout
 
-trim_dac and range_bias are drawn in Magic (layout/trim_dac.tcl and layout/range_bias.tcl, with
-the folded rows they share in layout/folded_units.tcl), and every channel bench simulates their
-extracted netlists (capacitance only). disc, out_stage and steer are still schematics with
-estimated wire loads. Each drawn block has its own configuration with DRC, LVS, extraction, its
-LEF abstract, its locked row and an area goal (signoff/trim_dac.toml, signoff/range_bias.toml).
-The pictures are drawn from the GDS by `make layout-png` (tools/render_layout.py).
+Every analog block is drawn in Magic by its own script in layout/ (trim_dac and range_bias share
+the folded rows of layout/folded_units.tcl), and every channel bench simulates the five extracted
+netlists (capacitance only). Each block has its own configuration with DRC, LVS, extraction, its
+LEF abstract, its locked row and an area goal (signoff/CELL.toml). spice/channel.spice joins the
+blocks and carries estimated loads only for the wires between them, sized from the floor plan
+below. The pictures are drawn from the GDS by `make layout-png` (tools/render_layout.py).
 
-| block | outline (W x H) | area | goal | gate area, share of the outline |
-|---|---|---|---|---|
-| trim_dac | 32.1 x 34.5 um | 1109 um2 | 1200 um2 | 334 um2, 30% (units 242 um2) |
-| range_bias | 26.7 x 21.4 um | 571 um2 | 600 um2 | 273 um2, 48% |
+| block | outline (W x H) | area | goal | gate area, share of the outline | locked row, worst corner |
+|---|---|---|---|---|---|
+| trim_dac | 32.1 x 34.5 um | 1109 um2 | 1200 um2 | 334 um2, 30% (units 242 um2) | array_dnl (open, see the mismatch record) |
+| range_bias | 26.7 x 21.4 um | 571 um2 | 600 um2 | 273 um2, 48% | bias_full_scale 0.580 to 0.582 uA |
+| disc | 19.2 x 20.0 um | 383 um2 | 400 um2 | 214 um2, 56% (174 um2 without dummies) | disc_shift_low SHIFT_WORST |
+| out_stage | 29.4 x 10.7 um | 314 um2 | 350 um2 | 186 um2, 59% | out_swing SWING_WORST |
+| steer | 9.7 x 5.6 um | 55 um2 | 80 um2 | 8 um2, 15% | steer_line_error LINE_WORST |
 
-Both outlines are printed by their layout scripts, and signoff's `area_um2` figures (1114 and
-571 um2) are measured on the same cells.
+The outlines are printed by the layout scripts, and signoff's `area_um2` figures (1114, 571, 387,
+317 and 56 um2) are measured on the same cells. The gate areas are summed over the extracted
+devices, dummies included.
+
+### Floor plan
+
+![Floor plan](floorplan.png)
+
+tools/floorplan.py (`make floorplan`) places the five LEF outlines and pixel_cfg in one 55 um
+pixel, each block at the lowest, then leftmost, free spot in the order trim_dac, range_bias (on
+its side, since the two are 58.9 um wide side by side), steer, disc, out_stage, pixel_cfg.
+pixel_cfg is given the 308 um2 of cells that its flow reports, in the shape that fits the space
+left. The outlines take FP_OUTLINE um2 of the pixel's 3025 um2, FP_FREE um2 are left for the wiring
+between blocks, and nothing overflows. The same placement sizes the wire loads of
+spice/channel.spice: the half perimeter around the centres of the blocks that a net joins, on
+minimum-width metal2 at 78 aF/um to substrate from the kit's extraction rules.
+
+| net | blocks | length | load |
+|---|---|---|---|
+| VBP | range_bias, trim_dac | 31 um | 2.4 fF |
+| ITRIM | trim_dac, steer | 33 um | 2.6 fF |
+| X | steer, disc, out_stage | 41 um | 3.2 fF |
+| Y | steer, disc | 18 um | 1.4 fF |
+| VBN | disc, out_stage | 31 um | 2.4 fF |
+| TLINE | steer to the pixel's edge | 18 um | 1.4 fF |
+| D4 to D0 | pixel_cfg, trim_dac | 33 um | 2.6 fF each |
+| SIGN, TEST | pixel_cfg, steer | 41 um | 3.2 fF each |
+
+X carries 10.1 fF of wiring inside the drawn blocks (disc 2.7, out_stage 6.9 and steer 0.5 fF),
+so with the wire between them 13.2 fF, against the 5 fF that the channel's estimate gave X while
+the three blocks were schematics. Its whole load is 230 to 340 fF between 100 MHz and 1 MHz
+(slow_cold, an AC run into X of the extracted channel at code 16's threshold), most of it the
+gate of out_stage's output PMOS.
 
 ### The folded unit
 
@@ -449,3 +483,56 @@ across the channel.
 bias_full_scale, the current of 31 folded units mirrored from the extracted range_bias in the
 high range with their drains at VDD - 0.6 V, is 0.580, 0.582 and 0.580 uA at tt, slow_cold and
 fast_hot (limits 0.34 to 0.60 uA, `signoff run signoff/range_bias.toml`).
+
+### disc
+
+![disc layout](disc_layout.png)
+
+From the bottom: the tail's 22 units and the VBN diode's 5 units as two rows of 13 W = 1 um
+stripes sharing VSS, a p-tap strip, the pair's row, and the lvt mirror in two rows sharing VDD
+with n-taps at both ends. The pair (two 1 um fingers a side) and the mirror (four 3.125 um fingers
+a side) are each interdigitated ABBA with a dummy at both ends, in the order D A B B A D, and the
+tail and diode rows end in dummies on the VBN strip with every diffusion on VSS. Magic writes no
+stress or well-proximity parameters and the kit draws each device's mismatch from its own area,
+so an extracted run cannot tell ABBA from AABB. The placement is therefore stated here and in
+layout/disc.tcl, and the pair's offset spread stays the schematic's 100-sample figure of the model
+bench, on which the ramp headroom row rests.
+
+disc_shift_low, the threshold shift of the extracted disc loaded by the extracted out_stage when
+the low range's full scale (0.291 uA) is forced into X, is SHIFT_TABLE (10 samples a corner,
+`signoff run signoff/disc.toml`, limit at least 20 mV). The planted fault x_mirror_swap swaps X
+and Y at the pair's drains in the layout alone, and LVS catches it.
+
+### out_stage
+
+![out_stage layout](out_stage_layout.png)
+
+One NMOS row holds the 16 load units and the clamp's two bias units at its centre, with end
+dummies and p-taps. Above it one n-well holds the clamp MC (two 5/2 fingers), then the output
+PMOS M1 (four 5 um fingers, 20/2.3), MCAP and the replica (four 5/0.8 fingers) on one diffusion
+between butted n-taps, and MG stands in a well of its own on TRIP. The replica, its diode and the
+gate capacitor were shrunk from 40/1, 14/2 and 8/4 um to fit the area goal, and the clamp from
+20/2 to 10/2, with the trip and the clamp's level within 3 mV of the schematic's at every corner.
+M1's length went from 2 to 2.3 um because the kit bins its model on finger width, and four 5 um
+fingers at L = 2 tripped 12 mV higher than one 20 um device.
+
+out_swing, OUT with X at 0.2 V less OUT with X at VDD - 0.6 V into the kit's inverter, is
+SWING_TABLE of VDD (`signoff run signoff/out_stage.toml`, limit at least 90%).
+
+### steer
+
+![steer layout](steer_layout.png)
+
+One n row and one p row at a 0.78 um gate pitch hold the TEST inverter and the NOR, the ENXB
+inverter and the NAND with the MOS load M19, and the switches, with four metal1 tracks in the
+channel between the rows. The test-side PMOS M6 (4/0.5) lies flat above the switches.
+
+steer_line_error, the line current against the current into X over codes 1 to 31 of the high
+range, is LINE_TABLE of full scale (`signoff run signoff/steer.toml`, limit 2%). The bench feeds
+steer from the extracted trim_dac, so that the bit switches cascode the units as in the channel,
+sets VBP from a diode of 16 folded units at 0.3 uA, and holds X at the trip of the extracted
+out_stage and Y at the extracted disc's mirror level. The row's text names trim_dac's schematic,
+but signoff judges a row only on extracted blocks, and the extracted array holds the same units
+and switches. With SIGN high the same bench reads the line against the current into Y
+(SIGN_LINE_TABLE). The planted fault x_gate_held_off holds the X-side gate off in the layout and
+the schematic, and the row fails at every corner at about 100% of full scale.

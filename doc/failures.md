@@ -293,3 +293,86 @@ before), so transfer at tt took 173 s against 30 s for the standing-unit array. 
 every inner node at VDD removed most of the gmin stepping but doubled the time, and neither
 `itl1` nor `rshunt` helped, so the benches stay as they are and CI takes longer (README, run
 times).
+
+The threshold search was later moved to DC sweeps of INP (see "The DC benches' threshold search
+ran an operating point from scratch at every step" below), which recovered most of that time.
+
+## The DC benches' threshold search ran an operating point from scratch at every step
+
+Every step of the bisection on INP was an `op`, which ngspice starts from scratch. With the folded
+units each one took about 90 Newton iterations, and at the threshold, where X sits at its highest
+gain, many fell back to gmin stepping, so one sweep of 32 codes took 28 s at tt. A DC sweep starts
+each point from the last one in a few iterations. measure/fixture.py now sweeps the bracket at
+0.25 mV, then 20 uV across the crossing, and interpolates OUT's fall through VDD/2. The 32
+thresholds of a sweep land within 5 uV of the bisection's and take 13 s, and the transfer bench
+at tt went from 173 s to 85 s (`signoff sim signoff/channel.toml transfer --corner tt --samples
+0`). The figures read at a threshold (the current into X, the MSB unit's VSD, the pair's margins)
+are now taken from the fine sweep's vectors rather than from one more operating point.
+
+The testline bench also carried the 255 idle pixels' off gates in the channel's deck, 510 devices
+that made each search five times slower although they hang between two forced nodes (the line and
+the idle pixels' ITRIM) and so change nothing in the channel. They are now simulated alone and
+their current is added to every line reading. testline at tt went from 255 s to 75 s with the
+same figures to 0.0002% of full scale.
+
+## A supply ripple moves the firing level on the ramp by more than half an LSB
+
+The ripple bench (20 mV peak to peak at 110 kHz on VDD, the tester's ramp crossing code 16's
+threshold at eight phases of it) reads a spread of the firing level of 0.37, 0.77 and 0.27 LSB
+at tt, slow_cold and fast_hot with every block extracted, against 0.5 LSB (`signoff sim
+signoff/channel.toml ripple --corner tt,slow_cold,fast_hot --samples 0`). The DC slope is only
+1.9 mV/V at slow_cold. The decision on the ramp is slew-limited: X must climb from its rest near
+the pair's source to a trip set about 1 V below VDD, and out_stage's output PMOS M1 (20/2.3 in
+four fingers) puts about 0.3 pF of gate on X, so the firing level lies 17 mV past the DC
+threshold at slow_cold, and the ripple moves the trip, and with it that lag, with its phase.
+
+Four attempts on copies of the tree, each with every block extracted:
+
+| attempt | ripple spread, tt / slow_cold / fast_hot | whole-circuit bench |
+|---|---|---|
+| M1 2.5/0.69, the same trip, on its own island | 0.20 / 0.41 / 0.07 LSB | at slow_cold OUT fires at the MSB code step; ramped DNL 0.39 LSB low range at tt |
+| the same with 200 fF on OUT | not rerun | 64 codes at every corner; ramped DNL 0.25 LSB low range and 0.49 LSB on the SIGN screen at fast_hot |
+| M1 5/0.92, the same trip | 0.10 / 0.16 / 0.11 LSB | at slow_cold OUT fires at the MSB code step; ramped DNL 0.12 to 0.16 LSB elsewhere |
+| the same with 150 fF on OUT | not rerun | 64 codes; ramped DNL 0.20 LSB low range and 0.42 LSB on the SIGN screen at fast_hot |
+
+A smaller M1 leaves X about 45 to 70 fF, and the bit that turns on dumps the charge of its drain
+net, which sat at VDD while the bit was off (about 28 fC for bit 4), into X. X then rose 0.6 V,
+past the trip, for about 50 ns (0.73 V against a trip of 0.54 V at slow_cold, high range, code
+16), and OUT fired at the code step. A capacitor on OUT hid that firing but not the disturbance,
+and the ramped DNL grew with a pattern that follows the bits that toggle. The design therefore
+keeps the 20/2.3 output PMOS, and the row stays open in signoff/pending. The kick must be removed
+where it starts: units that always conduct, steered between ITRIM and a dump node by a second
+switch a bit, keep every drain net at the cascode's level, after which M1 can shrink to 5/0.92.
+The disc's interdigitated mirror also couples X and Y by 1.4 fF, which alone added about 0.1 LSB
+at slow_cold in the first attempt (0.31 LSB with that one capacitor removed from the extracted
+netlist).
+
+## Blocks drawn as fingers trip elsewhere
+
+The kit bins its models on finger width. out_stage's output PMOS drawn as four 5 um fingers at
+L = 2 tripped 12 mV higher than one 20/2 device, and the clamp's replica in 5 um fingers sat 9 mV
+high, so both lengths were retuned with the fingers simulated as drawn. disc's pair, drawn ABBA
+as two 1 um fingers a side, moves the shift at the low range's full scale by 0.1 to 0.6 mV
+against one 2 um device (`signoff sim signoff/disc.toml shift --samples 0` against a copy of the
+schematic with the pair split); splitting the mirror moves nothing.
+
+## Magic's own rule check passed what signoff's full rules failed
+
+The layout scripts run Magic's DRC while they draw, and it reported no error on disc while
+signoff's full Magic rules and KLayout both found li.3 (the via procedure's 0.33 um li pad within
+0.14 um of the next drain row's li) and licon.14 (n-taps 0.105 um from the mirror dummies' gate
+contacts). The rows' contacts now use a cut that widens only metal1 along the row, and the taps
+moved out by 0.085 um. In steer the same check let through poly.7 (a step in a diffusion strip's
+width within 0.25 um of a gate), licon.9 with psdm.5a (a poly contact 0.19 um from p diffusion)
+and mcon.2 on M6's 0.34 um contact pitch, and a label on bare diffusion came back from GDS on
+the wrong layer type, so its net lost its name. `drc listall why` lists nothing unless the top
+cell is selected first, while `drc list count total` counts the errors.
+
+## A planted fault on one half of a transmission gate was not caught
+
+With steer drawn, the fault that holds the X-side gate off had to move from the schematic into
+the layout as well. Holding only the NMOS half off changed nothing in steer's line bench: with X
+held at its trip level, ITRIM rose until the PMOS half carried the whole current, and the units
+stayed saturated, so the line error stayed at 0.2% of full scale. The fault now holds both halves
+off, in the schematic and in the layout alike, and steer_line_error fails at every corner
+(`signoff run signoff/steer.toml`).
