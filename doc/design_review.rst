@@ -10,8 +10,9 @@ drawing plan added R25 to R31. The table keeps each finding, its severity, what 
 done and the run or test that now covers it. Figures come from ``signoff run
 signoff/channel.toml``, in the CI run of commit f4b706d for R13 to R20 and in ``make test`` on
 commit dbdf849 for R21, R23 and R24, with trim_dac extracted from its layout and the other blocks
-as schematics, and for R18, R19, R22 and R25 to R31 from ``signoff run`` of channel.toml,
-trim_dac.toml and range_bias.toml on commit d17817b, with trim_dac and range_bias extracted,
+as schematics, for R18, R19, R22, R27 and R29 from ``signoff run`` of channel.toml,
+trim_dac.toml and range_bias.toml on commit d17817b, with trim_dac and range_bias extracted, and
+for R25, R26, R28, R30 and R31 from the CI run of commit 3089ffb, with all five blocks extracted,
 unless the last column names another run.
 
 .. list-table::
@@ -222,8 +223,8 @@ unless the last column names another run.
      - The array is redrawn with folded units in two rows of 16 (R22, R27), and range_bias is
        drawn in the same unit.
      - trim_dac 1109 um2 (32.1 x 34.5 um, goal 1200 um2) and range_bias 571 um2 (26.7 x 21.4 um,
-       goal 600 um2), the area goals of trim_dac.toml and range_bias.toml. The other three
-       blocks and the floor plan are still to be drawn.
+       goal 600 um2), the area goals of trim_dac.toml and range_bias.toml; with disc, out_stage
+       and steer drawn the floor plan fits the pixel (R28). Closed.
    * - R20
      - The planned second-ramp run could not fail, and another path for the trim current during
        a hit keeps the falling-edge defect.
@@ -231,7 +232,8 @@ unless the last column names another run.
      - The clamp of R15. The recovery bench reads VBP 1 us after INP returns and finds the
        falling-edge threshold on a 2 mV/us ramp.
      - recovery at every corner: falling edge 4.9 to 8.0 mV below the rising one on that ramp, which is the lag of
-       both edges (a DC sweep up and down shows no hysteresis).
+       both edges (a DC sweep up and down shows no hysteresis). With out_stage drawn and its
+       clamp shrunk, 6.1 to 8.9 mV (CI run of commit 3089ffb).
    * - R21
      - The SIGN sweep cannot be measured with today's ramp.
      - serious
@@ -266,20 +268,30 @@ unless the last column names another run.
      - A SIGN sweep and a second ramp in the whole-circuit bench would take CI to 40 to 55 min.
      - serious
      - The whole-circuit bench keeps its sweep. The recovery row is its own short bench, and
-       ``x_gate_held_off`` is aimed at testline, which fails at DC.
-     - CI wall time and each bench's run time in the README. The SIGN sweep is its own bench of
-       three runs, about 200 s each.
+       ``x_gate_held_off`` is aimed at testline, which fails at DC; with steer drawn it is aimed
+       at steer's own line bench.
+     - CI wall time and each bench's run time in the README (1067 s for the CI run of commit
+       3089ffb). The SIGN sweep is its own bench of three runs, about 370 s each.
    * - R25
      - A 20 mV, 110 kHz ripple on VDD moved the ramped firing levels by +-0.25 mV at slow_cold
        (ramped DNL 0.09 to 0.47 LSB), although VBP follows VDD.
      - serious
-     - Open. A ripple bench at three corners comes with the drawing of disc, out_stage and steer.
-     - none yet.
+     - The ripple bench (``ripple``) repeats the tester's ramp at eight phases of that ripple
+       across code 16's threshold, low range, and prints the spread and the DC slope. The cause
+       is the slow decision: out_stage's output PMOS puts about 0.3 pF on X, the firing level
+       lags the DC threshold by 17 to 27 mV, and the ripple moves the trip and that lag. A
+       smaller output PMOS cut the spread to 0.16 LSB but let a code step's drain charge fire OUT,
+       so the design keeps it until the units steer their current (doc/failures.md, four
+       attempts). The datasheet states both figures and that a line read must average over the
+       ripple. Open.
+     - ripple_spread (own row, at most 0.5 LSB): 0.37, 0.77 and 0.27 LSB at tt, slow_cold and fast_hot; missed at slow_cold and listed in
+       signoff/pending.
    * - R26
      - With IREF 20% low the low range is 19.0 mV at tt, under the specification's 20 mV.
      - minor
-     - Open. The datasheet is to give IREF's tolerance from the slow_cold range.
-     - none yet.
+     - The datasheet gives IREF's tolerance from the smallest low-range shift of the CI run:
+       IREF may run 15% low. Closed.
+     - transfer and channel at every corner, 10 samples (range rows).
    * - R27
      - Two 0.42/9 devices folded along one stripe shorten nothing.
      - serious
@@ -290,10 +302,11 @@ unless the last column names another run.
    * - R28
      - The area budgets could not be met.
      - serious
-     - trim_dac 1200 and range_bias 600 um2 are area goals of their configurations. disc,
-       out_stage, steer and the floor plan follow.
-     - trim_dac 1109 um2 and range_bias 571 um2 (``signoff run``, ``area_um2``); open for the
-       other blocks.
+     - Every block's budget is an area goal of its configuration, and tools/floorplan.py places
+       the five outlines and pixel_cfg's cells in one 55 um pixel.
+     - ``area_um2`` of trim_dac 1114, range_bias 571, disc 387, out_stage 317 and steer 56 um2
+       (``signoff run`` of each configuration); the floor plan's outlines take 2740 of 3025 um2
+       with no overflow (``make floorplan``). Closed.
    * - R29
      - A folded unit is a different device from one 0.42/18.
      - serious
@@ -306,11 +319,19 @@ unless the last column names another run.
    * - R30
      - steer's planned row measured the DAC's output conductance.
      - serious
-     - Open. steer's bench is to be fed by trim_dac's schematic when steer is drawn.
-     - none yet.
+     - steer's bench feeds the extracted steer from trim_dac with its units and bit switches,
+       VBP from a 16-unit diode. signoff judges a row only on extracted blocks, so trim_dac's
+       extracted netlist stands where the row's text names its schematic; it holds the same
+       units and switches. X is held at the extracted out_stage's trip and Y at the extracted
+       disc's mirror level.
+     - steer_line_error 0.15, 0.08 and 0.24% of full scale at tt, slow_cold and fast_hot (steer.toml); the planted fault x_gate_held_off fails it at
+       every corner. Closed.
    * - R31
      - An extracted block cannot show its placement.
      - serious
-     - Open for disc. For trim_dac the common-centroid order and the dummies are stated in
-       layout/trim_dac.plan and shown in the datasheet.
-     - reading layout/trim_dac.tcl, its plan and the picture.
+     - For trim_dac the common-centroid order and the dummies are stated in
+       layout/trim_dac.plan, and for disc the order D A B B A D of the pair and of the mirror and
+       the tail's end dummies in layout/disc.tcl; the datasheet shows both. The offset spread
+       stays the model bench's 100 schematic pairs.
+     - reading layout/trim_dac.tcl, its plan, layout/disc.tcl and the pictures; disc.toml's
+       LVS catches the planted x_mirror_swap. Closed.

@@ -60,67 +60,72 @@ RANGE->| range_bias  |------->|  trim_dac   |          |
 
 ## Results
 
-The figures below come from `signoff run` of signoff/channel.toml, signoff/trim_dac.toml and
-signoff/range_bias.toml on commit d17817b (8 cores). channel.toml and range_bias.toml end SIGNOFF
-PASS. trim_dac.toml ends SIGNOFF OPEN: its array_dnl row misses at one mismatch sample and stands
-in signoff/pending. In every channel bench trim_dac and range_bias are their extracted layouts
-(capacitance only) and the other three blocks are schematics with estimated wire loads, so every
-channel figure is "schematic disc, out_stage and steer, extracted trim_dac and range_bias" unless
-the row says otherwise. Rows with mismatch take 10 fixed-seed samples at each corner (5 at tt for
-the whole-circuit row). The first block of rows is the specification's, the second the project's
-own rows held to the specification's limits, and the last the stretch rows, which gate nothing.
+The figures below come from the CI run of commit 3089ffb (`bash .ci/run` on a fresh clone, 8
+cores). disc.toml, out_stage.toml, range_bias.toml and steer.toml end SIGNOFF PASS. channel.toml
+ends SIGNOFF OPEN on its own ripple row and trim_dac.toml on array_dnl, both missed at one corner
+or sample and listed in signoff/pending. Every channel bench simulates the five blocks extracted
+from their layouts (capacitance only), with estimated loads for the wires between them; signoff's
+table says "on the schematic" for these rows because channel.toml is of kind "models". Rows with
+mismatch take 10 fixed-seed samples at each corner (5 at tt for the whole-circuit row). The
+first block of rows is the specification's, the second the blocks' own locked rows, the third
+the project's own rows held to the specification's limits, and the last the stretch rows, which
+gate nothing.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
 | DNL, low range | within 0.5 LSB | 0.29 LSB | slow_cold, sample 10 | transfer |
 | DNL, high range | within 0.5 LSB | 0.24 LSB | tt, sample 10 | transfer |
-| INL, high range, endpoint fit | within 1.0 LSB | 0.56 LSB | slow_cold, sample 10 | transfer |
+| INL, high range, endpoint fit | within 1.0 LSB | 0.57 LSB | fast_hot, sample 10 | transfer |
 | smallest step, low and high range | at least 0 | 0.71 and 0.76 LSB | slow_cold and tt, sample 10 | transfer |
-| threshold shift, low range | at least 20 mV | 22.1 mV | slow_cold, sample 4 | transfer |
-| threshold shift, high range | at least 30 mV | 45.4 mV | slow_cold, sample 4 | transfer |
+| threshold shift, low range | at least 20 mV | 23.6 mV | slow_cold, sample 4 | transfer |
+| threshold shift, high range | at least 30 mV | 48.2 mV | slow_cold, sample 4 | transfer |
 | test-line error, low and high range | within 2% FS | 0.36 and 0.26% FS | fast_hot | testline |
 | supply current, high range, code 31 | at most 8 uA | 3.71 uA | tt | supply |
 | whole circuit, codes that work | 64 of 64 | 64 | every corner, and 5 mismatch samples at tt | channel |
-| model's range against the transistors', low and high | within 5% | 1.34 and 0.83% | fast_hot | model |
+| model's range against the transistors', low and high | within 5% | 1.54 and 0.98% | fast_hot | model |
 | sequencer bench, failed checks | 0 | 0 | RTL in Icarus | seq |
 | sequencer and pixel register outputs unknown after reset | 0 | 0 | RTL in Icarus | seq_reset |
 | sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | 3.33 and 0.22 ns | routed layout | seq_flow |
 | sequencer router violations | 0 | 0 | routed layout | seq_flow |
 | array alone, DNL of its output current | within 0.5 LSB | 0.56 LSB, missed (signoff/pending) | slow_cold, sample 2 | array (trim_dac.toml) |
-| array alone, DRC, LVS, extraction and LEF | clean, match | clean, match, 1114 um2 (goal 1200 um2) | layout | trim_dac.toml |
 | range bias alone, 31 units' current in the high range | 0.34 to 0.60 uA | 0.582 uA | slow_cold | bias (range_bias.toml) |
-| range bias alone, DRC, LVS, extraction and LEF | clean, match | clean, match, 571 um2 (goal 600 um2) | layout | range_bias.toml |
-| ramped DNL, low and high range | within 0.5 LSB | 0.09 and 0.06 LSB | fast_hot and tt | channel |
-| ramped INL, high range | within 1.0 LSB | 0.33 LSB | slow_cold | channel |
-| ramped shift, low and high range | at least 20 and 30 mV | 23.0 and 47.0 mV | slow_cold | channel |
+| discriminator alone, shift at the low range's full scale | at least 20 mV | 24.1 mV | slow_cold, sample 2 | shift (disc.toml) |
+| output stage alone, OUT's swing into the kit inverter | at least 90% of VDD | 99.7% | slow_cold | swing (out_stage.toml) |
+| steering switch alone, line against the current into X | within 2% FS | 0.24% FS | fast_hot | line (steer.toml) |
+| each block alone: DRC, LVS, extraction, LEF and area goal | clean, match, goal | clean, match; trim_dac 1114, range_bias 571, disc 387, out_stage 317, steer 56 um2 (goals 1200, 600, 400, 350, 80 um2) | layout | CELL.toml |
+| ramped DNL, low and high range | within 0.5 LSB | 0.11 and 0.09 LSB | fast_hot and slow_cold | channel |
+| ramped INL, high range | within 1.0 LSB | 0.34 LSB | slow_cold | channel |
+| ramped shift, low and high range | at least 20 and 30 mV | 24.2 and 49.2 mV | slow_cold | channel |
 | VBP settled before the first decision | margin above 0 | 0.90 us | fast_hot | channel |
-| tester ramp's headroom on both sides of each sweep | at least 17.5 mV | 43.3 mV | fast_hot | channel |
+| tester ramp's headroom on both sides of each sweep | at least 17.5 mV | 41.0 mV | fast_hot | channel |
 | masked pixel stays silent while the discriminator fires | 1 | 1 | every corner | channel |
-| model against the transistors at every code, low and high | within 5% of the span | 1.34 and 0.85% | fast_hot | model |
-| model's INL against the transistors', high range | within 0.1 LSB | 0.083 LSB | slow_cold | model |
-| VBP 1 us after a hit, as trim current | within 0.5 LSB | 0.032 LSB | fast_hot | recovery |
-| SIGN mode: DNL over 63 levels, low and high range | within 0.5 LSB | 0.28 and 0.25 LSB | slow_cold, sample 10 | transfer |
-| SIGN mode: INL over 63 levels, high range | within 1.0 LSB | 0.89 LSB | slow_cold, sample 4 | transfer |
-| SIGN mode: smallest step, low and high range | at least 0 | 0.72 and 0.75 LSB | slow_cold, sample 10 | transfer |
-| SIGN mode: shift from level 0 to +31, low and high range | at least 20 and 30 mV | 23.5 and 48.0 mV | slow_cold, samples 3 and 4 | transfer |
+| model against the transistors at every code, low and high | within 5% of the span | 1.54 and 0.98% | fast_hot | model |
+| model's INL against the transistors', high range | within 0.1 LSB | 0.083 LSB | fast_hot | model |
+| VBP 1 us after a hit, as trim current | within 0.5 LSB | 0.031 LSB | fast_hot | recovery |
+| firing level's spread over a 20 mV, 110 kHz supply ripple, low range, code 16 | within 0.5 LSB | 0.77 LSB, missed (signoff/pending); 0.37 at tt, 0.27 at fast_hot | slow_cold | ripple |
+| SIGN mode: DNL over 63 levels, low and high range | within 0.5 LSB | 0.30 and 0.25 LSB | slow_cold and tt, sample 10 | transfer |
+| SIGN mode: INL over 63 levels, high range | within 1.0 LSB | 0.82 LSB | slow_cold, sample 1 | transfer |
+| SIGN mode: smallest step, low and high range | at least 0 | 0.70 and 0.75 LSB | slow_cold and tt, sample 10 | transfer |
+| SIGN mode: shift from level 0 to +31, low and high range | at least 20 and 30 mV | 23.8 and 48.8 mV | slow_cold, sample 6 | transfer |
 | SIGN screen: levels that work | 63 of 63 | 63 | every corner | sign |
-| SIGN screen: ramped DNL over 63 levels | within 0.5 LSB | 0.11 LSB | fast_hot | sign |
-| SIGN screen: ramp headroom | at least 17.5 mV | 36.2 mV | fast_hot | sign |
-| SIGN screen: VBP settled before the first decision | margin above 0 | 1.2 us | fast_hot | sign |
-| model's SIGN rise against the transistors', low range | within 5% | 0.48% | fast_hot | model |
+| SIGN screen: ramped DNL over 63 levels | within 0.5 LSB | 0.20 LSB | fast_hot | sign |
+| SIGN screen: ramp headroom | at least 17.5 mV | 33.8 mV | fast_hot | sign |
+| SIGN screen: VBP settled before the first decision | margin above 0 | 1.15 us | fast_hot | sign |
+| model's SIGN rise against the transistors', low range | within 5% | 0.54% | fast_hot | model |
 | pixel register setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.68 and 0.13 ns | routed layout | pixel_cfg_flow |
 | pixel register router violations | 0 | 0 | routed layout | pixel_cfg_flow |
 | pixel register area, cells with taps and clock tree | printed | 308 um2 | routed layout | pixel_cfg_flow (stretch) |
 | supply current at every corner | at most 8 uA | 3.76 uA | fast_hot | supply (stretch) |
-| input-referred noise, an estimate from .noise of the whole channel | printed | 70.3 uV rms | tt | model (stretch) |
-| tuned over untuned dispersion, 16 x 16 matrix, 32 codes and 63 levels | below 0.2 | 0.076 and 0.076 | fast_hot | model (stretch) |
+| input-referred noise, an estimate from .noise of the whole channel | printed | 68.8 uV rms | slow_cold | model (stretch) |
+| tuned over untuned dispersion, 16 x 16 matrix, 32 codes and 63 levels | below 0.2 | 0.079 and 0.080 | fast_hot | model (stretch) |
 | DNL stretch, low and high range | within 0.25 LSB | 0.29 and 0.24 LSB | slow_cold and tt, sample 10 | transfer (stretch, low range missed, gates nothing) |
 
-Five planted faults are caught, each a patch that signoff applies to a copy:
+Six planted faults are caught, each a patch that signoff applies to a copy:
 
 | fault | slip | caught by |
 |---|---|---|
-| x_gate_held_off | steer's X-side gate tied off, so no trim current reaches X | testline_high at every corner: the in-circuit current it is compared with is gone |
+| x_gate_held_off | steer's X-side gate held off in its layout and schematic alike, so no trim current reaches X | steer_line_error of steer.toml at every corner: about 100% of full scale against at most 2% |
+| x_mirror_swap | X and the mirror node Y swapped at disc's pair drains in its layout | LVS of disc.toml |
 | extra_drains_on_main | range_bias's extra group drawn onto the main group's drain net, in layout and schematic alike | bias_full_scale of range_bias.toml at every corner: 0.29 uA against at least 0.34 uA, the extra units conducting in the high range too |
 | done_one_strobe_early | the default sweep ends one phase early, so DONE rises on strobe 129 | seq_bench: 27 failed checks |
 | mask_cleared_on_reset | pixel_cfg clears MASK on reset instead of setting it | seq_bench: 241002 failed checks |
@@ -347,35 +352,35 @@ doc/datasheet_linearity.png and doc/datasheet_testline.png by `make datasheet`
 
 ## Run times
 
-`bash .ci/run` took 1976 s on 8 cores in a fresh clone of commit 02d7562 with an empty HOME, over
-the 20-minute goal: 1449 s for the benches of channel.toml, 488 s for its three planted faults,
-and a few seconds each for trim_dac.toml and range_bias.toml. It ended SIGNOFF PASS for
-channel.toml and range_bias.toml and SIGNOFF OPEN for trim_dac.toml (array_dnl, in
-signoff/pending). The DC benches (transfer, testline, model) take about three times as long as
-with the standing-unit array, because the folded units' inner nodes send ngspice's operating
-points into gmin stepping (doc/failures.md). signoff gives each planted fault an equal share of
-the jobs, so x_gate_held_off reruns testline's three corners on two or three cores.
-`make run-times` (tools/run_times.py) sums each bench's runs from the run folders that signoff
-leaves. Every simulation is one ngspice thread, so a run's time is its CPU time on a core of its
-own; the two flows run OpenROAD on 2 cores each.
+`bash .ci/run` took 1067 s on 8 cores in a fresh clone of commit 3089ffb with an empty HOME,
+within the 20-minute goal. channel.toml runs on all 8 cores, its long transient benches and the
+flows first, while the five blocks' own configurations run one after another beside it on two
+cores (`make signoff`). The DC benches find each threshold from a coarse and a fine DC sweep of
+INP, each point starting from the last, because an operating point from scratch costs about 90
+Newton iterations with the folded units (doc/failures.md). `make run-times` (tools/run_times.py)
+sums each bench's runs from the run folders that signoff leaves. Every simulation is one ngspice
+thread, so a run's time is its CPU time on a core of its own; the two flows run OpenROAD on 2
+cores each.
 
 | bench | runs | CPU time, all runs | longest run |
 |---|---|---|---|
-| transfer (both signs, both ranges) | 30 | 3974 s | 223 s |
-| channel (whole circuit, 1.3 ms of transient) | 8 | 3351 s | 487 s |
-| sign (SIGN screen, 1.3 ms of transient) | 3 | 1184 s | 410 s |
-| testline | 3 | 1124 s | 485 s |
-| model | 3 | 426 s | 209 s |
-| seq_flow | 1 | 207 s | 207 s |
-| pixel_cfg_flow | 1 | 68 s | 68 s |
-| recovery | 3 | 39 s | 13 s |
-| supply | 3 | 12 s | 4 s |
-| seq, seq_reset | 2 | 5 s | 5 s |
-| fault x_gate_held_off (testline) | 3 | 897 s | 412 s |
-| fault done_one_strobe_early (seq) | 1 | 3 s | 3 s |
-| fault mask_cleared_on_reset (seq) | 1 | 6 s | 6 s |
-| trim_dac.toml: array, and its LVS fault | 31 | 98 s | 6 s |
-| range_bias.toml: bias, and its fault extra_drains_on_main | 6 | 4 s | 1 s |
+| channel (whole circuit, 1.3 ms of transient) | 8 | 2915 s | 392 s |
+| transfer (both signs, both ranges) | 30 | 2111 s | 107 s |
+| sign (SIGN screen, 1.3 ms of transient) | 3 | 1076 s | 368 s |
+| model | 3 | 245 s | 104 s |
+| seq_flow | 1 | 184 s | 184 s |
+| testline | 3 | 126 s | 52 s |
+| pixel_cfg_flow | 1 | 64 s | 64 s |
+| ripple | 3 | 41 s | 16 s |
+| recovery | 3 | 32 s | 11 s |
+| supply | 3 | 11 s | 4 s |
+| seq, seq_reset | 2 | 4 s | 4 s |
+| faults done_one_strobe_early and mask_cleared_on_reset (seq) | 2 | 8 s | 5 s |
+| trim_dac.toml: array, and its LVS fault | 31 | 117 s | 11 s |
+| steer.toml: line, and its fault x_gate_held_off | 6 | 127 s | 26 s |
+| disc.toml: shift, and its LVS fault | 31 | 24 s | 2 s |
+| range_bias.toml: bias, and its fault extra_drains_on_main | 6 | 7 s | 2 s |
+| out_stage.toml: swing | 3 | 2 s | 1 s |
 
 Earlier tables of this kind counted the link that d_cosim leaves in a run folder, whose time is
 that of the sequencer's image, so they overstated the whole-circuit bench (432 s for its longest

@@ -12,11 +12,11 @@ registers and steps the range and the test mode on each tester strobe.
 
 The DAC's 31 units and one spare sit in two rows of 16 folded units between dummy rows, each row
 ended by dummy units, so the LSB unit at the centre sees the same surroundings as the MSB units.
-The array and the range bias are drawn in Magic (see Layout). Figures from the CI run of commit
-ce89e39, named as such below, were simulated with the earlier standing-unit array extracted and
-range_bias as a schematic. The layout section's figures come from the folded drawing, with both
-blocks extracted (capacitance only). disc, out_stage and steer are schematics with estimated wire
-loads throughout.
+Every analog block is drawn in Magic and fits one 55 um pixel with the pixel register (see
+Layout). Tables name the run that made them. Those of the CI run of commit 3089ffb (the model,
+the hits, the supply ripple and the layout) simulate all five blocks extracted (capacitance
+only). The curves, the SIGN-mode table and the mismatch and crossing records of earlier commits
+simulated disc, out_stage and steer as schematics with estimated wire loads, as each says.
 
 ## Pins
 
@@ -97,8 +97,42 @@ starts 0.5 us after the strobe and reaches the top code's threshold about 3 us a
 leaves the settling margin given in the results.
 
 Units that always conduct, steered between ITRIM and a dump node at X's rest level, would remove
-most of the kick, because an off unit's drain would no longer sit at VDD. That change needs the
-array redrawn, so it waits for the drawing of every block to a pixel.
+most of the kick, because an off unit's drain would no longer sit at VDD. The same kick keeps
+out_stage's output PMOS large (see Supply ripple), so that change is the next one for the array.
+
+IREF sets both ranges in proportion. The smallest low-range shift of the CI run, 23.56 mV at
+slow_cold in sample 4, meets the specification's 20 mV with IREF up to 15% below 0.30 uA, and the high
+range's 48.16 mV leaves more. IREF must therefore stay within -15% of its nominal value
+over the matrix (the ranges have no upper limit).
+
+## Supply ripple
+
+The ripple bench (benches/ripple.py) puts 20 mV peak to peak at 110 kHz on VDD and repeats the
+tester's ramp (0.78 to 0.96 V at 21.2 mV/us through 100 kOhm) so that it crosses code 16's
+threshold in the low range at eight phases of the ripple, 45 degrees apart. It prints the spread
+of the eight firing levels in the low range's DC LSB, and the DC threshold's slope against VDD
+from two DC searches 50 mV either side of the nominal supply.
+
+| figure (ripple bench, every block extracted, no mismatch) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| spread of the firing level over the ripple's phase (row: at most 0.5 LSB) | 0.37 LSB | 0.77 LSB | 0.27 LSB |
+| DC threshold's slope against VDD | 0.68 mV/V | 1.87 mV/V | 0.35 mV/V |
+| firing level on the ramp less the DC threshold | 22.0 mV | 16.7 mV | 27.0 mV |
+
+The figures come from the CI run of commit 3089ffb. The DC slope is small, and the spread comes from
+the ramp. X has to climb from its rest near the pair's common source to a trip set by the output
+PMOS about 1 V below VDD, with about 0.3 pF on it, so the firing level lags the DC threshold by
+17 to 27 mV, and a ripple moves the trip and that lag with its phase. At slow_cold the spread
+exceeds half an LSB, and the row is open in signoff/pending (doc/failures.md records four
+attempts). A smaller output PMOS cuts the spread to 0.16 LSB, but it lets the charge that a bit's
+drain net dumps into X at a code step lift X past the trip, so it waits for units that steer
+their current. Until then a tester should keep the supply's ripple below about 10 mV peak to peak
+at slow conditions, or repeat each ramp and average the firing levels.
+
+The test line carries the same ripple as a displacement current, mostly from the idle pixels'
+gates on the line, so a line read must average over a whole number of the ripple's periods
+rather than take one late sample.
+
 
 ## Tuning a pixel
 
@@ -146,7 +180,8 @@ and sample where it falls and the run that made it, is in the results table of t
 ![Test-line error per code](datasheet_testline.png)
 
 The three plots are the transfer and testline benches without mismatch (`make datasheet` on the
-circuits of commit ce89e39, the same as the CI run's, tools/datasheet_plots.py). DNL stays within
+circuits of commit ce89e39, with the standing-unit array extracted and the other blocks as
+schematics, tools/datasheet_plots.py). DNL stays within
 0.08 LSB and INL within 0.45 LSB there, so the mismatch figures in the results are almost all the
 units' own spread. The high range's INL bows by 0.45 LSB because the pair compresses at 0.37 of
 its tail, the same at every corner.
@@ -184,13 +219,14 @@ saturated and VBP stays where it was. The recovery bench (benches/recovery.sp) f
 at codes 16 and 31 of the high range with INP at INN + 0.1 V for 1 us, reads VBP 1 us after INP
 returns, and then finds the threshold on a 2 mV/us ramp up and back down.
 
-| figure (recovery bench, CI run of commit f4b706d, no mismatch) | tt | slow_cold | fast_hot |
+| figure (recovery bench, CI run of commit 3089ffb, every block extracted, no mismatch) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| VBP 1 us after the hit, as trim current, codes 16 and 31 (row: within 0.5 LSB) | 0.001, 0.026 LSB | 0.003, 0.014 LSB | 0.010, 0.069 LSB |
-| current into X at the top of a hit against its value at the trip, worse code | 98.0% | 97.2% | 100.3% |
-| falling-edge threshold less rising, 2 mV/us ramp, codes 16 and 31 | -6.0, -6.6 mV | -4.9, -5.4 mV | -7.2, -8.0 mV |
-| X's top below VDD, hit at INN + 0.1 V and at INN + 0.4 V | 0.57, 0.55 V | 0.63, 0.62 V | 0.48, 0.46 V |
-| OUT during a hit | 0.06 mV | 0.04 mV | 0.11 mV |
+| VBP 1 us after the hit, as trim current, codes 16 and 31 (row: within 0.5 LSB) | 0.005, 0.007 LSB | 0.008, 0.001 LSB | 0.001, 0.031 LSB |
+| current into X at the top of a hit against its value at the trip, worse code | 97.5% | 97.3% | 98.6% |
+| falling-edge threshold less rising, 2 mV/us ramp, codes 16 and 31 | -7.3, -7.6 mV | -6.1, -6.4 mV | -8.4, -8.9 mV |
+| X at the trip, code 16, and the clamp's replica level TRIP there | 0.779, 0.975 V | 0.538, 0.725 V | 1.048, 1.255 V |
+| X's top below VDD, hit at INN + 0.1 V and at INN + 0.4 V | 0.58, 0.56 V | 0.64, 0.63 V | 0.49, 0.47 V |
+| OUT during a hit | 0.09 mV | 0.06 mV | 0.14 mV |
 
 Before the clamp, the same bench gave 2.0 to 2.1 LSB of VBP deviation, 1 to 10% of the trim
 current during a hit and a falling edge 12 to 18 mV below the rising one (design runs on the
@@ -231,25 +267,25 @@ signs. The model bench takes these parameters from block runs at each corner:
 | the whole channel at DC, all 32 codes in both ranges, and codes 1 to 31 of the low range with SIGN high, from DC sweeps of INP to 20 uV | the transistors' own thresholds |
 | .noise of the whole channel at codes 0 and 31 in both ranges, INP at the threshold to 1 uV | the input-referred noise estimate |
 
-| figure (model bench in `signoff run signoff/channel.toml` on commit dbdf849, no mismatch) | tt | slow_cold | fast_hot |
+| figure (model bench in the CI run of commit 3089ffb, every block extracted, no mismatch) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| tail current, the model's It | 1.586 uA | 1.569 uA | 1.605 uA |
-| pair gm, gm/Id, n, inversion coefficient | 11.96 uS, 15.1, 1.22, 3.0 | 12.42 uS, 15.8, 1.22, 3.4 | 11.19 uS, 13.9, 1.22, 2.5 |
-| untrimmed threshold, X at the trip, Y at balance | 0.8937 V, 0.759 V, 1.304 V | 0.8943 V, 0.521 V, 0.991 V | 0.8929 V, 1.025 V, 1.646 V |
-| unit current, low and high range, drains at X and at Y | 9.39, 18.77 nA and 9.30, 18.65 nA | 9.39, 18.77 nA and 9.38, 18.77 nA | 9.39, 18.76 nA and 9.25, 18.53 nA |
-| unit current sigma, low and high range | 2.6, 2.0% | 2.6, 1.9% | 2.5, 2.0% |
-| unit output conductance, low and high range | 3.5, 5.1 pS | 2.8, 4.3 pS | 165, 219 pS |
-| pair offset sigma | 3.54 mV | 3.62 mV | 3.51 mV |
-| gain_y | 1.019 | 1.017 | 1.021 |
-| range, transistors and model, low range | 24.21, 24.50 mV | 23.35, 23.61 mV | 25.84, 26.19 mV |
-| range, transistors and model, high range | 49.78, 50.13 mV | 48.03, 48.30 mV | 53.11, 53.56 mV |
-| rise from level 0 to +31, transistors and model, low range | 24.60, 24.72 mV | 23.83, 23.98 mV | 26.19, 26.33 mV |
-| largest code error, low, high and SIGN (share of the span) | 1.18, 0.72, 0.50% | 1.08, 0.63, 0.66% | 1.37, 0.86, 0.52% |
-| INL, high range, transistors and model | 0.446, 0.372 LSB | 0.451, 0.374 LSB | 0.443, 0.369 LSB |
-| INL difference, EKV law and weak-inversion atanh law | 0.075, 0.138 LSB | 0.080, 0.148 LSB | 0.077, 0.120 LSB |
-| noise, codes 0 and 31, low range | 44.2, 70.7 uV rms | 44.5, 66.7 uV rms | 45.3, 69.0 uV rms |
-| noise, codes 0 and 31, high range | 44.2, 55.5 uV rms | 44.5, 59.9 uV rms | 45.3, 58.7 uV rms |
-| tuned over untuned dispersion, low range, 32 codes and 63 levels | 0.067, 0.068 | 0.062, 0.061 | 0.076, 0.076 |
+| tail current, the model's It | 1.584 uA | 1.565 uA | 1.604 uA |
+| pair gm, gm/Id, n, inversion coefficient | 11.62 uS, 14.7, 1.21, 3.3 | 11.85 uS, 15.1, 1.22, 3.9 | 11.07 uS, 13.8, 1.21, 2.6 |
+| untrimmed threshold, X at the trip, Y at balance | 0.8936 V, 0.761 V, 1.336 V | 0.8942 V, 0.524 V, 1.023 V | 0.8923 V, 1.026 V, 1.676 V |
+| unit current, low and high range, drains at X and at Y | 9.38, 18.76 nA and 9.35, 18.70 nA | 9.38, 18.76 nA and 9.38, 18.75 nA | 9.38, 18.75 nA and 9.31, 18.63 nA |
+| unit current sigma, low and high range | 2.5, 2.1% | 2.5, 2.1% | 2.4, 2.0% |
+| unit output conductance, low and high range | 1.24, 1.85 pS | 0.893, 1.48 pS | 65, 89.2 pS |
+| pair offset sigma | 3.49 mV | 3.61 mV | 3.40 mV |
+| gain_y | 1.018 | 1.015 | 1.022 |
+| range, transistors and model, low range | 24.90, 25.20 mV | 24.45, 24.71 mV | 26.05, 26.45 mV |
+| range, transistors and model, high range | 51.19, 51.55 mV | 50.27, 50.53 mV | 53.58, 54.10 mV |
+| rise from level 0 to +31, transistors and model, low range | 25.44, 25.56 mV | 24.95, 25.07 mV | 26.70, 26.84 mV |
+| largest code error, low, high and SIGN (share of the span) | 1.21, 0.73, 0.45% | 1.05, 0.59, 0.49% | 1.54, 0.98, 0.54% |
+| INL, high range, transistors and model | 0.435, 0.360 LSB | 0.437, 0.358 LSB | 0.446, 0.365 LSB |
+| INL difference, EKV law and weak-inversion atanh law | 0.075, 0.141 LSB | 0.080, 0.154 LSB | 0.083, 0.114 LSB |
+| noise, codes 0 and 31, low range | 37.6, 50.0 uV rms | 38.7, 50.0 uV rms | 37.9, 51.5 uV rms |
+| noise, codes 0 and 31, high range | 37.6, 59.3 uV rms | 38.7, 68.8 uV rms | 37.9, 57.3 uV rms |
+| tuned over untuned dispersion, low range, 32 codes and 63 levels | 0.071, 0.071 | 0.067, 0.068 | 0.079, 0.080 |
 
 The largest code error sits at code 31, because code 0 comes from the same operating point in
 the model and in the channel. The model's shift is about 1% long, and its INL falls 0.07 LSB
@@ -270,31 +306,32 @@ sign reach about 12 mV either side of code 16.
 
 ## Mismatch record
 
-`make mismatch` ran the transfer bench at tt over 100 fixed-seed samples, outside CI, with the
-folded array and range_bias extracted (commit d17817b, `signoff sim signoff/channel.toml transfer
---corner tt --samples 100`, summarized by measure/mismatch.py). The limits are 0.5 LSB for DNL and
-1.0 LSB for INL. The standing-unit array's run (commit ce89e39) is given beside it.
+`make mismatch` ran the transfer bench at tt over 100 fixed-seed samples, outside CI, with every
+block extracted (the circuits of commit 3089ffb, `signoff sim signoff/channel.toml transfer
+--corner tt --samples 100`, summarized by `python3 -m measure.mismatch build/mismatch --samples
+100`). The limits are 0.5 LSB for DNL and 1.0 LSB for INL. The run of commit d17817b, with only
+trim_dac and range_bias extracted, is given beside it.
 
-| figure | worst | worst sample | mean | sigma | samples above 0.25 LSB | samples above 0.5 LSB | standing units: worst, mean, sigma |
+| figure | worst | worst sample | mean | sigma | samples above 0.25 LSB | samples above 0.5 LSB | commit d17817b: worst, mean, sigma |
 |---|---|---|---|---|---|---|---|
-| DNL, low range | 0.546 LSB | 37 | 0.153 LSB | 0.078 LSB | 11 | 1 | 0.417, 0.146, 0.068 LSB |
-| DNL, high range | 0.455 LSB | 37 | 0.145 LSB | 0.059 LSB | 5 | 0 | 0.337, 0.137, 0.048 LSB |
-| INL, high range | 0.692 LSB | 37 | 0.499 LSB | 0.050 LSB | 100 | 47 | 0.640, 0.486, 0.048 LSB |
+| DNL, low range | 0.540 LSB | 37 | 0.151 LSB | 0.078 LSB | 12 | 1 | 0.546, 0.153, 0.078 LSB |
+| DNL, high range | 0.454 LSB | 37 | 0.144 LSB | 0.059 LSB | 5 | 0 | 0.455, 0.145, 0.059 LSB |
+| INL, high range | 0.661 LSB | 37 | 0.484 LSB | 0.051 LSB | 100 | 32 | 0.692, 0.499, 0.050 LSB |
 
-One sample of 100 misses the specification's DNL limit in the low range (0.546 LSB), and its SIGN
-sweep misses too (0.555 LSB). The folded units spread the worst code's DNL about 15% more than
-the standing units, within what 100 samples can tell apart, so about one pixel in a hundred is to
-be expected above 0.5 LSB at either unit size. The same run puts the SIGN mode's INL over 63
-levels above 1.0 LSB in 8 samples (worst 1.61 LSB, sample 91), a row that the CI's 10 samples a
-corner meet at 0.89 LSB. The INL is mostly systematic (0.45 LSB without mismatch, from the pair's
-compression at 0.37 of the tail), so every sample lies above 0.25 LSB.
+One sample of 100 misses the specification's DNL limit in the low range (0.540 LSB), and its SIGN
+sweep misses too (0.551 LSB), as before the three blocks were drawn: the spread is the units' own.
+About one pixel in a hundred is to be expected above 0.5 LSB. The same run puts the SIGN mode's
+INL over 63 levels above 1.0 LSB in 2 samples (worst 1.13 LSB, sample 71), a row that the CI's
+10 samples a corner meet at 0.82 LSB. The INL is mostly systematic (0.44 LSB without mismatch,
+from the pair's compression at 0.37 of the tail), so every sample lies above 0.25 LSB.
 
 ## Crossings
 
 The block benches, the test-line bench and the whole channel were also run once at four
-crossings of the specification's ranges (`make crossings` on commit 6c6165d, whose circuits are
-those of the CI run; extracted array, no mismatch), each with the passives at the other extreme.
-No row of the specification names them, so CI does not run them. Every figure met its limit.
+crossings of the specification's ranges (`make crossings` on the circuits of commit 3089ffb,
+every block extracted except in disc_block, which reads its devices by name and so runs with
+`--schematic`; no mismatch), each with the passives at the other extreme. No row of the
+specification names them, so CI does not run them. Every figure met its limit.
 
 | crossing | process, supply, temperature, passives |
 |---|---|
@@ -305,25 +342,25 @@ No row of the specification names them, so CI does not run them. Every figure me
 
 | bench: figure | limit | ff_low_hot | ss_high_cold | sf_low_hot | fs_low_cold |
 |---|---|---|---|---|---|
-| disc_block: shift at 0.29 uA (low-range full scale) | at least 20 mV | 25.8 mV | 23.3 mV | 26.0 mV | 23.0 mV |
-| disc_block: shift at 0.58 uA (high-range full scale) | at least 30 mV | 53.0 mV | 47.8 mV | 53.5 mV | 47.5 mV |
-| disc_block: M2 and tail VDS - VDSAT at 0.58 uA | above 0 | 0.31, 0.14 V | 0.60, 0.09 V | 0.24, 0.14 V | 0.30, 0.08 V |
-| dac_block: X's trip level, where ITRIM is held | | 0.67 V | 0.88 V | 0.62 V | 0.57 V |
-| dac_block: DNL, low and high range | within 0.5 LSB | 0.024, 0.019 | 0.033, 0.027 | 0.031, 0.026 | 0.028, 0.023 |
-| dac_block: test mode minus circuit, low and high range | | -0.30, -0.19% | -1.07, -0.73% | -0.18, -0.10% | -0.25, -0.15% |
-| testline: error, low and high range | within 2% FS | 0.35, 0.23% | 1.15, 0.78% | 0.25, 0.18% | 0.39, 0.28% |
+| disc_block: shift at 0.29 uA (low-range full scale) | at least 20 mV | 25.8 mV | 23.2 mV | 26.0 mV | 23.0 mV |
+| disc_block: shift at 0.58 uA (high-range full scale) | at least 30 mV | 53.0 mV | 47.8 mV | 53.5 mV | 47.4 mV |
+| disc_block: M2 and tail VDS - VDSAT at 0.58 uA | above 0 | 0.31, 0.14 V | 0.60, 0.09 V | 0.24, 0.14 V | 0.31, 0.08 V |
+| dac_block: X's trip level, where ITRIM is held | | 0.67 V | 0.88 V | 0.62 V | 0.58 V |
+| dac_block: DNL, low and high range | within 0.5 LSB | 0.010, 0.008 | 0.009, 0.007 | 0.011, 0.010 | 0.009, 0.008 |
+| dac_block: test mode minus circuit, low and high range | | -0.13, -0.08% | -0.28, -0.21% | -0.06, -0.04% | -0.08, -0.05% |
+| testline: error, low and high range | within 2% FS | 0.16, 0.11% | 0.35, 0.25% | 0.10, 0.08% | 0.15, 0.12% |
 | testline: MSB unit VSD in circuit and in test mode, high range | | 0.64, 0.54 V | 0.81, 0.58 V | 0.55, 0.50 V | 0.59, 0.51 V |
 | testline: ITRIM - TLINE, high range, code 31 | | 23 mV | 5 mV | 44 mV | 57 mV |
 | channel: codes_ok | 64 | 64 | 64 | 64 | 64 |
-| channel: ramped DNL, low and high range | within 0.5 LSB | 0.05, 0.06 | 0.04, 0.05 | 0.05, 0.06 | 0.05, 0.05 |
-| channel: ramped INL, high range | within 1.0 LSB | 0.33 | 0.28 | 0.33 | 0.34 |
-| channel: ramped shift, low and high range | at least 20 and 30 mV | 25.5, 52.0 mV | 22.8, 46.3 mV | 25.9, 52.7 mV | 22.8, 46.5 mV |
-| channel: ramp headroom | at least 17.5 mV | 50.7 mV | 43.8 mV | 50.4 mV | 51.2 mV |
-| channel: VBP settling margin | above 0 | 1.00 us | 1.20 us | 1.05 us | 1.40 us |
+| channel: ramped DNL, low and high range | within 0.5 LSB | 0.07, 0.07 | 0.09, 0.10 | 0.08, 0.07 | 0.09, 0.10 |
+| channel: ramped INL, high range | within 1.0 LSB | 0.33 | 0.27 | 0.34 | 0.36 |
+| channel: ramped shift, low and high range | at least 20 and 30 mV | 25.8, 52.5 mV | 24.0, 48.6 mV | 26.3, 53.6 mV | 23.6, 48.1 mV |
+| channel: ramp headroom | at least 17.5 mV | 49.3 mV | 40.6 mV | 48.7 mV | 49.1 mV |
+| channel: VBP settling margin | above 0 | 1.10 us | 1.15 us | 1.05 us | 1.35 us |
 
 The tightest case is ss_high_cold, where the high supply puts X's trip 1.1 V below VDD and the
 MSB unit has 0.81 V of VSD in circuit against 0.58 V in test mode. The units' output conductance
-turns that difference into the 1.15% test-line error of the low range. At sf_low_hot and
+turns that difference into the 0.35% test-line error of the low range. At sf_low_hot and
 fs_low_cold the test-side PMOS runs just below threshold at full scale with 44 to 57 mV across
 it, which costs nothing yet but is the first thing to watch if the line is ever forced closer to
 VDD.
@@ -372,9 +409,9 @@ below. The pictures are drawn from the GDS by `make layout-png` (tools/render_la
 |---|---|---|---|---|---|
 | trim_dac | 32.1 x 34.5 um | 1109 um2 | 1200 um2 | 334 um2, 30% (units 242 um2) | array_dnl (open, see the mismatch record) |
 | range_bias | 26.7 x 21.4 um | 571 um2 | 600 um2 | 273 um2, 48% | bias_full_scale 0.580 to 0.582 uA |
-| disc | 19.2 x 20.0 um | 383 um2 | 400 um2 | 214 um2, 56% (174 um2 without dummies) | disc_shift_low SHIFT_WORST |
-| out_stage | 29.4 x 10.7 um | 314 um2 | 350 um2 | 186 um2, 59% | out_swing SWING_WORST |
-| steer | 9.7 x 5.6 um | 55 um2 | 80 um2 | 8 um2, 15% | steer_line_error LINE_WORST |
+| disc | 19.2 x 20.0 um | 383 um2 | 400 um2 | 214 um2, 56% (174 um2 without dummies) | disc_shift_low 24.06 mV (slow_cold) |
+| out_stage | 29.4 x 10.7 um | 314 um2 | 350 um2 | 186 um2, 59% | out_swing 99.66% of VDD (slow_cold) |
+| steer | 9.7 x 5.6 um | 55 um2 | 80 um2 | 8 um2, 15% | steer_line_error 0.24% FS (fast_hot) |
 
 The outlines are printed by the layout scripts, and signoff's `area_um2` figures (1114, 571, 387,
 317 and 56 um2) are measured on the same cells. The gate areas are summed over the extracted
@@ -388,7 +425,7 @@ tools/floorplan.py (`make floorplan`) places the five LEF outlines and pixel_cfg
 pixel, each block at the lowest, then leftmost, free spot in the order trim_dac, range_bias (on
 its side, since the two are 58.9 um wide side by side), steer, disc, out_stage, pixel_cfg.
 pixel_cfg is given the 308 um2 of cells that its flow reports, in the shape that fits the space
-left. The outlines take FP_OUTLINE um2 of the pixel's 3025 um2, FP_FREE um2 are left for the wiring
+left. The outlines take 2740 um2 of the pixel's 3025 um2, 285 um2 are left for the wiring
 between blocks, and nothing overflows. The same placement sizes the wire loads of
 spice/channel.spice: the half perimeter around the centres of the blocks that a net joins, on
 minimum-width metal2 at 78 aF/um to substrate from the kit's extraction rules.
@@ -397,9 +434,9 @@ minimum-width metal2 at 78 aF/um to substrate from the kit's extraction rules.
 |---|---|---|---|
 | VBP | range_bias, trim_dac | 31 um | 2.4 fF |
 | ITRIM | trim_dac, steer | 33 um | 2.6 fF |
-| X | steer, disc, out_stage | 41 um | 3.2 fF |
+| X | steer, disc, out_stage | 40 um | 3.1 fF |
 | Y | steer, disc | 18 um | 1.4 fF |
-| VBN | disc, out_stage | 31 um | 2.4 fF |
+| VBN | disc, out_stage | 30 um | 2.3 fF |
 | TLINE | steer to the pixel's edge | 18 um | 1.4 fF |
 | D4 to D0 | pixel_cfg, trim_dac | 33 um | 2.6 fF each |
 | SIGN, TEST | pixel_cfg, steer | 41 um | 3.2 fF each |
@@ -499,7 +536,7 @@ layout/disc.tcl, and the pair's offset spread stays the schematic's 100-sample f
 bench, on which the ramp headroom row rests.
 
 disc_shift_low, the threshold shift of the extracted disc loaded by the extracted out_stage when
-the low range's full scale (0.291 uA) is forced into X, is SHIFT_TABLE (10 samples a corner,
+the low range's full scale (0.291 uA) is forced into X, is 24.55 to 25.75 mV at tt, 24.06 to 25.34 mV at slow_cold and 25.75 to 26.88 mV at fast_hot (10 samples a corner,
 `signoff run signoff/disc.toml`, limit at least 20 mV). The planted fault x_mirror_swap swaps X
 and Y at the pair's drains in the layout alone, and LVS catches it.
 
@@ -517,7 +554,7 @@ M1's length went from 2 to 2.3 um because the kit bins its model on finger width
 fingers at L = 2 tripped 12 mV higher than one 20 um device.
 
 out_swing, OUT with X at 0.2 V less OUT with X at VDD - 0.6 V into the kit's inverter, is
-SWING_TABLE of VDD (`signoff run signoff/out_stage.toml`, limit at least 90%).
+99.80, 99.66 and 99.85% of VDD (`signoff run signoff/out_stage.toml`, limit at least 90%).
 
 ### steer
 
@@ -528,11 +565,11 @@ inverter and the NAND with the MOS load M19, and the switches, with four metal1 
 channel between the rows. The test-side PMOS M6 (4/0.5) lies flat above the switches.
 
 steer_line_error, the line current against the current into X over codes 1 to 31 of the high
-range, is LINE_TABLE of full scale (`signoff run signoff/steer.toml`, limit 2%). The bench feeds
+range, is 0.15, 0.08 and 0.24% of full scale (`signoff run signoff/steer.toml`, limit 2%). The bench feeds
 steer from the extracted trim_dac, so that the bit switches cascode the units as in the channel,
 sets VBP from a diode of 16 folded units at 0.3 uA, and holds X at the trip of the extracted
 out_stage and Y at the extracted disc's mirror level. The row's text names trim_dac's schematic,
 but signoff judges a row only on extracted blocks, and the extracted array holds the same units
 and switches. With SIGN high the same bench reads the line against the current into Y
-(SIGN_LINE_TABLE). The planted fault x_gate_held_off holds the X-side gate off in the layout and
+(SIGN_0.15, 0.08 and 0.24%). The planted fault x_gate_held_off holds the X-side gate off in the layout and
 the schematic, and the row fails at every corner at about 100% of full scale.
