@@ -133,7 +133,6 @@ The test line carries the same ripple as a displacement current, mostly from the
 gates on the line, so a line read must average over a whole number of the ripple's periods
 rather than take one late sample.
 
-
 ## Tuning a pixel
 
 The threshold starts near INN plus the pair's offset at code 0 and falls with code. With RANGE
