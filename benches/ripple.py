@@ -1,6 +1,6 @@
 """Firing level of the low range at code 16 over eight phases of a supply ripple, and its DC slope on VDD."""
 
-from measure import linearity
+from measure import fixture, linearity
 from measure.fixture import DcChannel, report
 
 RIPPLE = 10e-3
@@ -17,27 +17,20 @@ FIRST_RAMP = 20e-6
 CYCLE = (2 + 1 / PHASES) / FREQUENCY
 STOP = FIRST_RAMP + PHASES * CYCLE
 
-BENCH = """\
-.param vdd={vdd}
-vdd vdd 0 dc {vdd} sin({vdd} %(ripple)g %(frequency)g)
-iref iref 0 {iref}
-ibias vdd ibias {ibias}
-vinn inn 0 {inn}
-vinp inp_src 0 dc {inn} pwl(0 %(low)g %(first)g %(low)g %(top)g %(high)g %(back)g %(low)g %(end)g %(low)g) r=%(first)g
-rinp inp_src inp 100k
-vrange range 0 0
-vd4 d4 0 0
-vd3 d3 0 0
-vd2 d2 0 0
-vd1 d1 0 0
-vd0 d0 0 0
-vtest test 0 0
-vsign sign 0 0
-vtline tline 0 {vline}
-xdut vdd 0 iref ibias range d4 d3 d2 d1 d0 test sign inp inn tline out channel
-xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
-""" % {"ripple": RIPPLE, "frequency": FREQUENCY, "low": RAMP_LOW, "high": RAMP_HIGH, "first": FIRST_RAMP,
-       "top": FIRST_RAMP + RAMP_RISE, "back": FIRST_RAMP + RAMP_RISE + RAMP_FALL, "end": FIRST_RAMP + CYCLE}
+# the DC bench with VDD rippling and INP ramped through 100 kOhm by the same source, vinp
+RIPPLE_SUPPLY = "vdd vdd 0 dc {vdd} sin({vdd} %g %g)\n" % (RIPPLE, FREQUENCY)
+RAMP = ("vinp inp_src 0 dc {inn} pwl(0 %g %g %g %g %g %g %g %g %g) r=%g\nrinp inp_src inp 100k\n"
+        % (RAMP_LOW, FIRST_RAMP, RAMP_LOW, FIRST_RAMP + RAMP_RISE, RAMP_HIGH,
+           FIRST_RAMP + RAMP_RISE + RAMP_FALL, RAMP_LOW, FIRST_RAMP + CYCLE, RAMP_LOW, FIRST_RAMP))
+
+
+def ripple_bench():
+    bench = fixture.BENCH
+    for line, replacement in (("vdd vdd 0 {vdd}\n", RIPPLE_SUPPLY), ("vinp inp 0 {inn}\n", RAMP)):
+        if line not in bench:
+            raise linearity.MeasurementError(f"the DC bench has no line {line.strip()!r} to replace")
+        bench = bench.replace(line, replacement)
+    return bench
 
 
 def firing_levels(time, inp, out, trip):
@@ -45,22 +38,18 @@ def firing_levels(time, inp, out, trip):
     levels = []
     for ramp in range(PHASES):
         start = FIRST_RAMP + ramp * CYCLE
-        stop = start + RAMP_RISE
-        inside = [index for index, moment in enumerate(time) if start <= moment <= stop]
-        if not inside:
+        inside = [index for index, moment in enumerate(time) if start <= moment <= start + RAMP_RISE]
+        if len(inside) < 2:
             raise linearity.MeasurementError(f"no time points on ramp {ramp}")
-        for index in inside[1:]:
-            if out[index - 1] >= trip > out[index]:
-                share = (out[index - 1] - trip) / (out[index - 1] - out[index])
-                levels.append(inp[index - 1] + share * (inp[index] - inp[index - 1]))
-                break
-        else:
+        level = fixture.falling_edge([inp[index] for index in inside], [out[index] for index in inside], trip)
+        if level is None:
             raise linearity.MeasurementError(f"OUT does not fall on ramp {ramp}")
+        levels.append(level)
     return levels
 
 
 def main():
-    channel = DcChannel(saves=("v(inp)",), bench=BENCH)
+    channel = DcChannel(saves=("v(inp)",), bench=ripple_bench())
     vdd = channel.vdd
 
     # DC: the low range's LSB at the nominal supply, and code 16's slope on VDD

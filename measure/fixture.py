@@ -3,6 +3,8 @@
 import os
 from pathlib import Path
 
+import numpy as np
+
 from measure import linearity, netlist
 from measure.ngspice import Ngspice
 
@@ -131,13 +133,9 @@ class DcChannel:
         from scratch there, the costliest solve of the channel.
         """
         levels = self.spice.vector("v-sweep")
-        values = self.spice.vector(name)
         if not levels[0] <= self.level <= levels[-1]:
             raise linearity.MeasurementError(f"the last sweep does not reach the threshold {self.level:.5f} V")
-        for index in range(1, len(levels)):
-            if levels[index] >= self.level:
-                share = (self.level - levels[index - 1]) / (levels[index] - levels[index - 1])
-                return values[index - 1] + share * (values[index] - values[index - 1])
+        return float(np.interp(self.level, levels, self.spice.vector(name)))
 
     def sweep(self, range_name, at_threshold=None, sign=False):
         """Thresholds of codes 0 to 31 in one range; `at_threshold(code)` runs at each one.
