@@ -335,3 +335,8 @@ unless the last column names another run.
        stays the model bench's 100 schematic pairs.
      - reading layout/trim_dac.tcl, its plan, layout/disc.tcl and the pictures; disc.toml's
        LVS catches the planted x_mirror_swap. Closed.
+   * - R32
+     - The settling time was stated for any code step; only the MSB step was timed.
+     - minor
+     - The datasheet narrows it to that step and says larger steps settle more slowly.
+     - channel's ``vbp_settle_us``; no bench times a larger step.

@@ -273,7 +273,8 @@ presents the reset state, so the screened pixel falls silent when the sweep ends
 Outside a sweep, a strobe that samples WRITE high (and START low) presents WR 1, SEL[ADDR] and
 DATA = WDATA, and the addressed pixel takes it at the next strobe. START wins over WRITE. START
 and WRITE are ignored from the load phase to the end of the sweep, and a START in done clears
-DONE and begins a new sweep. Reset clears every output at once, between strobes.
+DONE and begins a new sweep. Reset clears every output at once, between strobes, except SEL,
+which then selects pixel 0 while WR is low.
 
 The strobe period in use is 10 us or more, and the line is read in the last quarter of a read
 phase because VBP takes microseconds to settle after TEST moves. In a fire phase the tester starts

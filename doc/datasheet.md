@@ -84,17 +84,21 @@ pixel has been written.
 | INN | | 0.9 | | V |
 | TLINE in test mode | | VDD - 0.6 | | V |
 | tester strobe period | 10 | | | us |
-| settling after a code step, before the threshold is valid | 1.83 | | | us |
+| settling after a one-code step (the MSB step 15 to 16), before the threshold is valid | 1.83 | | | us |
 | tester ramp in a fire phase, default sweep | | 0.78 to 0.96 V at 21.2 mV/us | | |
 | tester ramp in a fire phase, SIGN sweep | | 0.80 to 0.98 V at 21.2 mV/us | | |
 | INP source resistance in the benches | | 100 | | kOhm |
 
-A code step kicks VBP, and the threshold is valid only once VBP has settled within 0.1 LSB of
-code 16's current. The settling time above is the worst of the three corners in the CI run
-(`vbp_settle_us` of the whole-circuit bench, after the MSB step). A tester or a front end must
-not rely on a threshold crossed earlier than that after the code changes. The tester's ramp
-starts 0.5 us after the strobe and reaches the top code's threshold about 3 us after it, which
-leaves the settling margin given in the results.
+A code step kicks VBP, and the threshold is valid only once VBP has settled within 0.1 LSB of the
+new code's current. The settling time above is the worst of the three corners in the CI run
+(`vbp_settle_us` of the whole-circuit bench), which times only the MSB step, code 15 to 16; there
+the four bits that turn off cancel most of the kick of the bit that turns on. A tester or a front
+end must not rely on a threshold crossed earlier than that after a one-code step. A step that turns
+several bits on at once, such as 0 to 31 or 15 to 31 after a run-mode write, settles more slowly
+and is not within 0.1 LSB 1.83 us after the step; no bench of the project times such a step. The
+sweeps step one code at a time within a range. The tester's ramp starts 0.5 us after the strobe and
+reaches the top code's threshold about 3 us after it, which leaves the settling margin given in the
+results.
 
 Units that always conduct, steered between ITRIM and a dump node at X's rest level, would remove
 most of the kick, because an off unit's drain would no longer sit at VDD. The same kick keeps
@@ -501,9 +505,10 @@ figures come from the same decks on commit c4a5aba.
 
 The end dummies add about 12% of gate to VBP, which the folded array's shorter wiring nearly
 offsets. The MSB edge kicks VBP by 13 to 14 mV against 19 to 22 mV before, but ITRIM recovers
-about 0.25 us more slowly. VBP's own settling, which sets the threshold, is unchanged at 1.825 us
-at worst (fast_hot), so the settling time in the operating conditions stands, and the first
-threshold of a sweep is crossed 0.9 us after VBP has settled there.
+about 0.25 us more slowly. VBP's own settling after the MSB step, which sets the threshold, is
+unchanged at 1.825 us at worst (fast_hot), so the one-code settling time in the operating
+conditions stands for that step, and the first threshold of a sweep is crossed 0.9 us after VBP
+has settled there.
 
 ### range_bias
 
